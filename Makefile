@@ -1,0 +1,37 @@
+# Pecktap build and sign-off
+
+PYTHON ?= python3
+CONFIGS := signoff/primitives.toml
+CELLS := mirror_1x4 mirror_1x4_ring
+
+.PHONY: all gds netlists cells check test signoff ring clean
+
+all: gds netlists
+
+# layouts and schematic netlists from the generators
+gds:
+	$(PYTHON) -m pecktap.build gds build/gds
+
+netlists:
+	$(PYTHON) -m pecktap.build netlists build/cells
+
+# refresh the committed netlists in cells/ after a generator change
+cells: netlists
+	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+ring: gds
+	$(PYTHON) -m pecktap.ring_check build/gds/mirror_1x4_ring.gds mirror_1x4_ring
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+* Mirror ratio of the 1:4 test cells, output held at the diode voltage
+.param iunit = 10u
+
+Vdd vdd 0 {vdd}
+
+* bare mirror
+I1 vdd in1 {iunit}
+X1 in1 out1 0 0 mirror_1x4
+E1 hold1 0 in1 0 1
+V1 hold1 out1 0
+
+* mirror inside its guard ring
+I2 vdd in2 {iunit}
+X2 in2 out2 0 0 mirror_1x4_ring
+E2 hold2 0 in2 0 1
+V2 hold2 out2 0
+
+.control
+op
+let ratio_error_pct = 100 * abs(i(V1) / 10u - 4) / 4
+print ratio_error_pct
+let ratio_error_pct = 100 * abs(i(V2) / 10u - 4) / 4
+print ratio_error_pct
+.endc
+.end

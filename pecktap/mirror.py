@@ -1,0 +1,160 @@
+"""Interdigitated current mirror with end dummies."""
+
+import klayout.db as db
+
+from pecktap import tech
+from pecktap.layout import Canvas, contact_row, licon_column, mcon_row
+from pecktap.params import MirrorParams
+from pecktap.tech import rule, snap
+
+RAIL = 0.41
+
+# Keeps a free local-interconnect track between the source rail and the gate
+# row, so a source strap can be rerouted there without moving the gate row.
+TRACK = 0.20
+
+
+def _columns(params):
+    """Diffusion columns and gate stripes along the row, left to right, in um."""
+    end = snap(rule("licon_gate_space") + rule("licon_size") + rule("licon_diff_enclosure"))
+    sd = snap(2 * rule("licon_gate_space") + rule("licon_size"))
+    l = params.l
+    columns = [("outer", None, snap(end - rule("licon_gate_space") - rule("licon_size") / 2))]
+    gates = [("dummy", None, end)]
+    x = end + l
+    columns.append(("S", None, snap(x + sd / 2)))
+    x += sd
+    for index, role in enumerate(params.pattern()):
+        gates.append((role, index, snap(x)))
+        x += l
+        columns.append(("D" + role, index, snap(x + sd / 2)))
+        x += sd
+        gates.append((role, index, snap(x)))
+        x += l
+        columns.append(("S", None, snap(x + sd / 2)))
+        x += sd
+    gates.append(("dummy", None, snap(x)))
+    x += l
+    columns.append(("outer", None, snap(x + end - columns[0][2])))
+    return columns, gates, snap(x + end)
+
+
+def mirror(params, layout=None):
+    """Draws the mirror and returns its klayout.db cell."""
+    if not isinstance(params, MirrorParams):
+        raise TypeError("mirror() takes MirrorParams")
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = 0.001
+    canvas = Canvas(layout, params.name)
+    polarity = params.model.polarity
+    columns, gates, width = _columns(params)
+    w, l = params.w, params.l
+    half = rule("li_width") / 2
+    mcon = rule("mcon_size")
+    m1_end = rule("met1_mcon_enclosure_end")
+
+    # rail heights, bottom to top
+    source_rail = (-0.10 - RAIL, -0.10)
+    gate_rail = (source_rail[0] - 0.14 - TRACK - RAIL, source_rail[0] - 0.14 - TRACK)
+    body_rail = (gate_rail[0] - 0.14 - RAIL, gate_rail[0] - 0.14)
+    in_rail = (w + 0.65, w + 0.65 + RAIL)
+    out_rail = (in_rail[1] + 0.19, in_rail[1] + 0.19 + RAIL)
+    link = (w + 0.30, w + 0.30 + rule("licon_size"))
+    side = snap(columns[0][2] - half - m1_end - 0.17)
+    left_edge = snap(side - RAIL)
+    right_edge = snap(width - left_edge)
+
+    def centred(rail):
+        return snap((rail[0] + rail[1] - mcon) / 2)
+
+    # diffusion row and its implant
+    canvas.rect("diff", 0, 0, width, w)
+    implant = "nsdm" if polarity == "n" else "psdm"
+    enclosure = rule("implant_enclosure")
+    canvas.rect(implant, -enclosure, -enclosure, width + enclosure, w + enclosure)
+    canvas.rect("lvtn", -0.18, -0.18, width + 0.18, w + 0.18)
+
+    # source, drain and dummy columns
+    for role, index, x in columns:
+        licon_column(canvas, x, 0, w)
+        left, right = snap(x - half), snap(x + half)
+        top = w - rule("licon_diff_enclosure_end") + rule("li_licon_enclosure_end")
+        bottom = rule("licon_diff_enclosure_end") - rule("li_licon_enclosure_end")
+        if role in ("S", "outer"):
+            low = centred(source_rail)
+            high = link[1] if role == "outer" else top
+            canvas.rect("li", left, low, right, high)
+            canvas.rect("mcon", left, low, right, low + mcon)
+        else:
+            rail = in_rail if role == "DA" else out_rail
+            high = centred(rail) + mcon
+            canvas.rect("li", left, bottom, right, high)
+            canvas.rect("mcon", left, high - mcon, right, high)
+
+    # active gates, joined by a poly bar under the source rail
+    licon = rule("licon_size")
+    bar_licon = (centred(gate_rail), centred(gate_rail) + licon)
+    bar = (bar_licon[0] - rule("licon_poly_enclosure"), bar_licon[1] + rule("licon_poly_enclosure"))
+    active = [x for role, _, x in gates if role != "dummy"]
+    canvas.rect("poly", active[0], bar[0], active[-1] + l, bar[1])
+    for x in active:
+        canvas.rect("poly", x, bar[1], x + l, w + rule("gate_endcap"))
+
+    # gate contacts under each drain, strapped by the gate rail
+    drains = [x for role, _, x in columns if role.startswith("D")]
+    pad = licon / 2 + rule("li_licon_enclosure_end") + 0.01
+    for x in drains:
+        canvas.rect("licon", snap(x - licon / 2), bar_licon[0], snap(x + licon / 2), bar_licon[1])
+        canvas.rect("li", snap(x - pad), bar_licon[0], snap(x + pad), bar_licon[1])
+        canvas.rect("mcon", snap(x - mcon / 2), bar_licon[0], snap(x + mcon / 2), bar_licon[1])
+    npc = rule("npc_enclosure")
+    canvas.rect("npc", snap(drains[0] - licon / 2 - npc), bar_licon[0] - npc,
+                snap(drains[-1] + licon / 2 + npc), bar_licon[1] + npc)
+
+    # dummies, each tied to the outer source column through a contact above the row
+    head = max(l, snap(licon + 2 * rule("licon_poly_enclosure")))
+    for (_, _, x), (_, _, outer) in ((gates[0], columns[0]), (gates[-1], columns[-1])):
+        centre = snap(x + l / 2)
+        canvas.rect("poly", x, -rule("gate_endcap"), x + l, w)
+        top = link[1] + rule("licon_poly_enclosure_end")
+        canvas.rect("poly", snap(centre - head / 2), w, snap(centre + head / 2), top)
+        canvas.rect("licon", snap(centre - licon / 2), link[0], snap(centre + licon / 2), link[1])
+        reach = licon / 2 + rule("li_licon_enclosure_end")
+        canvas.rect("li", snap(min(outer - half, centre - reach)), link[0],
+                    snap(max(outer + half, centre + reach)), link[1])
+        canvas.rect("npc", snap(centre - licon / 2 - npc), link[0] - npc,
+                    snap(centre + licon / 2 + npc), link[1] + npc)
+
+    # metal rails
+    sources = [x for role, _, x in columns if role in ("S", "outer")]
+    canvas.rect("met1", snap(sources[0] - half - m1_end), source_rail[0],
+                snap(sources[-1] + half + m1_end), source_rail[1])
+    canvas.rect("met1", left_edge, gate_rail[0], right_edge, gate_rail[1])
+    canvas.rect("met1", left_edge, in_rail[0], right_edge, in_rail[1])
+    canvas.rect("met1", left_edge, out_rail[0], right_edge, out_rail[1])
+    canvas.rect("met1", left_edge, gate_rail[0], side, in_rail[1])
+    canvas.rect("met1", snap(width - side), gate_rail[0], right_edge, in_rail[1])
+
+    # body tap strip
+    tap_type = "psdm" if polarity == "n" else "nsdm"
+    canvas.rect("tap", left_edge, body_rail[0], right_edge, body_rail[1])
+    canvas.rect(tap_type, left_edge - enclosure, body_rail[0] - enclosure,
+                right_edge + enclosure, body_rail[1] + enclosure)
+    tap_licon = centred(body_rail)
+    contact_row(canvas, "licon", left_edge, right_edge, tap_licon, licon, rule("licon_space"),
+                rule("licon_tap_enclosure_end"))
+    canvas.rect("li", left_edge, tap_licon, right_edge, tap_licon + licon)
+    mcon_row(canvas, left_edge + m1_end, right_edge - m1_end, tap_licon)
+    canvas.rect("met1", left_edge, body_rail[0], right_edge, body_rail[1])
+    if polarity == "p":
+        well = rule("pdiff_nwell_enclosure")
+        canvas.rect("nwell", left_edge - well, body_rail[0] - well, right_edge + well, w + well)
+
+    # ports
+    canvas.port("IN", left_edge, in_rail[0], right_edge, in_rail[1])
+    canvas.port("OUT", left_edge, out_rail[0], right_edge, out_rail[1])
+    canvas.port("S", snap(sources[0] - half - m1_end), source_rail[0],
+                snap(sources[-1] + half + m1_end), source_rail[1])
+    canvas.port("B", left_edge, body_rail[0], right_edge, body_rail[1])
+    return canvas.cell

@@ -1,0 +1,118 @@
+"""Guard ring check on a built GDS.
+
+Passes only when the named cell holds a closed tap ring, of the asked kind,
+that is contacted all round and encloses every piece of device diffusion in
+the cell. Exit status: 0 pass, 1 fail, 2 the check could not run.
+"""
+
+import argparse
+import pathlib
+import sys
+
+import klayout.db as db
+
+from pecktap import tech
+
+REACH = 0.5
+
+
+class RingCheckError(Exception):
+    """The check could not run: missing file, unreadable GDS or missing cell."""
+
+
+def _region(layout, cell, name):
+    number, datatype = tech.LAYERS[name]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    region = db.Region(cell.begin_shapes_rec(index))
+    region.merge()
+    return region
+
+
+def load(path, cell_name):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RingCheckError(f"no GDS at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RingCheckError(f"cannot read {path} as GDS: {error}") from error
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise RingCheckError(f"{path} has no cell named {cell_name}")
+    return layout, cell
+
+
+def check(layout, cell, kind="p", reach=REACH):
+    """Returns (passed, message) for the cell's best ring candidate."""
+    if kind not in ("p", "n"):
+        raise RingCheckError(f"ring kind must be 'p' or 'n', not {kind!r}")
+    dbu = layout.dbu
+    tap = _region(layout, cell, "tap")
+    diff = _region(layout, cell, "diff")
+    licon = _region(layout, cell, "licon")
+    li = _region(layout, cell, "li")
+    implant = _region(layout, cell, "psdm" if kind == "p" else "nsdm")
+    nwell = _region(layout, cell, "nwell")
+
+    if diff.is_empty():
+        return False, "the cell holds no device diffusion to enclose"
+    rings = [polygon for polygon in tap.each() if polygon.holes() > 0]
+    if not rings:
+        return False, "no closed tap ring: every tap shape has an open outline"
+
+    reasons = []
+    for polygon in rings:
+        ring = db.Region(polygon)
+        inside = db.Region()
+        for hole in range(polygon.holes()):
+            inside.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+        outside = diff - inside
+        if not outside.is_empty():
+            box = outside.bbox()
+            reasons.append(f"device diffusion at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um "
+                           "lies outside the ring")
+            continue
+        if not (ring - implant).is_empty():
+            reasons.append(f"the ring is not all {kind}+ tap ({'psdm' if kind == 'p' else 'nsdm'} missing)")
+            continue
+        if kind == "n" and not (ring - nwell).is_empty():
+            reasons.append("the n+ ring is not all inside n-well")
+            continue
+        contacts = (licon & ring) & li
+        if contacts.is_empty():
+            reasons.append("the ring has no contacts covered by local interconnect")
+            continue
+        uncovered = ring - contacts.sized(round(reach / dbu))
+        if not uncovered.is_empty():
+            box = uncovered.bbox()
+            reasons.append(f"the ring has no contact within {reach} um near "
+                           f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um")
+            continue
+        count = contacts.count()
+        return True, (f"closed {kind}+ ring with {count} contacts around "
+                      f"{diff.count()} diffusion shapes")
+    return False, "; ".join(reasons)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Checks a closed, contacted guard ring in a GDS cell.")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("--kind", default="p", choices=["p", "n"])
+    args = parser.parse_args(argv)
+    print(f"ring check: {args.cell} in {args.gds}, {args.kind}+ ring")
+    try:
+        layout, cell = load(args.gds, args.cell)
+        passed, message = check(layout, cell, args.kind)
+    except RingCheckError as error:
+        print(f"ring check: ERROR: {error}")
+        return 2
+    print(f"ring check: {'PASS' if passed else 'FAIL'}: {message}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
