@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml
-CELLS := mirror_1x4 mirror_1x4_ring
+CELLS := mirror_1x4 mirror_1x4_ring mirror_p1x4
 
-.PHONY: all gds netlists cells check test signoff ring clean
+.PHONY: all gds netlists cells images check test signoff ring clean
 
 all: gds netlists
 
@@ -18,6 +18,10 @@ netlists:
 # refresh the committed netlists in cells/ after a generator change
 cells: netlists
 	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
+
+# pictures for the user guide
+images: gds
+	$(PYTHON) scripts/render.py build/gds doc/images mirror_1x4 mirror_1x4_ring
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -3,23 +3,31 @@
 
 Vdd vdd 0 {vdd}
 
-* bare mirror
+* nfet mirror
 I1 vdd in1 {iunit}
 X1 in1 out1 0 0 mirror_1x4
 E1 hold1 0 in1 0 1
 V1 hold1 out1 0
 
-* mirror inside its guard ring
+* nfet mirror inside its guard ring
 I2 vdd in2 {iunit}
 X2 in2 out2 0 0 mirror_1x4_ring
 E2 hold2 0 in2 0 1
 V2 hold2 out2 0
+
+* pfet mirror, sources and well on the supply
+I3 in3 0 {iunit}
+X3 in3 out3 vdd vdd mirror_p1x4
+E3 hold3 0 in3 0 1
+V3 out3 hold3 0
 
 .control
 op
 let ratio_error_pct = 100 * abs(i(V1) / 10u - 4) / 4
 print ratio_error_pct
 let ratio_error_pct = 100 * abs(i(V2) / 10u - 4) / 4
+print ratio_error_pct
+let ratio_error_pct = 100 * abs(i(V3) / 10u - 4) / 4
 print ratio_error_pct
 .endc
 .end

@@ -11,6 +11,9 @@ from pecktap.schematic import mirror_subckt
 MIRROR_1X4 = MirrorParams(name="mirror_1x4", n_in=1, n_out=4, w=2.0, l=1.0)
 MIRROR_RING = RingParams(kind="p", net="B")
 
+# the same mirror in pfets, as the bias tree's branches will use it
+MIRROR_P1X4 = MirrorParams(name="mirror_p1x4", n_in=1, n_out=4, w=2.0, l=1.0, device="pfet_01v8_lvt")
+
 
 def _layout():
     layout = db.Layout()
@@ -21,6 +24,12 @@ def _layout():
 def build_mirror_1x4():
     layout = _layout()
     mirror(MIRROR_1X4, layout)
+    return layout
+
+
+def build_mirror_p1x4():
+    layout = _layout()
+    mirror(MIRROR_P1X4, layout)
     return layout
 
 
@@ -38,4 +47,5 @@ def netlist_mirror_1x4_ring():
 TEST_CELLS = {
     "mirror_1x4": (build_mirror_1x4, lambda: mirror_subckt(MIRROR_1X4)),
     "mirror_1x4_ring": (build_mirror_1x4_ring, netlist_mirror_1x4_ring),
+    "mirror_p1x4": (build_mirror_p1x4, lambda: mirror_subckt(MIRROR_P1X4)),
 }

@@ -43,10 +43,14 @@ def mirror(params, layout=None):
     """Draws the mirror and returns its klayout.db cell."""
     if not isinstance(params, MirrorParams):
         raise TypeError("mirror() takes MirrorParams")
-    if layout is None:
+    owned = layout is None
+    if owned:
         layout = db.Layout()
         layout.dbu = 0.001
     canvas = Canvas(layout, params.name)
+    if owned:
+        # hold the new layout, which would otherwise be freed under the cell
+        canvas.cell.own_layout = layout
     polarity = params.model.polarity
     columns, gates, width = _columns(params)
     w, l = params.w, params.l
@@ -116,9 +120,10 @@ def mirror(params, layout=None):
     head = max(l, snap(licon + 2 * rule("licon_poly_enclosure")))
     for (_, _, x), (_, _, outer) in ((gates[0], columns[0]), (gates[-1], columns[-1])):
         centre = snap(x + l / 2)
-        canvas.rect("poly", x, -rule("gate_endcap"), x + l, w)
+        neck = w + rule("poly_diff_space") if head > l else w
+        canvas.rect("poly", x, -rule("gate_endcap"), x + l, neck)
         top = link[1] + rule("licon_poly_enclosure_end")
-        canvas.rect("poly", snap(centre - head / 2), w, snap(centre + head / 2), top)
+        canvas.rect("poly", snap(centre - head / 2), neck, snap(centre + head / 2), top)
         canvas.rect("licon", snap(centre - licon / 2), link[0], snap(centre + licon / 2), link[1])
         reach = licon / 2 + rule("li_licon_enclosure_end")
         canvas.rect("li", snap(min(outer - half, centre - reach)), link[0],

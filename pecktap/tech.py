@@ -70,7 +70,7 @@ RULES = {
     "met1_mcon_enclosure": Rule(0.03, "met1.4", "metal 1 overlap of mcon"),
     "met1_mcon_enclosure_end": Rule(0.06, "met1.5", "metal 1 overlap of mcon in one direction"),
     "met1_area": Rule(0.083, "met1.6", "metal 1 area, um2"),
-    "implant_enclosure": Rule(0.125, "nsd/psd.5a", "select implant overlap of diffusion"),
+    "implant_enclosure": Rule(0.125, "nsd.5a", "select implant overlap of diffusion"),
     "implant_width": Rule(0.38, "nsdm.2", "select implant width"),
     "implant_space": Rule(0.38, "nsdm.1", "select implant spacing"),
     "lvtn_width": Rule(0.38, "lvtn.1a", "lvtn width"),

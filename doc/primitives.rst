@@ -1,0 +1,154 @@
+Layout primitives
+=================
+
+Each primitive is a Python function that draws a klayout.db cell on the sky130A
+grid. Its schematic netlist is written from the same parameters by
+``pecktap.schematic``, which never reads the layout, so LVS compares two
+independent descriptions of the cell. The parameters are checked when they are
+made, and a bad value raises ``ValueError`` with the parameter and the limit in
+the message.
+
+Current mirror
+--------------
+
+``mirror(params)`` draws an interdigitated mirror of ``n_in`` diode fingers and
+``n_out`` output fingers of one device type in one row. Each finger is two gate
+stripes around its own drain, so both ends of every finger are source and the
+fingers share their source diffusion. The diode fingers are spread evenly along
+the row (``BBABB`` for 1:4). A dummy stripe at each end of the row has its gate,
+source and drain on ``S``, and the schematic lists it as a shorted device.
+
+.. code-block:: python
+
+   from pecktap.mirror import mirror
+   from pecktap.params import MirrorParams
+   from pecktap.schematic import mirror_subckt
+
+   params = MirrorParams(name="tail_mirror", n_in=1, n_out=4, w=2.0, l=1.0)
+   cell = mirror(params)
+   cell.layout().write("tail_mirror.gds")
+   netlist = mirror_subckt(params)
+
+.. list-table:: Mirror parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limits
+   * - ``name``
+     - cell and subcircuit name
+     - a plain identifier
+   * - ``n_in``, ``n_out``
+     - diode and output fingers; the drawn ratio is ``n_out / n_in``
+     - whole numbers, at least 1
+   * - ``w``
+     - width of each gate stripe, in um (a finger is ``2 w`` wide)
+     - at least 0.42, on the 5 nm grid
+   * - ``l``
+     - gate length, in um
+     - at least 0.15 for ``nfet_01v8_lvt``, 0.35 for ``pfet_01v8_lvt``
+   * - ``device``
+     - ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``
+     -
+   * - ``kit``
+     - process kit
+     - ``sky130A`` only
+
+.. list-table:: Mirror ports, all labelled on met1
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - ``IN``
+     - diode drain and every gate (upper inner rail, joined to the gate rail at both ends)
+   * - ``OUT``
+     - output drains (top rail)
+   * - ``S``
+     - sources and dummies (rail under the row)
+   * - ``B``
+     - body tap strip (bottom rail)
+
+The source straps are local interconnect from each source column to the source
+rail, all of one length. A free local-interconnect track runs between the
+source rail and the gate row. The pfet mirror is drawn in one n-well that holds
+its n+ body strip.
+
+.. figure:: images/mirror_1x4.png
+
+   The 1:4 nfet test mirror ``mirror_1x4`` (w = 2 um, l = 1 um).
+
+Guard ring
+----------
+
+``guard_ring(cell, params)`` returns a new cell that holds the given cell,
+flattened, inside a closed ring of contacted taps: p+ substrate taps for
+``kind="p"``, or n+ taps in an n-well for ``kind="n"``. The ring carries licon,
+local interconnect, mcon and met1 all round, and its met1 is labelled with
+``net``. The ring taps the same substrate as the cell's own p+ taps, so a p ring
+must carry the name of the cell's body net.
+
+.. list-table:: Guard ring parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limits
+   * - ``kind``
+     - ``"p"`` or ``"n"``
+     -
+   * - ``net``
+     - name of the ring's port
+     - not empty
+   * - ``clearance``
+     - from the cell's bounding box to the ring, in um (default 0.6)
+     - at least 0.505, so the implants keep their spacing
+   * - ``width``
+     - ring width, in um (default 0.41)
+     - at least 0.41
+
+.. figure:: images/mirror_1x4_ring.png
+
+   ``mirror_1x4_ring``: the same mirror inside a p+ ring on ``B``.
+
+Guard ring check
+----------------
+
+DRC and LVS cannot see a missing guard ring, because the cell's own taps keep
+the substrate one node. The project's ring check reads a built GDS and passes
+only when the named cell holds a closed tap ring of the asked kind, with its
+implant (and n-well for an n ring), that encloses every piece of device
+diffusion and has a licon under local interconnect within 0.5 um of every point
+of the ring.
+
+.. code-block:: console
+
+   $ python3 -m pecktap.ring_check build/gds/mirror_1x4_ring.gds mirror_1x4_ring
+   ring check: mirror_1x4_ring in build/gds/mirror_1x4_ring.gds, p+ ring
+   ring check: PASS: closed p+ ring with 148 contacts around 1 diffusion shapes
+
+It exits with 0 when the ring passes, 1 when it fails, and 2 when it cannot run
+(a missing or unreadable GDS, or no cell of that name).
+
+Test cells
+----------
+
+``signoff/primitives.toml`` signs off the test cells below. Each is extracted
+with resistance and capacitance, because the mirror ratio is a DC figure that
+capacitance alone cannot move. The bench ``benches/mirror.sp`` feeds 10 uA into
+the diode, holds the output at the diode's drain voltage and prints
+``ratio_error_pct`` for each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - ``mirror_1x4``
+     - 1:4 nfet mirror, two 2 um stripes a finger, l = 1 um, about 10 uA a finger
+   * - ``mirror_1x4_ring``
+     - the same mirror inside a p+ guard ring on ``B``
+   * - ``mirror_p1x4``
+     - the same mirror in pfets, sources and well on the supply
+
+The pictures in ``doc/images`` are generated by ``make images`` with
+``scripts/render.py``.

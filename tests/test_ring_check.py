@@ -1,0 +1,354 @@
+"""Guard ring check."""
+
+import random
+
+import klayout.db as db
+import pytest
+
+from pecktap import tech
+from pecktap.cells import TEST_CELLS
+from pecktap.ring_check import REACH, RingCheckError, check, load, main
+
+# Place the synthetic ring in um: its inner edge is the box (0, 0, side, side),
+# with side = count * (CUT + gap) - WIDTH, so the cuts along each side run
+# from corner square to corner square, centred across the ring's width
+CELL = "ring"
+WIDTH = 0.41
+CUT = 0.17
+SPACE = 0.17
+COUNT = 10
+DIFFUSION = (1.0, 1.0, 2.0, 2.0)
+SIDES = ("bottom", "top", "left", "right")
+ENCLOSURE = 0.125
+WELL = 0.18
+SIDE = COUNT * (CUT + SPACE) - WIDTH
+
+
+def _add(layout, cell, layer, x0, y0, x1, y1):
+    """Draws one box on a named layer, in um."""
+    cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
+
+
+def _frame(layout, cell, layer, inner, width):
+    """Draws a closed frame of the given width outside the inner box."""
+    x0, y0, x1, y1 = inner
+    _add(layout, cell, layer, x0 - width, y0 - width, x1 + width, y0)
+    _add(layout, cell, layer, x0 - width, y1, x1 + width, y1 + width)
+    _add(layout, cell, layer, x0 - width, y0, x0, y1)
+    _add(layout, cell, layer, x1, y0, x1 + width, y1)
+
+
+def _around(inner, margin, width):
+    """Inner box and width of a frame that overlaps a frame by margin on both edges."""
+    x0, y0, x1, y1 = inner
+    return (x0 + margin, y0 + margin, x1 - margin, y1 - margin), width + 2 * margin
+
+
+def _cuts(layout, cell, side, gap, count, sides):
+    """Places contacts along the middle of the given sides, corners on the horizontal ones."""
+    offset = (WIDTH - CUT) / 2
+    starts = [-WIDTH + offset + index * (CUT + gap) for index in range(count + 1)]
+    for name in sides:
+        near = -WIDTH + offset if name in ("bottom", "left") else side + offset
+        if name in ("bottom", "top"):
+            for x in starts:
+                _add(layout, cell, "licon", x, near, x + CUT, near + CUT)
+        else:
+            for y in starts[1:-1]:
+                _add(layout, cell, "licon", near, y, near + CUT, y + CUT)
+
+
+def _clear(layout, cell, layer):
+    """Removes every shape of a named layer."""
+    cell.shapes(layout.layer(*tech.LAYERS[layer])).clear()
+
+
+def _cut(layout, cell, layer, x0, y0, x1, y1):
+    """Removes a box, in um, from a named layer."""
+    index = layout.layer(*tech.LAYERS[layer])
+    hole = db.Region(db.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
+    remaining = db.Region(cell.shapes(index)) - hole
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(remaining)
+
+
+def _ring_layout(kind="p", gap=SPACE, count=COUNT, sides=SIDES):
+    """A cell holding one diffusion box inside a contacted tap ring."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(CELL)
+    side = count * (CUT + gap) - WIDTH
+    inner = (0.0, 0.0, side, side)
+
+    # draw device diffusion
+    _add(layout, cell, "diff", *DIFFUSION)
+
+    # draw tap, implant and well
+    _frame(layout, cell, "tap", inner, WIDTH)
+    _frame(layout, cell, "psdm" if kind == "p" else "nsdm", *_around(inner, ENCLOSURE, WIDTH))
+    if kind == "n":
+        _frame(layout, cell, "nwell", *_around(inner, WELL, WIDTH))
+
+    # draw contacts and li
+    _cuts(layout, cell, side, gap, count, sides)
+    _frame(layout, cell, "li", inner, WIDTH)
+    return layout, cell
+
+
+def _save(layout, folder, name="ring.gds"):
+    """Writes the layout as GDS and returns its path."""
+    path = folder / name
+    layout.write(str(path))
+    return path
+
+
+def _run(path, kind="p", name=CELL):
+    """Loads the written cell back and checks it."""
+    return check(*load(path, name), kind)
+
+
+# check the real cells
+def test_mirror_in_its_ring_passes(tmp_path):
+    path = _save(TEST_CELLS["mirror_1x4_ring"][0](), tmp_path, "mirror_1x4_ring.gds")
+
+    # check the ring around the mirror
+    passed, message = _run(path, name="mirror_1x4_ring")
+    assert passed, message
+    assert message.startswith("closed p+ ring with")
+
+
+def test_bare_mirror_fails(tmp_path):
+    path = _save(TEST_CELLS["mirror_1x4"][0](), tmp_path, "mirror_1x4.gds")
+
+    # check the mirror without a ring
+    passed, message = _run(path, name="mirror_1x4")
+    assert not passed
+    assert "no closed tap ring" in message
+
+
+# check synthetic rings
+def test_contacted_p_ring_passes(tmp_path):
+    path = _save(_ring_layout()[0], tmp_path)
+
+    # expect 11 cuts on each horizontal side and 9 on each vertical one
+    assert _run(path) == (True, "closed p+ ring with 40 contacts around 1 diffusion shapes")
+
+
+def test_gap_in_one_side_fails(tmp_path):
+    layout, cell = _ring_layout()
+
+    # open the right side over 0.27 um
+    _cut(layout, cell, "tap", SIDE - 0.1, 1.365, SIDE + WIDTH + 0.1, 1.635)
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed
+    assert "no closed tap ring" in message
+
+
+def test_ring_without_licon_fails(tmp_path):
+    layout, cell = _ring_layout()
+    _clear(layout, cell, "licon")
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed
+    assert "no contacts covered by local interconnect" in message
+
+
+def test_licon_not_under_li_fails(tmp_path):
+    layout, cell = _ring_layout()
+
+    # keep li to the outer 0.10 um of the ring, 0.02 um clear of every cut
+    _clear(layout, cell, "li")
+    margin = WIDTH - 0.10
+    _frame(layout, cell, "li", (-margin, -margin, SIDE + margin, SIDE + margin), 0.10)
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed
+    assert "no contacts covered by local interconnect" in message
+
+
+def test_contacts_on_three_sides_fail(tmp_path):
+    layout, _ = _ring_layout(sides=("bottom", "top", "left"))
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed
+    assert f"no contact within {REACH} um" in message
+
+
+def test_diffusion_outside_the_ring_fails(tmp_path):
+    layout, cell = _ring_layout()
+    _add(layout, cell, "diff", 5.0, 5.0, 6.0, 6.0)
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed
+    assert "device diffusion at (5.000, 5.000) um lies outside the ring" in message
+
+
+def test_p_ring_fails_as_n_ring(tmp_path, capsys):
+    path = _save(_ring_layout("p")[0], tmp_path)
+
+    # ask for an n ring
+    assert main([str(path), CELL, "--kind", "n"]) == 1
+    assert "FAIL: the ring is not all n+ tap (nsdm missing)" in capsys.readouterr().out
+
+
+def test_n_ring_passes_as_n_ring(tmp_path):
+    path = _save(_ring_layout("n")[0], tmp_path)
+
+    # run the check
+    assert _run(path, "n") == (True, "closed n+ ring with 40 contacts around 1 diffusion shapes")
+
+
+def test_n_ring_outside_nwell_fails(tmp_path):
+    layout, cell = _ring_layout("n")
+    _clear(layout, cell, "nwell")
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path), "n")
+    assert not passed
+    assert "not all inside n-well" in message
+
+
+def test_cell_without_diffusion_fails(tmp_path):
+    layout, cell = _ring_layout()
+    _clear(layout, cell, "diff")
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed
+    assert "holds no device diffusion" in message
+
+
+# test the contact reach
+# Size each contact by REACH = 0.5 um: a contact is 0.17 um wide, sits 0.12 um
+# from both edges of the 0.41 um ring, and the corner contacts fill the middle
+# of the corner squares, so two neighbours cover the ring between them while
+# their gap is at most 2 * 0.5 = 1.0 um. With 3 gaps a side, the ring's inner
+# side is 3 * (0.17 + gap) - 0.41 um: 3.085 for 0.995, 3.1 for 1.0, 3.115 for 1.005.
+@pytest.mark.parametrize("gap, passes", [
+    (0.995, True),
+    (1.0, True),
+    (1.005, False),
+])
+def test_contact_reach(tmp_path, gap, passes):
+    # pin the reach used above
+    assert 2 * REACH == 1.0
+
+    # draw the ring
+    path = _save(_ring_layout(gap=gap, count=3)[0], tmp_path)
+
+    # run the check
+    passed, message = _run(path)
+    assert passed == passes, message
+    if not passes:
+        assert f"no contact within {REACH} um" in message
+
+
+# feed bad input
+def test_missing_gds(tmp_path, capsys):
+    path = tmp_path / "absent.gds"
+
+    # load and run
+    with pytest.raises(RingCheckError, match="no GDS at"):
+        load(path, CELL)
+    assert main([str(path), CELL]) == 2
+    assert f"ring check: ERROR: no GDS at {path}" in capsys.readouterr().out
+
+
+def test_garbled_gds(tmp_path, capsys):
+    path = tmp_path / "x.gds"
+    path.write_bytes(random.Random(130).randbytes(4096))
+
+    # load and run
+    with pytest.raises(RingCheckError, match="cannot read"):
+        load(path, CELL)
+    assert main([str(path), CELL]) == 2
+    assert f"ring check: ERROR: cannot read {path} as GDS" in capsys.readouterr().out
+
+
+def test_missing_cell(tmp_path, capsys):
+    path = _save(_ring_layout()[0], tmp_path)
+
+    # load and run
+    with pytest.raises(RingCheckError, match="no cell named absent"):
+        load(path, "absent")
+    assert main([str(path), "absent"]) == 2
+    assert f"ring check: ERROR: {path} has no cell named absent" in capsys.readouterr().out
+
+
+def test_unknown_kind(tmp_path):
+    layout, cell = load(_save(_ring_layout()[0], tmp_path), CELL)
+
+    # ask for a kind that is neither p nor n
+    with pytest.raises(RingCheckError, match="ring kind must be 'p' or 'n'"):
+        check(layout, cell, "x")
+
+
+# read progress lines
+def test_main_reports_pass(tmp_path, capsys):
+    path = _save(_ring_layout()[0], tmp_path)
+
+    # run and read the lines
+    assert main([str(path), CELL]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        f"ring check: {CELL} in {path}, p+ ring",
+        "ring check: PASS: closed p+ ring with 40 contacts around 1 diffusion shapes",
+    ]
+
+
+def test_main_reports_fail(tmp_path, capsys):
+    layout, cell = _ring_layout()
+    _clear(layout, cell, "diff")
+    path = _save(layout, tmp_path)
+
+    # run and read the lines
+    assert main([str(path), CELL, "--kind", "p"]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        f"ring check: {CELL} in {path}, p+ ring",
+        "ring check: FAIL: the cell holds no device diffusion to enclose",
+    ]
+
+
+def test_main_reports_error(tmp_path, capsys):
+    path = tmp_path / "absent.gds"
+
+    # run and read the lines
+    assert main([str(path), CELL, "--kind", "n"]) == 2
+    assert capsys.readouterr().out.splitlines() == [
+        f"ring check: {CELL} in {path}, n+ ring",
+        f"ring check: ERROR: no GDS at {path}",
+    ]
+
+
+# show known weaknesses
+@pytest.mark.xfail(strict=True, reason="the check merges tap with corner-touching shapes joined, so four "
+                                       "sides that meet only at their corner points count as a closed ring")
+def test_ring_pinched_at_corners_fails(tmp_path):
+    layout, cell = _ring_layout()
+
+    # cut the four corner squares out of the tap
+    for x in (-WIDTH, SIDE):
+        for y in (-WIDTH, SIDE):
+            _cut(layout, cell, "tap", x, y, x + WIDTH, y + WIDTH)
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed, message
+
+
+@pytest.mark.xfail(strict=True, reason="a p ring is never checked against n-well, so p+ tap inside n-well "
+                                       "(no substrate contact, against diff/tap.11) passes as a p ring")
+def test_p_ring_inside_nwell_fails(tmp_path):
+    layout, cell = _ring_layout("p")
+
+    # put the ring in n-well
+    _frame(layout, cell, "nwell", *_around((0.0, 0.0, SIDE, SIDE), WELL, WIDTH))
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed, message
