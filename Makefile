@@ -8,7 +8,7 @@ CELLS := mirror_1x4 mirror_1x4_ring mirror_p1x4
 
 all: gds netlists
 
-# layouts and schematic netlists from the generators
+# build layouts and schematic netlists from the generators
 gds:
 	$(PYTHON) -m pecktap.build gds build/gds
 
@@ -19,7 +19,7 @@ netlists:
 cells: netlists
 	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
 
-# pictures for the user guide
+# render pictures for the user guide
 images: gds
 	$(PYTHON) scripts/render.py build/gds doc/images mirror_1x4 mirror_1x4_ring
 

@@ -115,10 +115,13 @@ Guard ring check
 
 DRC and LVS cannot see a missing guard ring, because the cell's own taps keep
 the substrate one node. The project's ring check reads a built GDS and passes
-only when the named cell holds a closed tap ring of the asked kind, with its
-implant (and n-well for an n ring), that encloses every piece of device
-diffusion and has a licon under local interconnect within 0.5 um of every point
-of the ring.
+only when the named cell holds a closed tap ring of the asked kind that
+encloses every piece of device diffusion. The ring must lie wholly under its own
+select implant and not under the other one. An n ring must sit in n-well with
+the kit's 0.18 um enclosure, and a p ring must stay out of n-well. Every point
+of the ring must lie within 0.5 um, in x and in y, of a licon that sits wholly
+on the ring under local interconnect. Tap shapes that touch only at a corner do
+not close a ring.
 
 .. code-block:: console
 

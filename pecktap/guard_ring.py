@@ -45,7 +45,7 @@ def guard_ring(inner_cell, params, name=None):
     clearance, width = params.clearance, params.width
     inner = (snap(x0 - clearance), snap(y0 - clearance), snap(x1 + clearance), snap(y1 + clearance))
 
-    # tap, implant and well
+    # draw tap, implant and well
     _frame(canvas, "tap", inner, width)
     enclosure = rule("implant_enclosure")
     implant_inner = tuple(snap(v) for v in (inner[0] + enclosure, inner[1] + enclosure,
@@ -59,7 +59,7 @@ def guard_ring(inner_cell, params, name=None):
                                              inner[2] - well, inner[3] - well))
         _frame(canvas, "nwell", well_inner, snap(width + well + outside))
 
-    # contacts, local interconnect and metal
+    # add contacts, local interconnect and metal
     _cuts(canvas, "licon", inner, width, rule("licon_size"), rule("licon_space"),
           rule("licon_tap_enclosure_end"))
     _frame(canvas, "li", inner, width)
@@ -67,6 +67,6 @@ def guard_ring(inner_cell, params, name=None):
           rule("met1_mcon_enclosure_end"))
     _frame(canvas, "met1", inner, width)
 
-    # port on the bottom side
+    # label the port on the bottom side
     canvas.port(params.net, inner[0], inner[1] - width, inner[2], inner[1])
     return canvas.cell

@@ -58,7 +58,7 @@ def mirror(params, layout=None):
     mcon = rule("mcon_size")
     m1_end = rule("met1_mcon_enclosure_end")
 
-    # rail heights, bottom to top
+    # place the rails, bottom to top
     source_rail = (-0.10 - RAIL, -0.10)
     gate_rail = (source_rail[0] - 0.14 - TRACK - RAIL, source_rail[0] - 0.14 - TRACK)
     body_rail = (gate_rail[0] - 0.14 - RAIL, gate_rail[0] - 0.14)
@@ -72,14 +72,14 @@ def mirror(params, layout=None):
     def centred(rail):
         return snap((rail[0] + rail[1] - mcon) / 2)
 
-    # diffusion row and its implant
+    # draw the diffusion row and its implants
     canvas.rect("diff", 0, 0, width, w)
     implant = "nsdm" if polarity == "n" else "psdm"
     enclosure = rule("implant_enclosure")
     canvas.rect(implant, -enclosure, -enclosure, width + enclosure, w + enclosure)
     canvas.rect("lvtn", -0.18, -0.18, width + 0.18, w + 0.18)
 
-    # source, drain and dummy columns
+    # contact the source, drain and outer columns
     for role, index, x in columns:
         licon_column(canvas, x, 0, w)
         left, right = snap(x - half), snap(x + half)
@@ -96,7 +96,7 @@ def mirror(params, layout=None):
             canvas.rect("li", left, bottom, right, high)
             canvas.rect("mcon", left, high - mcon, right, high)
 
-    # active gates, joined by a poly bar under the source rail
+    # join the active gates by a poly bar under the source rail
     licon = rule("licon_size")
     bar_licon = (centred(gate_rail), centred(gate_rail) + licon)
     bar = (bar_licon[0] - rule("licon_poly_enclosure"), bar_licon[1] + rule("licon_poly_enclosure"))
@@ -105,7 +105,7 @@ def mirror(params, layout=None):
     for x in active:
         canvas.rect("poly", x, bar[1], x + l, w + rule("gate_endcap"))
 
-    # gate contacts under each drain, strapped by the gate rail
+    # contact the gates under each drain and strap them to the gate rail
     drains = [x for role, _, x in columns if role.startswith("D")]
     pad = licon / 2 + rule("li_licon_enclosure_end") + 0.01
     for x in drains:
@@ -116,7 +116,7 @@ def mirror(params, layout=None):
     canvas.rect("npc", snap(drains[0] - licon / 2 - npc), bar_licon[0] - npc,
                 snap(drains[-1] + licon / 2 + npc), bar_licon[1] + npc)
 
-    # dummies, each tied to the outer source column through a contact above the row
+    # tie each dummy to its outer source column above the row
     head = max(l, snap(licon + 2 * rule("licon_poly_enclosure")))
     for (_, _, x), (_, _, outer) in ((gates[0], columns[0]), (gates[-1], columns[-1])):
         centre = snap(x + l / 2)
@@ -131,7 +131,7 @@ def mirror(params, layout=None):
         canvas.rect("npc", snap(centre - licon / 2 - npc), link[0] - npc,
                     snap(centre + licon / 2 + npc), link[1] + npc)
 
-    # metal rails
+    # draw the metal rails
     sources = [x for role, _, x in columns if role in ("S", "outer")]
     canvas.rect("met1", snap(sources[0] - half - m1_end), source_rail[0],
                 snap(sources[-1] + half + m1_end), source_rail[1])
@@ -141,7 +141,7 @@ def mirror(params, layout=None):
     canvas.rect("met1", left_edge, gate_rail[0], side, in_rail[1])
     canvas.rect("met1", snap(width - side), gate_rail[0], right_edge, in_rail[1])
 
-    # body tap strip
+    # draw the body tap strip
     tap_type = "psdm" if polarity == "n" else "nsdm"
     canvas.rect("tap", left_edge, body_rail[0], right_edge, body_rail[1])
     canvas.rect(tap_type, left_edge - enclosure, body_rail[0] - enclosure,
@@ -156,7 +156,7 @@ def mirror(params, layout=None):
         well = rule("pdiff_nwell_enclosure")
         canvas.rect("nwell", left_edge - well, body_rail[0] - well, right_edge + well, w + well)
 
-    # ports
+    # label the ports
     canvas.port("IN", left_edge, in_rail[0], right_edge, in_rail[1])
     canvas.port("OUT", left_edge, out_rail[0], right_edge, out_rail[1])
     canvas.port("S", snap(sources[0] - half - m1_end), source_rail[0],

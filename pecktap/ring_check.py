@@ -1,9 +1,4 @@
-"""Guard ring check on a built GDS.
-
-Passes only when the named cell holds a closed tap ring, of the asked kind,
-that is contacted all round and encloses every piece of device diffusion in
-the cell. Exit status: 0 pass, 1 fail, 2 the check could not run.
-"""
+"""Guard ring check on a built GDS."""
 
 import argparse
 import pathlib
@@ -26,8 +21,15 @@ def _region(layout, cell, name):
     if index is None:
         return db.Region()
     region = db.Region(cell.begin_shapes_rec(index))
+    # split shapes that touch only at a corner, which no tap current crosses
+    region.min_coherence = True
     region.merge()
     return region
+
+
+def _where(region, dbu):
+    box = next(region.each()).bbox()
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um"
 
 
 def load(path, cell_name):
@@ -54,8 +56,10 @@ def check(layout, cell, kind="p", reach=REACH):
     diff = _region(layout, cell, "diff")
     licon = _region(layout, cell, "licon")
     li = _region(layout, cell, "li")
-    implant = _region(layout, cell, "psdm" if kind == "p" else "nsdm")
+    implant, other = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
+    implant, other = _region(layout, cell, implant), _region(layout, cell, other)
     nwell = _region(layout, cell, "nwell")
+    well_margin = round(tech.rule("tap_nwell_enclosure") / dbu)
 
     if diff.is_empty():
         return False, "the cell holds no device diffusion to enclose"
@@ -71,28 +75,26 @@ def check(layout, cell, kind="p", reach=REACH):
             inside.insert(db.Polygon(list(polygon.each_point_hole(hole))))
         outside = diff - inside
         if not outside.is_empty():
-            box = outside.bbox()
-            reasons.append(f"device diffusion at ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um "
-                           "lies outside the ring")
+            reasons.append(f"device diffusion at {_where(outside, dbu)} lies outside the ring")
             continue
-        if not (ring - implant).is_empty():
-            reasons.append(f"the ring is not all {kind}+ tap ({'psdm' if kind == 'p' else 'nsdm'} missing)")
+        if not (ring - implant).is_empty() or not (ring & other).is_empty():
+            reasons.append(f"the ring is not all {kind}+ tap (wrong or missing select implant)")
             continue
-        if kind == "n" and not (ring - nwell).is_empty():
-            reasons.append("the n+ ring is not all inside n-well")
+        if kind == "n" and not (ring.sized(well_margin) - nwell).is_empty():
+            reasons.append("the n+ ring is not inside n-well with its enclosure")
             continue
-        contacts = (licon & ring) & li
+        if kind == "p" and not (ring & nwell).is_empty():
+            reasons.append("the p+ ring lies in n-well, where it cannot tap the substrate")
+            continue
+        contacts = licon.inside(ring).inside(li)
         if contacts.is_empty():
             reasons.append("the ring has no contacts covered by local interconnect")
             continue
         uncovered = ring - contacts.sized(round(reach / dbu))
         if not uncovered.is_empty():
-            box = uncovered.bbox()
-            reasons.append(f"the ring has no contact within {reach} um near "
-                           f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um")
+            reasons.append(f"the ring has no contact within {reach} um near {_where(uncovered, dbu)}")
             continue
-        count = contacts.count()
-        return True, (f"closed {kind}+ ring with {count} contacts around "
+        return True, (f"closed {kind}+ ring with {contacts.count()} contacts around "
                       f"{diff.count()} diffusion shapes")
     return False, "; ".join(reasons)
 

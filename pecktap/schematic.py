@@ -1,8 +1,4 @@
-"""SPICE subcircuits written from the primitives' parameters.
-
-This code never reads a layout: the netlist is the schematic that LVS holds
-the drawing to.
-"""
+"""SPICE subcircuits written from the primitives' parameters."""
 
 from pecktap.params import MirrorParams
 

@@ -194,7 +194,7 @@ def test_p_ring_fails_as_n_ring(tmp_path, capsys):
 
     # ask for an n ring
     assert main([str(path), CELL, "--kind", "n"]) == 1
-    assert "FAIL: the ring is not all n+ tap (nsdm missing)" in capsys.readouterr().out
+    assert "FAIL: the ring is not all n+ tap (wrong or missing select implant)" in capsys.readouterr().out
 
 
 def test_n_ring_passes_as_n_ring(tmp_path):
@@ -211,7 +211,7 @@ def test_n_ring_outside_nwell_fails(tmp_path):
     # run the check
     passed, message = _run(_save(layout, tmp_path), "n")
     assert not passed
-    assert "not all inside n-well" in message
+    assert "not inside n-well with its enclosure" in message
 
 
 def test_cell_without_diffusion_fails(tmp_path):
@@ -325,9 +325,7 @@ def test_main_reports_error(tmp_path, capsys):
     ]
 
 
-# show known weaknesses
-@pytest.mark.xfail(strict=True, reason="the check merges tap with corner-touching shapes joined, so four "
-                                       "sides that meet only at their corner points count as a closed ring")
+# corners and wells
 def test_ring_pinched_at_corners_fails(tmp_path):
     layout, cell = _ring_layout()
 
@@ -341,8 +339,6 @@ def test_ring_pinched_at_corners_fails(tmp_path):
     assert not passed, message
 
 
-@pytest.mark.xfail(strict=True, reason="a p ring is never checked against n-well, so p+ tap inside n-well "
-                                       "(no substrate contact, against diff/tap.11) passes as a p ring")
 def test_p_ring_inside_nwell_fails(tmp_path):
     layout, cell = _ring_layout("p")
 
@@ -352,3 +348,43 @@ def test_p_ring_inside_nwell_fails(tmp_path):
     # run the check
     passed, message = _run(_save(layout, tmp_path))
     assert not passed, message
+    assert "lies in n-well" in message
+
+
+@pytest.mark.parametrize("margin, passes", [(WELL, True), (WELL - 0.005, False)])
+def test_n_ring_well_enclosure_limit(tmp_path, margin, passes):
+    layout, cell = _ring_layout("n")
+    _clear(layout, cell, "nwell")
+
+    # redraw the well with the given enclosure of the tap
+    _frame(layout, cell, "nwell", *_around((0.0, 0.0, SIDE, SIDE), margin, WIDTH))
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path), "n")
+    assert passed == passes, message
+
+
+def test_ring_under_both_implants_fails(tmp_path):
+    layout, cell = _ring_layout("p")
+
+    # add n+ implant over the p+ ring
+    _frame(layout, cell, "nsdm", *_around((0.0, 0.0, SIDE, SIDE), ENCLOSURE, WIDTH))
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed
+    assert "wrong or missing select implant" in message
+
+
+def test_licon_half_under_li_does_not_count(tmp_path):
+    layout, cell = _ring_layout()
+    _clear(layout, cell, "li")
+
+    # cover only the outer half of every contact
+    half = WIDTH / 2
+    _frame(layout, cell, "li", (-half, -half, SIDE + half, SIDE + half), half)
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert not passed
+    assert "no contacts covered by local interconnect" in message
