@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml
-CELLS := mirror_1x4 mirror_1x4_ring mirror_p1x4
+CELLS := mirror_1x4 mirror_1x4_ring mirror_p1x4 mirror_p1x4_ring
 
 .PHONY: all gds netlists cells images check test signoff ring clean
 

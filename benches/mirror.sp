@@ -21,6 +21,12 @@ X3 in3 out3 vdd vdd mirror_p1x4
 E3 hold3 0 in3 0 1
 V3 out3 hold3 0
 
+* pfet mirror inside its guard ring
+I4 in4 0 {iunit}
+X4 in4 out4 vdd vdd mirror_p1x4_ring
+E4 hold4 0 in4 0 1
+V4 out4 hold4 0
+
 .control
 op
 let ratio_error_pct = 100 * abs(i(V1) / 10u - 4) / 4
@@ -28,6 +34,8 @@ print ratio_error_pct
 let ratio_error_pct = 100 * abs(i(V2) / 10u - 4) / 4
 print ratio_error_pct
 let ratio_error_pct = 100 * abs(i(V3) / 10u - 4) / 4
+print ratio_error_pct
+let ratio_error_pct = 100 * abs(i(V4) / 10u - 4) / 4
 print ratio_error_pct
 .endc
 .end

@@ -13,6 +13,7 @@ MIRROR_RING = RingParams(kind="p", net="B")
 
 # the same mirror in pfets, as the bias tree's branches will use it
 MIRROR_P1X4 = MirrorParams(name="mirror_p1x4", n_in=1, n_out=4, w=2.0, l=1.0, device="pfet_01v8_lvt")
+MIRROR_P_RING = RingParams(kind="n", net="B")
 
 
 def _layout():
@@ -40,6 +41,13 @@ def build_mirror_1x4_ring():
     return layout
 
 
+def build_mirror_p1x4_ring():
+    layout = _layout()
+    inner = mirror(MIRROR_P1X4, layout)
+    guard_ring(inner, MIRROR_P_RING, name="mirror_p1x4_ring")
+    return layout
+
+
 def netlist_mirror_1x4_ring():
     return mirror_subckt(MIRROR_1X4, name="mirror_1x4_ring", note=", inside a p+ guard ring on B")
 
@@ -48,4 +56,6 @@ TEST_CELLS = {
     "mirror_1x4": (build_mirror_1x4, lambda: mirror_subckt(MIRROR_1X4)),
     "mirror_1x4_ring": (build_mirror_1x4_ring, netlist_mirror_1x4_ring),
     "mirror_p1x4": (build_mirror_p1x4, lambda: mirror_subckt(MIRROR_P1X4)),
+    "mirror_p1x4_ring": (build_mirror_p1x4_ring, lambda: mirror_subckt(
+        MIRROR_P1X4, name="mirror_p1x4_ring", note=", inside an n+ guard ring on B")),
 }

@@ -30,7 +30,8 @@ def guard_ring(inner_cell, params, name=None):
     """Returns a new cell holding inner_cell, flattened, inside a closed tap ring.
 
     The inner cell's port labels are kept, and the ring's met1 is labelled
-    with params.net.
+    with params.net. An n ring around a cell that has its own n-well shares
+    that well, so params.net must then be the cell's body net.
     """
     if not isinstance(params, RingParams):
         raise TypeError("guard_ring() takes RingParams")
@@ -54,10 +55,16 @@ def guard_ring(inner_cell, params, name=None):
     _frame(canvas, implant, implant_inner, snap(width + 2 * enclosure))
     if params.kind == "n":
         well = rule("tap_nwell_enclosure")
-        outside = max(well, snap(rule("nwell_width") - well - width))
-        well_inner = tuple(snap(v) for v in (inner[0] + well, inner[1] + well,
-                                             inner[2] - well, inner[3] - well))
-        _frame(canvas, "nwell", well_inner, snap(width + well + outside))
+        own_well = canvas.cell.shapes(canvas.layer("nwell")).size() > 0
+        if own_well:
+            # fill the ring with well, because two wells closer than nwell.2a would break the rule
+            reach = snap(width + well)
+            canvas.rect("nwell", inner[0] - reach, inner[1] - reach, inner[2] + reach, inner[3] + reach)
+        else:
+            outside = max(well, snap(rule("nwell_width") - well - width))
+            well_inner = tuple(snap(v) for v in (inner[0] + well, inner[1] + well,
+                                                 inner[2] - well, inner[3] - well))
+            _frame(canvas, "nwell", well_inner, snap(width + well + outside))
 
     # add contacts, local interconnect and metal
     _cuts(canvas, "licon", inner, width, rule("licon_size"), rule("licon_space"),

@@ -76,6 +76,7 @@ RULES = {
     "lvtn_width": Rule(0.38, "lvtn.1a", "lvtn width"),
     "lvtn_space": Rule(0.38, "lvtn.2", "lvtn spacing"),
     "nwell_width": Rule(0.84, "nwell.1", "n-well width"),
+    "nwell_space": Rule(1.27, "nwell.2a", "n-well spacing"),
     "latchup_tap_distance": Rule(15.0, "LU.2", "diffusion distance to a tap of its well"),
 }
 

@@ -113,6 +113,15 @@ def test_guard_ring_closes_around_the_cell(kind):
     assert (_region(ring, "nwell").is_empty()) == (kind == "p")
 
 
+def test_n_ring_shares_the_well_of_a_pfet_cell():
+    layout = db.Layout()
+    inner = mirror(MirrorParams(name="p", device="pfet_01v8_lvt"), layout)
+    ring = guard_ring(inner, RingParams(kind="n", net="B"))
+    wells = list(_region(ring, "nwell").each())
+    assert len(wells) == 1 and wells[0].holes() == 0
+    assert (_region(ring, "tap") - _region(ring, "nwell")).is_empty()
+
+
 def test_guard_ring_refuses_an_empty_cell():
     layout = db.Layout()
     empty = layout.create_cell("empty")

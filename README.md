@@ -2,7 +2,7 @@
 
 Pecktap draws the SKY130 layout primitives and blocks of a 64-tap delay-line TDC fine counter, and the bias that sets its bin width, for the time-of-flight channel of a detector group. It is a Python library: every layout is drawn by the project's own code with klayout.db, and every schematic netlist is written from the same parameters by separate code that never reads the layout. No kit PCell or kit macro is used.
 
-The first release holds the layout primitives. Today the library draws an interdigitated current mirror with end dummies and a closed guard ring, and signs off three test cells built from them.
+The first release holds the layout primitives. Today the library draws an interdigitated current mirror with end dummies and a closed guard ring, and signs off four test cells built from them.
 
 ## Set-up and build
 
@@ -25,7 +25,7 @@ The specification is locked: `signoff/*.limits.toml` are copies of the locked fi
 
 | configuration | cells | rows |
 |---|---|---|
-| signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4 | mirror ratio (pair offset open) |
+| signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4, mirror_p1x4_ring | mirror ratio (pair offset open) |
 
 ## Drawing a primitive
 
