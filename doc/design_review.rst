@@ -62,7 +62,7 @@ Findings
        cell. The fault ``mirror_strap_long`` reroutes one source strap of the
        1:4 mirror about 12 um along the free track under the source rail.
      - Covered for the mirror: clean ratio error 0.16% to 0.24% at tt_27,
-       ss_cold and ff_hot, and the fault reads 1.19% to 2.86% against the 1%
+       ss_cold and ff_hot, and the fault reads 1.19% to 2.85% against the 1%
        limit. The pair offset row is open (``primitives:spec:pair_offset``).
    * - R7
      - Under a layout fault signoff can probe only nets labelled in the top

@@ -8,6 +8,9 @@ from pecktap.params import MirrorParams
 from pecktap.tech import rule, snap
 
 RAIL = 0.41
+ROW_GAP = 0.10
+LINK = 0.30
+DRAIN_RAIL = 0.65
 
 # Keeps a free local-interconnect track between the source rail and the gate
 # row, so a source strap can be rerouted there without moving the gate row.
@@ -59,13 +62,14 @@ def mirror(params, layout=None):
     m1_end = rule("met1_mcon_enclosure_end")
 
     # place the rails, bottom to top
-    source_rail = (-0.10 - RAIL, -0.10)
-    gate_rail = (source_rail[0] - 0.14 - TRACK - RAIL, source_rail[0] - 0.14 - TRACK)
-    body_rail = (gate_rail[0] - 0.14 - RAIL, gate_rail[0] - 0.14)
-    in_rail = (w + 0.65, w + 0.65 + RAIL)
-    out_rail = (in_rail[1] + 0.19, in_rail[1] + 0.19 + RAIL)
-    link = (w + 0.30, w + 0.30 + rule("licon_size"))
-    side = snap(columns[0][2] - half - m1_end - 0.17)
+    space = rule("met1_space")
+    source_rail = (-ROW_GAP - RAIL, -ROW_GAP)
+    gate_rail = (source_rail[0] - space - TRACK - RAIL, source_rail[0] - space - TRACK)
+    body_rail = (gate_rail[0] - space - RAIL, gate_rail[0] - space)
+    in_rail = (w + DRAIN_RAIL, w + DRAIN_RAIL + RAIL)
+    out_rail = (in_rail[1] + space, in_rail[1] + space + RAIL)
+    link = (w + LINK, w + LINK + rule("licon_size"))
+    side = snap(columns[0][2] - half - m1_end - space)
     left_edge = snap(side - RAIL)
     right_edge = snap(width - left_edge)
 
@@ -77,10 +81,11 @@ def mirror(params, layout=None):
     implant = "nsdm" if polarity == "n" else "psdm"
     enclosure = rule("implant_enclosure")
     canvas.rect(implant, -enclosure, -enclosure, width + enclosure, w + enclosure)
-    canvas.rect("lvtn", -0.18, -0.18, width + 0.18, w + 0.18)
+    lvtn = rule("lvtn_enclosure")
+    canvas.rect("lvtn", -lvtn, -lvtn, width + lvtn, w + lvtn)
 
     # contact the source, drain and outer columns
-    for role, index, x in columns:
+    for role, _, x in columns:
         licon_column(canvas, x, 0, w)
         left, right = snap(x - half), snap(x + half)
         top = w - rule("licon_diff_enclosure_end") + rule("li_licon_enclosure_end")
@@ -107,6 +112,7 @@ def mirror(params, layout=None):
 
     # contact the gates under each drain and strap them to the gate rail
     drains = [x for role, _, x in columns if role.startswith("D")]
+    # widen each pad by 0.01 um, since 0.33 by 0.17 um sits exactly on the li.6 area limit
     pad = licon / 2 + rule("li_licon_enclosure_end") + 0.01
     for x in drains:
         canvas.rect("licon", snap(x - licon / 2), bar_licon[0], snap(x + licon / 2), bar_licon[1])

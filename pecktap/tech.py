@@ -74,6 +74,7 @@ RULES = {
     "implant_width": Rule(0.38, "nsdm.2", "select implant width"),
     "implant_space": Rule(0.38, "nsdm.1", "select implant spacing"),
     "lvtn_width": Rule(0.38, "lvtn.1a", "lvtn width"),
+    "lvtn_enclosure": Rule(0.18, "lvtn.4b", "lvtn overlap of a gate"),
     "lvtn_space": Rule(0.38, "lvtn.2", "lvtn spacing"),
     "nwell_width": Rule(0.84, "nwell.1", "n-well width"),
     "nwell_space": Rule(1.27, "nwell.2a", "n-well spacing"),

@@ -102,6 +102,13 @@ def _save(layout, folder, name="ring.gds"):
     return path
 
 
+def _assert_fails(layout, folder, reason, kind="p"):
+    """Checks the written layout and expects a failure that names the reason."""
+    passed, message = _run(_save(layout, folder), kind)
+    assert not passed
+    assert reason in message
+
+
 def _run(path, kind="p", name=CELL):
     """Loads the written cell back and checks it."""
     return check(*load(path, name), kind)
@@ -141,9 +148,7 @@ def test_gap_in_one_side_fails(tmp_path):
     _cut(layout, cell, "tap", SIDE - 0.1, 1.365, SIDE + WIDTH + 0.1, 1.635)
 
     # run the check
-    passed, message = _run(_save(layout, tmp_path))
-    assert not passed
-    assert "no closed tap ring" in message
+    _assert_fails(layout, tmp_path, "no closed tap ring")
 
 
 def test_ring_without_licon_fails(tmp_path):
@@ -151,9 +156,7 @@ def test_ring_without_licon_fails(tmp_path):
     _clear(layout, cell, "licon")
 
     # run the check
-    passed, message = _run(_save(layout, tmp_path))
-    assert not passed
-    assert "no contacts covered by local interconnect" in message
+    _assert_fails(layout, tmp_path, "no contacts covered by local interconnect")
 
 
 def test_licon_not_under_li_fails(tmp_path):
@@ -165,18 +168,14 @@ def test_licon_not_under_li_fails(tmp_path):
     _frame(layout, cell, "li", (-margin, -margin, SIDE + margin, SIDE + margin), 0.10)
 
     # run the check
-    passed, message = _run(_save(layout, tmp_path))
-    assert not passed
-    assert "no contacts covered by local interconnect" in message
+    _assert_fails(layout, tmp_path, "no contacts covered by local interconnect")
 
 
 def test_contacts_on_three_sides_fail(tmp_path):
     layout, _ = _ring_layout(sides=("bottom", "top", "left"))
 
     # run the check
-    passed, message = _run(_save(layout, tmp_path))
-    assert not passed
-    assert f"no contact within {REACH} um" in message
+    _assert_fails(layout, tmp_path, f"no contact within {REACH} um")
 
 
 def test_diffusion_outside_the_ring_fails(tmp_path):
@@ -184,9 +183,7 @@ def test_diffusion_outside_the_ring_fails(tmp_path):
     _add(layout, cell, "diff", 5.0, 5.0, 6.0, 6.0)
 
     # run the check
-    passed, message = _run(_save(layout, tmp_path))
-    assert not passed
-    assert "device diffusion at (5.000, 5.000) um lies outside the ring" in message
+    _assert_fails(layout, tmp_path, "device diffusion at (5.000, 5.000) um lies outside the ring")
 
 
 def test_p_ring_fails_as_n_ring(tmp_path, capsys):
@@ -209,9 +206,7 @@ def test_n_ring_outside_nwell_fails(tmp_path):
     _clear(layout, cell, "nwell")
 
     # run the check
-    passed, message = _run(_save(layout, tmp_path), "n")
-    assert not passed
-    assert "not inside n-well with its enclosure" in message
+    _assert_fails(layout, tmp_path, "not inside n-well with its enclosure", kind="n")
 
 
 def test_cell_without_diffusion_fails(tmp_path):
@@ -219,9 +214,7 @@ def test_cell_without_diffusion_fails(tmp_path):
     _clear(layout, cell, "diff")
 
     # run the check
-    passed, message = _run(_save(layout, tmp_path))
-    assert not passed
-    assert "holds no device diffusion" in message
+    _assert_fails(layout, tmp_path, "holds no device diffusion")
 
 
 # test the contact reach
@@ -371,9 +364,7 @@ def test_ring_under_both_implants_fails(tmp_path):
     _frame(layout, cell, "nsdm", *_around((0.0, 0.0, SIDE, SIDE), ENCLOSURE, WIDTH))
 
     # run the check
-    passed, message = _run(_save(layout, tmp_path))
-    assert not passed
-    assert "wrong or missing select implant" in message
+    _assert_fails(layout, tmp_path, "wrong or missing select implant")
 
 
 def test_licon_half_under_li_does_not_count(tmp_path):
@@ -385,6 +376,4 @@ def test_licon_half_under_li_does_not_count(tmp_path):
     _frame(layout, cell, "li", (-half, -half, SIDE + half, SIDE + half), half)
 
     # run the check
-    passed, message = _run(_save(layout, tmp_path))
-    assert not passed
-    assert "no contacts covered by local interconnect" in message
+    _assert_fails(layout, tmp_path, "no contacts covered by local interconnect")

@@ -16,6 +16,7 @@ KLAYOUT = KIT_TECH / "klayout" / "drc" / "sky130A_mr.drc"
 # writes GDS, so the value is the grow of that layer in its cifoutput section
 GENERATED = {
     "licon.15": ("layer NPC pc", "grow 100"),
+    "lvtn.4b": ("layer LVTN", "grow 180"),
 }
 
 # Magic's names for the layers as it reads GDS
