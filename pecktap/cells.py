@@ -22,40 +22,29 @@ def _layout():
     return layout
 
 
-def build_mirror_1x4():
-    layout = _layout()
-    mirror(MIRROR_1X4, layout)
-    return layout
+def _bare(params):
+    """Builders of a mirror's layout and netlist."""
+    def build():
+        layout = _layout()
+        mirror(params, layout)
+        return layout
+    return build, lambda: mirror_subckt(params)
 
 
-def build_mirror_p1x4():
-    layout = _layout()
-    mirror(MIRROR_P1X4, layout)
-    return layout
-
-
-def build_mirror_1x4_ring():
-    layout = _layout()
-    inner = mirror(MIRROR_1X4, layout)
-    guard_ring(inner, MIRROR_RING, name="mirror_1x4_ring")
-    return layout
-
-
-def build_mirror_p1x4_ring():
-    layout = _layout()
-    inner = mirror(MIRROR_P1X4, layout)
-    guard_ring(inner, MIRROR_P_RING, name="mirror_p1x4_ring")
-    return layout
-
-
-def netlist_mirror_1x4_ring():
-    return mirror_subckt(MIRROR_1X4, name="mirror_1x4_ring", note=", inside a p+ guard ring on B")
+def _ringed(params, ring, name, note):
+    """Builders of a mirror inside a guard ring."""
+    def build():
+        layout = _layout()
+        guard_ring(mirror(params, layout), ring, name=name)
+        return layout
+    return build, lambda: mirror_subckt(params, name=name, note=note)
 
 
 TEST_CELLS = {
-    "mirror_1x4": (build_mirror_1x4, lambda: mirror_subckt(MIRROR_1X4)),
-    "mirror_1x4_ring": (build_mirror_1x4_ring, netlist_mirror_1x4_ring),
-    "mirror_p1x4": (build_mirror_p1x4, lambda: mirror_subckt(MIRROR_P1X4)),
-    "mirror_p1x4_ring": (build_mirror_p1x4_ring, lambda: mirror_subckt(
-        MIRROR_P1X4, name="mirror_p1x4_ring", note=", inside an n+ guard ring on B")),
+    "mirror_1x4": _bare(MIRROR_1X4),
+    "mirror_1x4_ring": _ringed(MIRROR_1X4, MIRROR_RING, "mirror_1x4_ring",
+                               ", inside a p+ guard ring on B"),
+    "mirror_p1x4": _bare(MIRROR_P1X4),
+    "mirror_p1x4_ring": _ringed(MIRROR_P1X4, MIRROR_P_RING, "mirror_p1x4_ring",
+                                ", inside an n+ guard ring on B"),
 }
