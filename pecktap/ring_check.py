@@ -48,7 +48,7 @@ def load(path, cell_name):
 
 
 def check(layout, cell, kind="p", reach=REACH):
-    """Returns (passed, message) for the cell's best ring candidate."""
+    """Returns (passed, message): the first ring that passes, or every ring's reason."""
     if kind not in ("p", "n"):
         raise RingCheckError(f"ring kind must be 'p' or 'n', not {kind!r}")
     dbu = layout.dbu
