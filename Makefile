@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 CONFIGS := signoff/primitives.toml
-CELLS := mirror_1x4 mirror_1x4_ring mirror_p1x4 mirror_p1x4_ring
 
 .PHONY: all gds netlists cells images check test signoff ring clean
 
@@ -17,7 +16,7 @@ netlists:
 
 # refresh the committed netlists in cells/ after a generator change
 cells: netlists
-	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
+	cp build/cells/*.spice cells/
 
 # render pictures for the user guide
 images: gds
