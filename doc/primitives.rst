@@ -3,10 +3,30 @@ Layout primitives
 
 Each primitive is a Python function that draws a klayout.db cell on the sky130A
 grid. Its schematic netlist is written from the same parameters by
-``pecktap.schematic``, which never reads the layout, so LVS compares two
+``pecktap.primitives.schematic``, which never reads the layout, so LVS compares two
 independent descriptions of the cell. The parameters are checked when they are
 made, and a bad value raises ``ValueError`` with the parameter and the limit in
 the message.
+
+A generator returns a ``Drawn`` object. It holds the cell, its ports and the
+nets of the cell's substrate and well taps. A port is a name, a layer and a box
+in um, and the generator draws every pin shape and label from its ports, so a
+block that places the cell can connect to ``drawn.port("OUT")`` by name instead
+of by coordinates.
+
+.. list-table:: Fields of ``Drawn``
+   :header-rows: 1
+
+   * - Field
+     - Holds
+   * - ``cell``
+     - the klayout.db cell
+   * - ``ports``
+     - ``Port(name, layer, box)`` objects, one for each labelled shape
+   * - ``substrate``
+     - the net that the cell ties to the p substrate, or ``None``
+   * - ``well``
+     - the net of the cell's n-well, or ``None``
 
 Current mirror
 --------------
@@ -20,13 +40,11 @@ source and drain on ``S``, and the schematic lists it as a shorted device.
 
 .. code-block:: python
 
-   from pecktap.mirror import mirror
-   from pecktap.params import MirrorParams
-   from pecktap.schematic import mirror_subckt
+   from pecktap.primitives import MirrorParams, mirror, mirror_subckt
 
    params = MirrorParams(name="tail_mirror", n_in=1, n_out=4, w=2.0, l=1.0)
-   cell = mirror(params)
-   cell.layout().write("tail_mirror.gds")
+   drawn = mirror(params)
+   drawn.cell.layout().write("tail_mirror.gds")
    netlist = mirror_subckt(params)
 
 .. list-table:: Mirror parameters

@@ -1,11 +1,70 @@
 """Drawing helpers on klayout.db cells, in um."""
 
 import math
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from pecktap import tech
 from pecktap.tech import rule
+
+
+# pin and label layers of each layer that can carry a port
+PIN_LAYERS = {"met1": ("met1_pin", "met1_label")}
+
+
+@dataclass(frozen=True)
+class Port:
+    """A labelled shape through which a cell connects: name, layer and box in um."""
+
+    name: str
+    layer: str
+    box: tuple
+
+    def __post_init__(self):
+        if self.layer not in PIN_LAYERS:
+            raise ValueError(f"port {self.name} is on {self.layer}, which carries no pins")
+        x0, y0, x1, y1 = self.box
+        if not (x0 < x1 and y0 < y1):
+            raise ValueError(f"port {self.name} has an empty box {self.box}")
+
+    @property
+    def centre(self):
+        x0, y0, x1, y1 = self.box
+        return tech.snap((x0 + x1) / 2), tech.snap((y0 + y1) / 2)
+
+
+@dataclass
+class Drawn:
+    """A generator's result: the cell, its ports, and the nets of its substrate and well taps.
+
+    substrate names the net that the cell ties to the p substrate, and well the
+    net of its n-well, or None where the cell has no such tap. The layout is held
+    here, because klayout.db frees a layout's cells with the layout.
+    """
+
+    cell: db.Cell
+    ports: tuple
+    layout: db.Layout
+    substrate: str = None
+    well: str = None
+
+    @property
+    def names(self):
+        return list(dict.fromkeys(port.name for port in self.ports))
+
+    def port(self, name):
+        """The first port of that name; a net may have more than one labelled shape."""
+        for port in self.ports:
+            if port.name == name:
+                return port
+        raise KeyError(f"cell {self.cell.name} has no port {name}; it has {', '.join(self.names)}")
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
 
 
 class Canvas:
@@ -15,6 +74,7 @@ class Canvas:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.dbu = layout.dbu
+        self.ports = []
 
     def layer(self, name):
         number, datatype = tech.LAYERS[name]
@@ -39,13 +99,27 @@ class Canvas:
         point = db.Trans(round(x / self.dbu), round(y / self.dbu))
         self.cell.shapes(self.layer(layer)).insert(db.Text(text, point))
 
-    def port(self, text, x0, y0, x1, y1):
-        """Labels a met1 shape as a port, with a pin shape under the text."""
-        self.rect("met1_pin", x0, y0, x1, y1)
-        x = tech.snap((x0 + x1) / 2)
-        y = tech.snap((y0 + y1) / 2)
-        self.label("met1_label", text, x, y)
-        self.label("met1_pin", text, x, y)
+    def port(self, name, x0, y0, x1, y1, layer="met1"):
+        """Records a port on a drawn shape; its pin and label are drawn by finish()."""
+        # check the box against the grid before keeping it
+        self.box(x0, y0, x1, y1)
+        port = Port(name, layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        self.ports.append(port)
+        return port
+
+    def finish(self, substrate=None, well=None, inherited=()):
+        """Draws a pin and a label for every new port, and returns the Drawn cell."""
+        for port in self.ports:
+            pin, text = PIN_LAYERS[port.layer]
+            self.rect(pin, *port.box)
+            x, y = port.centre
+            self.label(text, port.name, x, y)
+            self.label(pin, port.name, x, y)
+        ports = tuple(inherited) + tuple(self.ports)
+
+        # let the cell object hold its layout too, so that mirror(...).cell stays valid
+        self.cell.own_layout = self.layout
+        return Drawn(self.cell, ports, self.layout, substrate, well)
 
     def bbox_um(self):
         box = self.cell.bbox()

@@ -5,10 +5,9 @@ import pytest
 
 from pecktap import tech
 from pecktap.cells import MIRROR_1X4, TEST_CELLS
-from pecktap.guard_ring import guard_ring
-from pecktap.mirror import mirror
-from pecktap.params import MirrorParams, RingParams
-from pecktap.schematic import mirror_devices, mirror_subckt
+from pecktap.layout import Drawn
+from pecktap.primitives import (MirrorParams, RingParams, guard_ring, mirror, mirror_devices,
+                                mirror_subckt)
 
 
 def _region(cell, name):
@@ -50,7 +49,7 @@ def test_pattern_spreads_the_diode(n_in, n_out, expected):
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
 def test_mirror_draws_two_stripes_a_finger_and_two_dummies(device):
     params = MirrorParams(name="m", n_in=1, n_out=4, w=2.0, l=1.0, device=device)
-    cell = mirror(params)
+    cell = mirror(params).cell
     gates = _gates(cell)
     assert gates.count() == 2 * params.fingers + 2
     for gate in gates.each():
@@ -60,7 +59,7 @@ def test_mirror_draws_two_stripes_a_finger_and_two_dummies(device):
 
 
 def test_mirror_labels_every_port_on_metal():
-    cell = mirror(MIRROR_1X4)
+    cell = mirror(MIRROR_1X4).cell
     labels = _labels(cell, "met1_label")
     assert set(labels) == {"IN", "OUT", "S", "B"}
     met1 = _region(cell, "met1")
@@ -70,7 +69,7 @@ def test_mirror_labels_every_port_on_metal():
 
 
 def test_mirror_is_symmetric_about_its_centre():
-    cell = mirror(MIRROR_1X4)
+    cell = mirror(MIRROR_1X4).cell
     gates = _gates(cell)
     box = gates.bbox()
     mirrored = gates.transformed(db.Trans(db.Trans.M90, box.left + box.right, 0))
@@ -102,9 +101,9 @@ def test_committed_netlists_match_the_generator():
 def test_guard_ring_closes_around_the_cell(kind):
     layout = db.Layout()
     inner = mirror(MIRROR_1X4, layout)
-    inner_box = inner.bbox()
-    ring = guard_ring(inner, RingParams(kind=kind, net="GR"))
-    tap = _region(ring, "tap") - _region(inner, "tap")
+    inner_box = inner.cell.bbox()
+    ring = guard_ring(inner, RingParams(kind=kind, net="GR")).cell
+    tap = _region(ring, "tap") - _region(inner.cell, "tap")
     closed = [polygon for polygon in tap.each() if polygon.holes() == 1]
     assert len(closed) == 1
     assert closed[0].bbox().enlarged(-1000, -1000).contains(inner_box.p1)
@@ -116,7 +115,7 @@ def test_guard_ring_closes_around_the_cell(kind):
 def test_n_ring_shares_the_well_of_a_pfet_cell():
     layout = db.Layout()
     inner = mirror(MirrorParams(name="p", device="pfet_01v8_lvt"), layout)
-    ring = guard_ring(inner, RingParams(kind="n", net="B"))
+    ring = guard_ring(inner, RingParams(kind="n", net="B")).cell
     wells = list(_region(ring, "nwell").each())
     assert len(wells) == 1 and wells[0].holes() == 0
     assert (_region(ring, "tap") - _region(ring, "nwell")).is_empty()
@@ -124,7 +123,7 @@ def test_n_ring_shares_the_well_of_a_pfet_cell():
 
 def test_guard_ring_refuses_an_empty_cell():
     layout = db.Layout()
-    empty = layout.create_cell("empty")
+    empty = Drawn(layout.create_cell("empty"), (), layout)
     with pytest.raises(ValueError, match="empty"):
         guard_ring(empty, RingParams())
 
@@ -157,7 +156,7 @@ def test_mirror_refuses_bad_parameters(changes, message):
 ])
 def test_mirror_draws_at_the_kit_minimum(values):
     params = MirrorParams(name="m", **values)
-    assert _gates(mirror(params)).count() == 2 * params.fingers + 2
+    assert _gates(mirror(params).cell).count() == 2 * params.fingers + 2
 
 
 @pytest.mark.parametrize("changes, message", [

@@ -1,6 +1,6 @@
 """SPICE subcircuits written from the primitives' parameters."""
 
-from pecktap.params import MirrorParams
+from pecktap.primitives.params import MirrorParams
 
 
 def _device(name, drain, gate, source, body, params):

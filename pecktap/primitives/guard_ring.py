@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
-from pecktap.layout import Canvas, contact_row
-from pecktap.params import RingParams
+from pecktap.layout import Canvas, Drawn, contact_row
+from pecktap.primitives.params import RingParams
 from pecktap.tech import rule, snap
 
 
@@ -26,15 +26,18 @@ def _cuts(canvas, layer, inner, width, size, space, end):
         contact_row(canvas, layer, y0, y1, snap(x), size, space, end, vertical=True)
 
 
-def guard_ring(inner_cell, params, name=None):
-    """Returns a new cell holding inner_cell, flattened, inside a closed tap ring.
+def guard_ring(inner, params, name=None):
+    """Draws a new cell holding the inner Drawn cell, flattened, inside a closed tap ring.
 
-    The inner cell's port labels are kept, and the ring's met1 is labelled
-    with params.net. An n ring around a cell that has its own n-well shares
+    The inner cell's ports are kept, and the ring's met1 is a port named
+    params.net. An n ring around a cell that has its own n-well shares
     that well, so params.net must then be the cell's body net.
     """
+    if not isinstance(inner, Drawn):
+        raise TypeError("guard_ring() takes the Drawn result of a generator")
     if not isinstance(params, RingParams):
         raise TypeError("guard_ring() takes RingParams")
+    inner_cell = inner.cell
     layout = inner_cell.layout()
     if inner_cell.bbox().empty():
         raise ValueError(f"cell {inner_cell.name} is empty, so there is nothing to enclose")
@@ -44,13 +47,13 @@ def guard_ring(inner_cell, params, name=None):
 
     x0, y0, x1, y1 = (snap(value) for value in canvas.bbox_um())
     clearance, width = params.clearance, params.width
-    inner = (snap(x0 - clearance), snap(y0 - clearance), snap(x1 + clearance), snap(y1 + clearance))
+    opening = (snap(x0 - clearance), snap(y0 - clearance), snap(x1 + clearance), snap(y1 + clearance))
 
     # draw tap, implant and well
-    _frame(canvas, "tap", inner, width)
+    _frame(canvas, "tap", opening, width)
     enclosure = rule("implant_enclosure")
-    implant_inner = tuple(snap(v) for v in (inner[0] + enclosure, inner[1] + enclosure,
-                                            inner[2] - enclosure, inner[3] - enclosure))
+    implant_inner = tuple(snap(v) for v in (opening[0] + enclosure, opening[1] + enclosure,
+                                            opening[2] - enclosure, opening[3] - enclosure))
     implant = "psdm" if params.kind == "p" else "nsdm"
     _frame(canvas, implant, implant_inner, snap(width + 2 * enclosure))
     if params.kind == "n":
@@ -59,21 +62,23 @@ def guard_ring(inner_cell, params, name=None):
         if own_well:
             # fill the ring with well, because two wells closer than nwell.2a would break the rule
             reach = snap(width + well)
-            canvas.rect("nwell", inner[0] - reach, inner[1] - reach, inner[2] + reach, inner[3] + reach)
+            canvas.rect("nwell", opening[0] - reach, opening[1] - reach, opening[2] + reach, opening[3] + reach)
         else:
             outside = max(well, snap(rule("nwell_width") - well - width))
-            well_inner = tuple(snap(v) for v in (inner[0] + well, inner[1] + well,
-                                                 inner[2] - well, inner[3] - well))
+            well_inner = tuple(snap(v) for v in (opening[0] + well, opening[1] + well,
+                                                 opening[2] - well, opening[3] - well))
             _frame(canvas, "nwell", well_inner, snap(width + well + outside))
 
     # add contacts, local interconnect and metal
-    _cuts(canvas, "licon", inner, width, rule("licon_size"), rule("licon_space"),
+    _cuts(canvas, "licon", opening, width, rule("licon_size"), rule("licon_space"),
           rule("licon_tap_enclosure_end"))
-    _frame(canvas, "li", inner, width)
-    _cuts(canvas, "mcon", inner, width, rule("mcon_size"), rule("mcon_space"),
+    _frame(canvas, "li", opening, width)
+    _cuts(canvas, "mcon", opening, width, rule("mcon_size"), rule("mcon_space"),
           rule("met1_mcon_enclosure_end"))
-    _frame(canvas, "met1", inner, width)
+    _frame(canvas, "met1", opening, width)
 
     # label the port on the bottom side
-    canvas.port(params.net, inner[0], inner[1] - width, inner[2], inner[1])
-    return canvas.cell
+    canvas.port(params.net, opening[0], opening[1] - width, opening[2], opening[1])
+    substrate = params.net if params.kind == "p" else inner.substrate
+    well = params.net if params.kind == "n" else inner.well
+    return canvas.finish(substrate=substrate, well=well, inherited=inner.ports)

@@ -1,10 +1,7 @@
 """Interdigitated current mirror with end dummies."""
 
-import klayout.db as db
-
-from pecktap import tech
-from pecktap.layout import Canvas, contact_row, licon_column, mcon_row
-from pecktap.params import MirrorParams
+from pecktap.layout import Canvas, contact_row, licon_column, mcon_row, new_layout
+from pecktap.primitives.params import MirrorParams
 from pecktap.tech import rule, snap
 
 RAIL = 0.41
@@ -43,17 +40,10 @@ def _columns(params):
 
 
 def mirror(params, layout=None):
-    """Draws the mirror and returns its klayout.db cell."""
+    """Draws the mirror in a new cell of the layout (default: a layout of its own)."""
     if not isinstance(params, MirrorParams):
         raise TypeError("mirror() takes MirrorParams")
-    owned = layout is None
-    if owned:
-        layout = db.Layout()
-        layout.dbu = 0.001
-    canvas = Canvas(layout, params.name)
-    if owned:
-        # hold the new layout, which would otherwise be freed under the cell
-        canvas.cell.own_layout = layout
+    canvas = Canvas(layout or new_layout(), params.name)
     polarity = params.model.polarity
     columns, gates, width = _columns(params)
     w, l = params.w, params.l
@@ -168,4 +158,6 @@ def mirror(params, layout=None):
     canvas.port("S", snap(sources[0] - half - m1_end), source_rail[0],
                 snap(sources[-1] + half + m1_end), source_rail[1])
     canvas.port("B", left_edge, body_rail[0], right_edge, body_rail[1])
-    return canvas.cell
+    if polarity == "n":
+        return canvas.finish(substrate="B")
+    return canvas.finish(well="B")
