@@ -10,12 +10,11 @@ from pecktap.cells import TEST_CELLS
 def write_gds(folder, names):
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
-        layout = TEST_CELLS[name][0]()
-        top = layout.cell(name)
-        if top is None:
-            raise RuntimeError(f"the builder of {name} drew no cell of that name")
+        drawn = TEST_CELLS[name][0]()
+        if drawn.cell.name != name:
+            raise RuntimeError(f"the builder of {name} drew a cell named {drawn.cell.name}")
         path = folder / f"{name}.gds"
-        layout.write(str(path))
+        drawn.write(path)
         print(f"wrote {path}")
 
 

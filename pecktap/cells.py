@@ -15,18 +15,14 @@ MIRROR_P_RING = RingParams(kind="n", net="B")
 def _bare(params):
     """Builders of a mirror's layout and netlist."""
     def build():
-        layout = new_layout()
-        mirror(params, layout)
-        return layout
+        return mirror(params, new_layout())
     return build, lambda: mirror_subckt(params)
 
 
 def _ringed(params, ring, name, note):
     """Builders of a mirror inside a guard ring."""
     def build():
-        layout = new_layout()
-        guard_ring(mirror(params, layout), ring, name=name)
-        return layout
+        return guard_ring(mirror(params, new_layout()), ring, name=name)
     return build, lambda: mirror_subckt(params, name=name, note=note)
 
 

@@ -39,8 +39,9 @@ class Drawn:
     """A generator's result: the cell, its ports, and the nets of its substrate and well taps.
 
     substrate names the net that the cell ties to the p substrate, and well the
-    net of its n-well, or None where the cell has no such tap. The layout is held
-    here, because klayout.db frees a layout's cells with the layout.
+    net of its n-well, or None where the cell has no such tap. Keep the Drawn
+    object while you use its cell: it holds the layout, and klayout.db frees a
+    layout's cells with the layout.
     """
 
     cell: db.Cell
@@ -52,6 +53,12 @@ class Drawn:
     @property
     def names(self):
         return list(dict.fromkeys(port.name for port in self.ports))
+
+    def write(self, path):
+        """Writes this cell and the cells under it, and no other top cell of the layout."""
+        options = db.SaveLayoutOptions()
+        options.select_cell(self.cell.cell_index())
+        self.layout.write(str(path), options)
 
     def port(self, name):
         """The first port of that name; a net may have more than one labelled shape."""
@@ -116,9 +123,6 @@ class Canvas:
             self.label(text, port.name, x, y)
             self.label(pin, port.name, x, y)
         ports = tuple(inherited) + tuple(self.ports)
-
-        # let the cell object hold its layout too, so that mirror(...).cell stays valid
-        self.cell.own_layout = self.layout
         return Drawn(self.cell, ports, self.layout, substrate, well)
 
     def bbox_um(self):

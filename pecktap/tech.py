@@ -1,5 +1,6 @@
 """SKY130 layers and the drawing rules the generators use."""
 
+import math
 from dataclasses import dataclass
 
 KIT = "sky130A"
@@ -113,6 +114,10 @@ def device(name):
 
 def snap(value):
     return round(round(value / GRID) * GRID, 6)
+
+
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 6)
 
 
 def on_grid(value):

@@ -33,11 +33,20 @@ def _gates(cell):
 
 
 # finger order
+def _centroids(pattern):
+    """Mean finger position of the diode (A) and the output (B), in finger pitches."""
+    spots = {role: [index for index, found in enumerate(pattern) if found == role] for role in "AB"}
+    return sum(spots["A"]) / len(spots["A"]), sum(spots["B"]) / len(spots["B"])
+
+
 @pytest.mark.parametrize("n_in, n_out, expected", [
     (1, 4, "BBABB"),
     (2, 8, "BBABBBBABB"),
     (1, 1, "AB"),
-    (4, 4, "ABABABAB"),
+    (2, 2, "ABBA"),
+    (4, 4, "ABBAABBA"),
+    (2, 6, "BABBBBAB"),
+    (6, 6, "ABBAABBAABBA"),
 ])
 def test_pattern_spreads_the_diode(n_in, n_out, expected):
     pattern = MirrorParams(name="m", n_in=n_in, n_out=n_out).pattern()
@@ -45,11 +54,54 @@ def test_pattern_spreads_the_diode(n_in, n_out, expected):
     assert pattern.count("A") == n_in and pattern.count("B") == n_out
 
 
+def test_centroids_of_a_worked_case():
+    # 2:6 as BABBBBAB: A at 1 and 6 gives 3.5; B at 0, 2, 3, 4, 5, 7 gives 21 / 6 = 3.5
+    assert _centroids("BABBBBAB") == (3.5, 3.5)
+
+    # 1:3 cannot be symmetric: BABB puts A at 1 and B at 5 / 3, 2 / 3 of a finger apart
+    assert _centroids("BABB") == pytest.approx((1.0, 5 / 3))
+
+
+@pytest.mark.parametrize("n_in", range(1, 9))
+@pytest.mark.parametrize("n_out", range(1, 9))
+def test_pattern_is_common_centroid_where_the_counts_allow(n_in, n_out):
+    pattern = MirrorParams(name="m", n_in=n_in, n_out=n_out).pattern()
+    diode, output = _centroids(pattern)
+    total = n_in + n_out
+    if n_in % 2 == 0 or n_out % 2 == 0:
+        # an odd row has a centre finger, and an even row with even counts pairs up
+        assert pattern == pattern[::-1]
+        assert diode == pytest.approx(output)
+    else:
+        # both odd: the diode sum misses n_in (total - 1) / 2 by at least a half
+        assert abs(diode - output) == pytest.approx(0.5 * total / (n_in * n_out))
+
+
+def _drawn_order(drawn):
+    """Finger order read off the layout: each drain strip's li, through mcon, to the IN or OUT rail."""
+    cell = drawn.cell
+    li, mcon, diff = _region(cell, "li"), _region(cell, "mcon"), _region(cell, "diff")
+    roles = {}
+    for name, role in (("IN", "A"), ("OUT", "B")):
+        rail = db.Region(db.DBox(*drawn.port(name).box).to_itype(cell.layout().dbu))
+        for strip in li.interacting(mcon & rail).interacting(diff).each():
+            roles[strip.bbox().center().x] = role
+    return "".join(roles[x] for x in sorted(roles))
+
+
+@pytest.mark.parametrize("n_in, n_out", [(1, 4), (2, 2), (2, 6), (3, 3), (4, 4)])
+def test_drawn_drains_follow_the_pattern(n_in, n_out):
+    params = MirrorParams(name="m", n_in=n_in, n_out=n_out, w=0.42, l=0.15)
+    drawn = mirror(params)
+    assert _drawn_order(drawn) == params.pattern()
+
+
 # drawn devices
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
 def test_mirror_draws_two_stripes_a_finger_and_two_dummies(device):
     params = MirrorParams(name="m", n_in=1, n_out=4, w=2.0, l=1.0, device=device)
-    cell = mirror(params).cell
+    drawn = mirror(params)
+    cell = drawn.cell
     gates = _gates(cell)
     assert gates.count() == 2 * params.fingers + 2
     for gate in gates.each():
@@ -59,7 +111,8 @@ def test_mirror_draws_two_stripes_a_finger_and_two_dummies(device):
 
 
 def test_mirror_labels_every_port_on_metal():
-    cell = mirror(MIRROR_1X4).cell
+    drawn = mirror(MIRROR_1X4)
+    cell = drawn.cell
     labels = _labels(cell, "met1_label")
     assert set(labels) == {"IN", "OUT", "S", "B"}
     met1 = _region(cell, "met1")
@@ -69,7 +122,8 @@ def test_mirror_labels_every_port_on_metal():
 
 
 def test_mirror_is_symmetric_about_its_centre():
-    cell = mirror(MIRROR_1X4).cell
+    drawn = mirror(MIRROR_1X4)
+    cell = drawn.cell
     gates = _gates(cell)
     box = gates.bbox()
     mirrored = gates.transformed(db.Trans(db.Trans.M90, box.left + box.right, 0))
@@ -102,7 +156,8 @@ def test_guard_ring_closes_around_the_cell(kind):
     layout = db.Layout()
     inner = mirror(MIRROR_1X4, layout)
     inner_box = inner.cell.bbox()
-    ring = guard_ring(inner, RingParams(kind=kind, net="GR")).cell
+    ringed = guard_ring(inner, RingParams(kind=kind, net="GR"))
+    ring = ringed.cell
     tap = _region(ring, "tap") - _region(inner.cell, "tap")
     closed = [polygon for polygon in tap.each() if polygon.holes() == 1]
     assert len(closed) == 1
@@ -115,7 +170,8 @@ def test_guard_ring_closes_around_the_cell(kind):
 def test_n_ring_shares_the_well_of_a_pfet_cell():
     layout = db.Layout()
     inner = mirror(MirrorParams(name="p", device="pfet_01v8_lvt"), layout)
-    ring = guard_ring(inner, RingParams(kind="n", net="B")).cell
+    ringed = guard_ring(inner, RingParams(kind="n", net="B"))
+    ring = ringed.cell
     wells = list(_region(ring, "nwell").each())
     assert len(wells) == 1 and wells[0].holes() == 0
     assert (_region(ring, "tap") - _region(ring, "nwell")).is_empty()
@@ -156,7 +212,8 @@ def test_mirror_refuses_bad_parameters(changes, message):
 ])
 def test_mirror_draws_at_the_kit_minimum(values):
     params = MirrorParams(name="m", **values)
-    assert _gates(mirror(params).cell).count() == 2 * params.fingers + 2
+    drawn = mirror(params)
+    assert _gates(drawn.cell).count() == 2 * params.fingers + 2
 
 
 @pytest.mark.parametrize("changes, message", [

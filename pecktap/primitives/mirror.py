@@ -2,7 +2,7 @@
 
 from pecktap.layout import Canvas, contact_row, licon_column, mcon_row, new_layout
 from pecktap.primitives.params import MirrorParams
-from pecktap.tech import rule, snap
+from pecktap.tech import rule, snap, snap_up
 
 RAIL = 0.41
 ROW_GAP = 0.10
@@ -113,13 +113,15 @@ def mirror(params, layout=None):
                 snap(drains[-1] + licon / 2 + npc), bar_licon[1] + npc)
 
     # tie each dummy to its outer source column above the row
-    head = max(l, snap(licon + 2 * rule("licon_poly_enclosure")))
+    # Widen a short stripe's head by whole grid steps on both sides, so that it
+    # stays symmetric about the stripe when l is an odd multiple of the grid.
+    widen = max(0.0, snap_up((licon + 2 * rule("licon_poly_enclosure") - l) / 2))
     for (_, _, x), (_, _, outer) in ((gates[0], columns[0]), (gates[-1], columns[-1])):
         centre = snap(x + l / 2)
-        neck = w + rule("poly_diff_space") if head > l else w
+        neck = w + rule("poly_diff_space") if widen > 0 else w
         canvas.rect("poly", x, -rule("gate_endcap"), x + l, neck)
         top = link[1] + rule("licon_poly_enclosure_end")
-        canvas.rect("poly", snap(centre - head / 2), neck, snap(centre + head / 2), top)
+        canvas.rect("poly", snap(x - widen), neck, snap(x + l + widen), top)
         canvas.rect("licon", snap(centre - licon / 2), link[0], snap(centre + licon / 2), link[1])
         reach = licon / 2 + rule("li_licon_enclosure_end")
         canvas.rect("li", snap(min(outer - half, centre - reach)), link[0],

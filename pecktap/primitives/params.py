@@ -1,22 +1,32 @@
 """Checked parameters of the primitives."""
 
+import math
 from dataclasses import dataclass
+from fractions import Fraction
 
 from pecktap import tech
 
+# largest gate stripe, in um, and most fingers of one kind in a mirror
+MAX_STRIPE = 20.0
+MAX_FINGERS = 32
 
-def _whole(name, value, least=1):
+
+def _whole(name, value, least=1, most=None):
     if isinstance(value, bool) or not isinstance(value, int):
         raise ValueError(f"{name} must be a whole number, not {value!r}")
     if value < least:
         raise ValueError(f"{name} must be at least {least}, not {value}")
+    if most is not None and value > most:
+        raise ValueError(f"{name} must be at most {most}, not {value}")
 
 
-def _length(name, value, least, device_name):
+def _length(name, value, least, device_name, most=None):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ValueError(f"{name} must be a length in um, not {value!r}")
     if value < least - 1e-9:
         raise ValueError(f"{name} = {value} um is below the kit's minimum of {least} um for {device_name}")
+    if most is not None and value > most + 1e-9:
+        raise ValueError(f"{name} = {value} um is above the largest of {most} um that the generator draws")
     if not tech.on_grid(value):
         raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
 
@@ -42,10 +52,10 @@ class MirrorParams:
         model = tech.device(self.device)
         if not isinstance(self.name, str) or not self.name.isidentifier():
             raise ValueError(f"cell name {self.name!r} must be a plain identifier")
-        _whole("n_in", self.n_in)
-        _whole("n_out", self.n_out)
-        _length("w", self.w, model.min_w, self.device)
-        _length("l", self.l, model.min_l, self.device)
+        _whole("n_in", self.n_in, most=MAX_FINGERS)
+        _whole("n_out", self.n_out, most=MAX_FINGERS)
+        _length("w", self.w, model.min_w, self.device, MAX_STRIPE)
+        _length("l", self.l, model.min_l, self.device, MAX_STRIPE)
 
     @property
     def model(self):
@@ -56,11 +66,29 @@ class MirrorParams:
         return self.n_in + self.n_out
 
     def pattern(self):
-        """Finger order along the row, 'A' for the diode and 'B' for the output."""
-        total = self.fingers
-        diode = {round((k + 0.5) * total / self.n_in - 0.5) for k in range(self.n_in)}
-        if len(diode) != self.n_in:
-            raise ValueError(f"cannot spread {self.n_in} diode fingers over {total}")
+        """Finger order along the row, 'A' for the diode and 'B' for the output.
+
+        The diode fingers are spread evenly over the left half of the row and
+        mirrored onto the right half, so both centroids meet wherever n_in or
+        n_out is even. Where both are odd, the middle diode finger sits next to
+        the centre and the centroids are half a finger pitch apart in sum.
+        """
+        total, count = self.fingers, self.n_in
+        diode = set()
+        round_up = False
+        for index in range(count // 2):
+            # round exact halves down and up in turn, which gives ABBA units
+            ideal = Fraction((2 * index + 1) * total - count, 2 * count)
+            if ideal.denominator == 2:
+                spot = math.floor(ideal) + int(round_up)
+                round_up = not round_up
+            else:
+                spot = round(ideal)
+            diode |= {spot, total - 1 - spot}
+        if count % 2:
+            diode.add((total - 1) // 2)
+        if len(diode) != count:
+            raise ValueError(f"cannot spread {count} diode fingers over {total}")
         return "".join("A" if index in diode else "B" for index in range(total))
 
 

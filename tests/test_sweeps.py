@@ -1,0 +1,78 @@
+"""Generators over every legal parameter on the grid."""
+
+import klayout.db as db
+import pytest
+
+from pecktap import tech
+from pecktap.primitives import MirrorParams, mirror
+from pecktap.primitives.params import MAX_FINGERS, MAX_STRIPE
+
+NM = 0.001
+
+
+def _region(cell, name):
+    layout = cell.layout()
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+    region.merge()
+    return region
+
+
+def _grid_steps(least, most):
+    """Every value on the 5 nm grid from least to most, in um."""
+    first, last = round(least / tech.GRID), round(most / tech.GRID)
+    return [round(step * tech.GRID, 3) for step in range(first, last + 1)]
+
+
+def _head_faults(params):
+    """What is wrong with the dummy heads and the poly of one mirror, as text."""
+    drawn = mirror(params)
+    cell = drawn.cell
+    poly = _region(cell, "poly")
+    gates = sorted((poly & _region(cell, "diff")).each(), key=lambda gate: gate.bbox().left)
+    faults = []
+
+    # mirror each end dummy's poly about its own stripe
+    for gate in (gates[0], gates[-1]):
+        stripe = gate.bbox()
+        dummy = poly.interacting(db.Region(stripe))
+        flipped = dummy.transformed(db.Trans(db.Trans.M90, stripe.left + stripe.right, 0))
+        if not (dummy ^ flipped).is_empty():
+            faults.append(f"dummy head at x = {stripe.left * NM:.3f} um is not symmetric about its stripe")
+
+    # check poly width, spacing and notches
+    if not poly.width_check(round(tech.rule("poly_width") / NM)).is_empty():
+        faults.append("poly narrower than poly.1a")
+    if not poly.space_check(round(tech.rule("poly_space") / NM)).is_empty():
+        faults.append("poly space or notch below poly.2")
+    return faults
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_dummy_heads_hold_at_every_length(device):
+    lengths = _grid_steps(tech.device(device).min_l, MAX_STRIPE)
+    print(f"drawing {len(lengths)} lengths of {device}")
+
+    # draw the smallest mirror at each length
+    faults = {}
+    for length in lengths:
+        found = _head_faults(MirrorParams(name="m", n_in=1, n_out=1, w=0.42, l=length, device=device))
+        if found:
+            faults[length] = found
+    assert not faults, f"{len(faults)} lengths fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+
+
+def test_patterns_hold_at_every_finger_count():
+    print(f"ordering {MAX_FINGERS} x {MAX_FINGERS} finger counts")
+    for n_in in range(1, MAX_FINGERS + 1):
+        for n_out in range(1, MAX_FINGERS + 1):
+            pattern = MirrorParams(name="m", n_in=n_in, n_out=n_out).pattern()
+            assert (pattern.count("A"), pattern.count("B")) == (n_in, n_out)
+
+            # compare twice the position sums, which are whole numbers
+            total = n_in + n_out
+            gap = abs(2 * n_out * sum(i for i, role in enumerate(pattern) if role == "A")
+                      - 2 * n_in * sum(i for i, role in enumerate(pattern) if role == "B"))
+            if n_in % 2 == 0 or n_out % 2 == 0:
+                assert pattern == pattern[::-1] and gap == 0, (n_in, n_out, pattern)
+            else:
+                assert gap == total, (n_in, n_out, pattern)
