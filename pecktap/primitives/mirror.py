@@ -9,10 +9,6 @@ ROW_GAP = 0.10
 LINK = 0.30
 DRAIN_RAIL = 0.65
 
-# Keeps a free local-interconnect track between the source rail and the gate
-# row, so a source strap can be rerouted there without moving the gate row.
-TRACK = 0.20
-
 
 def _columns(params):
     """Diffusion columns and gate stripes along the row, left to right, in um."""
@@ -54,7 +50,7 @@ def mirror(params, layout=None):
     # place the rails, bottom to top
     space = rule("met1_space")
     source_rail = (-ROW_GAP - RAIL, -ROW_GAP)
-    gate_rail = (source_rail[0] - space - TRACK - RAIL, source_rail[0] - space - TRACK)
+    gate_rail = (source_rail[0] - space - RAIL, source_rail[0] - space)
     body_rail = (gate_rail[0] - space - RAIL, gate_rail[0] - space)
     in_rail = (w + DRAIN_RAIL, w + DRAIN_RAIL + RAIL)
     out_rail = (in_rail[1] + space, in_rail[1] + space + RAIL)
