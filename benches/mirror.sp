@@ -1,4 +1,4 @@
-* Mirror ratio of the 1:4 test cells, output held at the diode voltage
+* Mirror ratio of the test mirrors, output held at the diode voltage
 .param iunit = 10u
 
 Vdd vdd 0 {vdd}
@@ -27,6 +27,18 @@ X4 in4 out4 vdd vdd mirror_p1x4_ring
 E4 hold4 0 in4 0 1
 V4 out4 hold4 0
 
+* pfet mirror inside a p+ ring on the substrate net
+I5 in5 0 {iunit}
+X5 in5 out5 vdd vdd 0 mirror_p1x4_vsub
+E5 hold5 0 in5 0 1
+V5 out5 hold5 0
+
+* 2:6 pfet mirror at odd grid multiples, 10 uA in each diode finger
+I6 in6 0 {2 * iunit}
+X6 in6 out6 vdd vdd mirror_p2x6_l355
+E6 hold6 0 in6 0 1
+V6 out6 hold6 0
+
 .control
 op
 let ratio_error_pct = 100 * abs(i(V1) / 10u - 4) / 4
@@ -36,6 +48,10 @@ print ratio_error_pct
 let ratio_error_pct = 100 * abs(i(V3) / 10u - 4) / 4
 print ratio_error_pct
 let ratio_error_pct = 100 * abs(i(V4) / 10u - 4) / 4
+print ratio_error_pct
+let ratio_error_pct = 100 * abs(i(V5) / 10u - 4) / 4
+print ratio_error_pct
+let ratio_error_pct = 100 * abs(i(V6) / 20u - 3) / 3
 print ratio_error_pct
 .endc
 .end

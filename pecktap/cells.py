@@ -11,6 +11,13 @@ MIRROR_RING = RingParams(kind="p", net="B")
 MIRROR_P1X4 = MirrorParams(name="mirror_p1x4", n_in=1, n_out=4, w=2.0, l=1.0, device="pfet_01v8_lvt")
 MIRROR_P_RING = RingParams(kind="n", net="B")
 
+# a p ring on a net of its own around the pfet mirror, as VSS around a pfet block
+MIRROR_P_SUBSTRATE_RING = RingParams(kind="p", net="VSUB")
+
+# odd grid multiples: the pfet minimum length plus one step, and w of 201 steps
+MIRROR_P2X6 = MirrorParams(name="mirror_p2x6_l355", n_in=2, n_out=6, w=1.005, l=0.355,
+                           device="pfet_01v8_lvt")
+
 
 def _bare(params):
     """Builders of a mirror's layout and netlist."""
@@ -19,18 +26,18 @@ def _bare(params):
     return build, lambda: mirror_subckt(params)
 
 
-def _ringed(params, ring, name, note):
+def _ringed(params, ring, name):
     """Builders of a mirror inside a guard ring."""
     def build():
         return guard_ring(mirror(params, new_layout()), ring, name=name)
-    return build, lambda: mirror_subckt(params, name=name, note=note)
+    return build, lambda: mirror_subckt(params, name=name, ring=ring)
 
 
 TEST_CELLS = {
     "mirror_1x4": _bare(MIRROR_1X4),
-    "mirror_1x4_ring": _ringed(MIRROR_1X4, MIRROR_RING, "mirror_1x4_ring",
-                               ", inside a p+ guard ring on B"),
+    "mirror_1x4_ring": _ringed(MIRROR_1X4, MIRROR_RING, "mirror_1x4_ring"),
     "mirror_p1x4": _bare(MIRROR_P1X4),
-    "mirror_p1x4_ring": _ringed(MIRROR_P1X4, MIRROR_P_RING, "mirror_p1x4_ring",
-                                ", inside an n+ guard ring on B"),
+    "mirror_p1x4_ring": _ringed(MIRROR_P1X4, MIRROR_P_RING, "mirror_p1x4_ring"),
+    "mirror_p1x4_vsub": _ringed(MIRROR_P1X4, MIRROR_P_SUBSTRATE_RING, "mirror_p1x4_vsub"),
+    "mirror_p2x6_l355": _bare(MIRROR_P2X6),
 }

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from pecktap.layout import Canvas, Drawn, contact_row
+from pecktap.layout import Canvas, Drawn, contact_count, contact_row
 from pecktap.primitives.params import RingParams
 from pecktap.tech import rule, snap
 
@@ -17,21 +17,31 @@ def _frame(canvas, layer, inner, width):
 
 
 def _cuts(canvas, layer, inner, width, size, space, end):
-    """Places cuts along the middle of each side, corners on the horizontal sides."""
+    """Places as many rows of cuts as the ring's width holds, corners on the horizontal sides."""
     x0, y0, x1, y1 = inner
-    offset = snap((width - size) / 2)
-    for y in (y0 - width + offset, y1 + offset):
-        contact_row(canvas, layer, x0 - width, x1 + width, snap(y), size, space, end)
-    for x in (x0 - width + offset, x1 + offset):
-        contact_row(canvas, layer, y0, y1, snap(x), size, space, end, vertical=True)
+    rows = contact_count(width, size, space, end)
+    if rows == 0:
+        raise ValueError(f"no {layer} fits across a ring {width} um wide")
+    margin = snap((width - rows * size - (rows - 1) * space) / 2)
+    offsets = [snap(margin + row * (size + space)) for row in range(rows)]
+    for offset in offsets:
+        for y in (y0 - width + offset, y1 + offset):
+            contact_row(canvas, layer, x0 - width, x1 + width, snap(y), size, space, end)
+
+    # keep the side columns a cut spacing clear of the corner rows
+    low, high = snap(y0 - margin + space), snap(y1 + margin - space)
+    for offset in offsets:
+        for x in (x0 - width + offset, x1 + offset):
+            contact_row(canvas, layer, low, high, snap(x), size, space, 0.0, vertical=True)
 
 
 def guard_ring(inner, params, name=None):
     """Draws a new cell holding the inner Drawn cell, flattened, inside a closed tap ring.
 
     The inner cell's ports are kept, and the ring's met1 is a port named
-    params.net. An n ring around a cell that has its own n-well shares
-    that well, so params.net must then be the cell's body net.
+    params.net. A p ring taps the substrate, and an n ring around a cell that
+    has its own n-well shares that well, so params.net must be the net that
+    the cell gives them, or a new port where the cell has none.
     """
     if not isinstance(inner, Drawn):
         raise TypeError("guard_ring() takes the Drawn result of a generator")
@@ -41,6 +51,7 @@ def guard_ring(inner, params, name=None):
     layout = inner_cell.layout()
     if inner_cell.bbox().empty():
         raise ValueError(f"cell {inner_cell.name} is empty, so there is nothing to enclose")
+    params.new_port(inner_cell.name, inner.names, inner.substrate, inner.well)
     canvas = Canvas(layout, name or f"{inner_cell.name}_ring")
     canvas.cell.insert(db.CellInstArray(inner_cell.cell_index(), db.Trans()))
     canvas.cell.flatten(False)

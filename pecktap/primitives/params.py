@@ -10,6 +10,10 @@ from pecktap import tech
 MAX_STRIPE = 20.0
 MAX_FINGERS = 32
 
+# widest guard ring and largest clearance to its cell, in um
+MAX_RING_WIDTH = 2.0
+MAX_CLEARANCE = 2.0
+
 
 def _whole(name, value, least=1, most=None):
     if isinstance(value, bool) or not isinstance(value, int):
@@ -109,6 +113,33 @@ class RingParams:
         if not isinstance(self.net, str) or not self.net:
             raise ValueError("the ring needs a net name for its port")
         least_width = tech.rule("licon_size") + 2 * tech.rule("licon_tap_enclosure_end")
-        _length("ring width", self.width, least_width, "a contacted tap")
+        _length("ring width", self.width, least_width, "a contacted tap", MAX_RING_WIDTH)
         least_clearance = tech.rule("implant_enclosure") + tech.rule("implant_space")
-        _length("clearance", self.clearance, least_clearance, "the ring's implant spacing to the cell")
+        _length("clearance", self.clearance, least_clearance, "the ring's implant spacing to the cell",
+                MAX_CLEARANCE)
+
+    def new_port(self, cell, ports, substrate, well):
+        """Whether the ring's net is a new port of the ringed cell.
+
+        A p ring taps the substrate, and an n ring around a cell with its own
+        n-well shares that well, so the ring must be on the net that the cell
+        already gives them. A net that would short two of the cell's nets is
+        refused.
+        """
+        article = "a" if self.kind == "p" else "an"
+        tapped, other = (substrate, well) if self.kind == "p" else (well, substrate)
+        own, shared = ("substrate", "n-well") if self.kind == "p" else ("n-well", "substrate")
+        if tapped is not None:
+            if self.net == tapped:
+                return False
+            if self.kind == "p":
+                raise ValueError(f"a p ring taps the substrate, and {cell} already ties the substrate "
+                                 f"to {tapped}: put the ring on {tapped}")
+            raise ValueError(f"an n ring shares the n-well of {cell}, which is on {tapped}: "
+                             f"put the ring on {tapped}")
+        if self.net == other:
+            raise ValueError(f"ring net {self.net} is the {shared}'s net of {cell}, "
+                             f"but {article} {self.kind} ring taps the {own}")
+        if self.net in ports:
+            raise ValueError(f"ring net {self.net} is already a port of {cell}, which the ring would short")
+        return True
