@@ -20,13 +20,15 @@ cells: netlists
 
 # render pictures for the user guide
 images: gds
-	$(PYTHON) scripts/render.py build/gds doc/images mirror_1x4 mirror_1x4_ring
+	$(PYTHON) scripts/render.py build/gds doc/images mirror_1x4 mirror_1x4_ring mirror_p2x6_l355
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 ring: gds
 	$(PYTHON) -m pecktap.ring_check build/gds/mirror_1x4_ring.gds mirror_1x4_ring
+	$(PYTHON) -m pecktap.ring_check build/gds/mirror_p1x4_ring.gds mirror_p1x4_ring --kind n
+	$(PYTHON) -m pecktap.ring_check build/gds/mirror_p1x4_vsub.gds mirror_p1x4_vsub
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -3,6 +3,7 @@
 import argparse
 import pathlib
 import sys
+import traceback
 
 import klayout.db as db
 
@@ -32,6 +33,54 @@ def _where(region, dbu):
     return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) um"
 
 
+def _texts(layout, cell, name):
+    number, datatype = tech.LAYERS[name]
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return db.Texts()
+    return db.Texts(cell.begin_shapes_rec(index))
+
+
+def _at(point, dbu):
+    return f"({point.x * dbu:.3f}, {point.y * dbu:.3f}) um"
+
+
+def _nets(contacts, wiring, labels, dbu):
+    """Returns {net id: (name, contact centres)} for the labelled met1 nets, and the unreached centres."""
+    extractor = db.LayoutToNetlist("ring", dbu)
+
+    # register copies, because the extractor takes over what it is given
+    layers = [region.dup() for region in (contacts, *wiring)]
+    for name, layer in zip(("licon", "li", "mcon", "met1"), layers):
+        extractor.register(layer, name)
+    labels = labels.dup()
+    extractor.register(labels, "met1_label")
+
+    # connect licon up to the met1 labels, leaving tap out so that it joins nothing
+    for layer in layers:
+        extractor.connect(layer)
+    for lower, upper in zip(layers, layers[1:]):
+        extractor.connect(lower, upper)
+    extractor.connect(layers[-1], labels)
+    extractor.extract_netlist()
+
+    # probe every contact in turn
+    nets, unreached = {}, []
+    centres = sorted((polygon.bbox().center() for polygon in contacts.each()),
+                     key=lambda point: (point.x, point.y))
+    for centre in centres:
+        net = extractor.probe_net(layers[0], centre)
+        names = set()
+        if net is not None:
+            names = {text.string for text in extractor.shapes_of_net(net, labels).each()}
+        if not names:
+            unreached.append(centre)
+            continue
+        _, reached = nets.setdefault(net.cluster_id, ("/".join(sorted(names)), []))
+        reached.append(centre)
+    return nets, unreached
+
+
 def load(path, cell_name):
     path = pathlib.Path(path)
     if not path.is_file():
@@ -56,6 +105,8 @@ def check(layout, cell, kind="p", reach=REACH):
     diff = _region(layout, cell, "diff")
     licon = _region(layout, cell, "licon")
     li = _region(layout, cell, "li")
+    wiring = (li, _region(layout, cell, "mcon"), _region(layout, cell, "met1"))
+    labels = _texts(layout, cell, "met1_label")
     implant, other = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
     implant, other = _region(layout, cell, implant), _region(layout, cell, other)
     nwell = _region(layout, cell, "nwell")
@@ -94,13 +145,28 @@ def check(layout, cell, kind="p", reach=REACH):
         if not uncovered.is_empty():
             reasons.append(f"the ring has no contact within {reach} um near {_where(uncovered, dbu)}")
             continue
-        return True, (f"closed {kind}+ ring with {contacts.count()} contacts around "
+        nets, unreached = _nets(contacts, wiring, labels, dbu)
+        if unreached:
+            reasons.append(f"the ring contact at {_at(unreached[0], dbu)} reaches no labelled met1 net "
+                           f"({len(unreached)} of {contacts.count()} contacts reach none)")
+            continue
+        if len(nets) > 1:
+            named = ", ".join(f"{name} from the contact at {_at(centres[0], dbu)}"
+                              for name, centres in nets.values())
+            reasons.append(f"the ring contacts reach {len(nets)} met1 nets, not one: {named}")
+            continue
+        [(name, _)] = nets.values()
+        if "/" in name:
+            reasons.append(f"the ring's net carries more than one name ({name}), which shorts them")
+            continue
+        return True, (f"closed {kind}+ ring on {name} with {contacts.count()} contacts around "
                       f"{diff.count()} diffusion shapes")
     return False, "; ".join(reasons)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Checks a closed, contacted guard ring in a GDS cell.")
+    parser = argparse.ArgumentParser(
+        description="Checks a closed guard ring wired to one labelled met1 net in a GDS cell.")
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("--kind", default="p", choices=["p", "n"])
@@ -111,6 +177,11 @@ def main(argv=None):
         passed, message = check(layout, cell, args.kind)
     except RingCheckError as error:
         print(f"ring check: ERROR: {error}")
+        return 2
+    except Exception as error:
+        # report a crash as an error, not as a failed ring, and keep its trace on stderr
+        traceback.print_exc()
+        print(f"ring check: ERROR: {type(error).__name__}: {error}")
         return 2
     print(f"ring check: {'PASS' if passed else 'FAIL'}: {message}")
     return 0 if passed else 1

@@ -6,6 +6,7 @@ import pytest
 from pecktap import tech
 from pecktap.cells import MIRROR_1X4, TEST_CELLS
 from pecktap.layout import Drawn
+from pecktap.ring_check import check
 from pecktap.primitives import (MirrorParams, RingParams, guard_ring, mirror, mirror_devices,
                                 mirror_subckt)
 
@@ -130,6 +131,18 @@ def test_mirror_is_symmetric_about_its_centre():
     assert (gates ^ mirrored).is_empty()
 
 
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_gate_rail_sits_one_met1_space_under_the_source_rail(device):
+    drawn = mirror(MirrorParams(name="m", device=device))
+    met1 = _region(drawn.cell, "met1")
+    x0, y0, x1, _ = (round(value * 1000) for value in drawn.port("S").box)
+
+    # find the nearest met1 below the source rail, across the rail's span
+    below = met1 & db.Region(db.Box(x0, y0 - 5000, x1, y0))
+    gap = y0 - max(polygon.bbox().top for polygon in below.each())
+    assert gap == round(tech.rule("met1_space") * 1000)
+
+
 def test_netlist_has_the_drawn_devices():
     lines = mirror_devices(MIRROR_1X4)
     assert len(lines) == 2 * MIRROR_1X4.fingers + 2
@@ -156,13 +169,14 @@ def test_guard_ring_closes_around_the_cell(kind):
     layout = db.Layout()
     inner = mirror(MIRROR_1X4, layout)
     inner_box = inner.cell.bbox()
-    ringed = guard_ring(inner, RingParams(kind=kind, net="GR"))
+    net = "B" if kind == "p" else "GR"
+    ringed = guard_ring(inner, RingParams(kind=kind, net=net))
     ring = ringed.cell
     tap = _region(ring, "tap") - _region(inner.cell, "tap")
     closed = [polygon for polygon in tap.each() if polygon.holes() == 1]
     assert len(closed) == 1
     assert closed[0].bbox().enlarged(-1000, -1000).contains(inner_box.p1)
-    assert "GR" in _labels(ring, "met1_label")
+    assert net in _labels(ring, "met1_label")
     assert set(_labels(ring, "met1_label")) >= {"IN", "OUT", "S", "B"}
     assert (_region(ring, "nwell").is_empty()) == (kind == "p")
 
@@ -175,6 +189,62 @@ def test_n_ring_shares_the_well_of_a_pfet_cell():
     wells = list(_region(ring, "nwell").each())
     assert len(wells) == 1 and wells[0].holes() == 0
     assert (_region(ring, "tap") - _region(ring, "nwell")).is_empty()
+
+
+NFET = MirrorParams(name="nm", n_in=1, n_out=1, w=0.42, l=0.15)
+PFET = MirrorParams(name="pm", n_in=1, n_out=1, w=0.42, l=0.35, device="pfet_01v8_lvt")
+
+
+@pytest.mark.parametrize("params, ring, ports, substrate, well", [
+    (NFET, RingParams(kind="p", net="B"), ["IN", "OUT", "S", "B"], "B", None),
+    (PFET, RingParams(kind="p", net="VSUB"), ["IN", "OUT", "S", "B", "VSUB"], "VSUB", "B"),
+    (PFET, RingParams(kind="n", net="B"), ["IN", "OUT", "S", "B"], None, "B"),
+    (NFET, RingParams(kind="n", net="NW"), ["IN", "OUT", "S", "B", "NW"], "B", "NW"),
+])
+def test_ring_net_is_a_port_of_the_ringed_cell(params, ring, ports, substrate, well):
+    # draw the ring
+    ringed = guard_ring(mirror(params), ring)
+    assert (ringed.names, ringed.substrate, ringed.well) == (ports, substrate, well)
+    assert ring.net in _labels(ringed.cell, "met1_label")
+
+    # write the netlist from the parameters alone
+    head = mirror_subckt(params, name="ringed", ring=ring).splitlines()[2]
+    assert head == ".subckt ringed " + " ".join(ports)
+
+
+@pytest.mark.parametrize("params, ring, message", [
+    (PFET, RingParams(kind="p", net="B"), "B is the n-well's net of pm"),
+    (NFET, RingParams(kind="p", net="VSUB"), "pm already ties the substrate to B".replace("pm", "nm")),
+    (PFET, RingParams(kind="n", net="VDD"), "shares the n-well of pm, which is on B"),
+    (NFET, RingParams(kind="n", net="B"), "B is the substrate's net of nm"),
+    (NFET, RingParams(kind="n", net="OUT"), "OUT is already a port of nm"),
+])
+def test_ring_on_a_conflicting_net_is_refused(params, ring, message):
+    with pytest.raises(ValueError, match=message):
+        guard_ring(mirror(params), ring)
+    with pytest.raises(ValueError, match=message):
+        mirror_subckt(params, ring=ring)
+
+
+@pytest.mark.parametrize("width, rows", [(0.41, 1), (0.745, 1), (0.75, 2), (1.2, 3), (1.5, 4), (2.0, 5)])
+def test_wide_ring_holds_a_row_of_contacts_for_each_that_fits(tmp_path, width, rows):
+    ringed = guard_ring(mirror(NFET), RingParams(width=width))
+
+    # count the licon rows in the ring's lower left corner square
+    tap = _region(ringed.cell, "tap")
+    corner = tap.bbox()
+    square = db.Region(db.Box(corner.left, corner.bottom, corner.left + round(width * 1000),
+                              corner.bottom + round(width * 1000)))
+    licon = _region(ringed.cell, "licon").inside(square)
+    assert len({polygon.bbox().bottom for polygon in licon.each()}) == rows
+
+    # run the ring check on the written cell
+    path = tmp_path / "ring.gds"
+    ringed.write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    passed, message = check(layout, layout.cell(ringed.cell.name))
+    assert passed, message
 
 
 def test_guard_ring_refuses_an_empty_cell():
@@ -192,6 +262,10 @@ def test_guard_ring_refuses_an_empty_cell():
     ({"n_in": True}, "whole number"),
     ({"w": 0.415}, "below the kit's minimum of 0.42"),
     ({"l": 0.145}, "below the kit's minimum of 0.15"),
+    ({"w": 20.005}, "w = 20.005 um is above the largest of 20.0 um"),
+    ({"l": 20.005}, "l = 20.005 um is above the largest of 20.0 um"),
+    ({"n_in": 33}, "n_in must be at most 32"),
+    ({"n_out": 33}, "n_out must be at most 32"),
     ({"device": "pfet_01v8_lvt", "l": 0.345}, "below the kit's minimum of 0.35"),
     ({"w": 1.002}, "off the 0.005 um grid"),
     ({"w": "2"}, "length in um"),
@@ -221,6 +295,8 @@ def test_mirror_draws_at_the_kit_minimum(values):
     ({"net": ""}, "net name"),
     ({"width": 0.405}, "below the kit's minimum of 0.41"),
     ({"clearance": 0.5}, "below the kit's minimum of 0.505"),
+    ({"width": 2.005}, "ring width = 2.005 um is above the largest of 2.0 um"),
+    ({"clearance": 2.005}, "clearance = 2.005 um is above the largest of 2.0 um"),
     ({"kit": "nokit"}, "unknown kit 'nokit'"),
 ])
 def test_guard_ring_refuses_bad_parameters(changes, message):

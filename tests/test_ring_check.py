@@ -13,9 +13,11 @@ from pecktap.ring_check import REACH, RingCheckError, check, load, main
 # with side = count * (CUT + gap) - WIDTH, so the cuts along each side run
 # from corner square to corner square, centred across the ring's width
 CELL = "ring"
+NET = "B"
 WIDTH = 0.41
 CUT = 0.17
 SPACE = 0.17
+MCON_SPACE = 0.19
 COUNT = 10
 DIFFUSION = (1.0, 1.0, 2.0, 2.0)
 SIDES = ("bottom", "top", "left", "right")
@@ -58,6 +60,32 @@ def _cuts(layout, cell, side, gap, count, sides):
                 _add(layout, cell, "licon", near, y, near + CUT, y + CUT)
 
 
+def _mcons(layout, cell, side, sides):
+    """Places a row of mcons along the middle of the given sides, clear of the corner mcons."""
+    offset = (WIDTH - CUT) / 2
+    pitch = CUT + MCON_SPACE
+    for name in sides:
+        near = -WIDTH + offset if name in ("bottom", "left") else side + offset
+        start, stop = -WIDTH + offset, side + WIDTH - offset
+        if name in ("left", "right"):
+            start, stop = start + pitch, stop - pitch
+        count = int((stop - start + MCON_SPACE) / pitch + 1e-9)
+        first = start + (stop - start - count * pitch + MCON_SPACE) / 2
+        for index in range(count):
+            along = first + index * pitch
+            if name in ("bottom", "top"):
+                _add(layout, cell, "mcon", along, near, along + CUT, near + CUT)
+            else:
+                _add(layout, cell, "mcon", near, along, near + CUT, along + CUT)
+
+
+def _label(layout, cell, text, x, y):
+    """Writes a net name on met1's label and pin layers at a point in um."""
+    for layer in ("met1_label", "met1_pin"):
+        point = db.DTrans(x, y).to_itype(layout.dbu)
+        cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(db.Text(text, point))
+
+
 def _clear(layout, cell, layer):
     """Removes every shape of a named layer."""
     cell.shapes(layout.layer(*tech.LAYERS[layer])).clear()
@@ -72,8 +100,8 @@ def _cut(layout, cell, layer, x0, y0, x1, y1):
     cell.shapes(index).insert(remaining)
 
 
-def _ring_layout(kind="p", gap=SPACE, count=COUNT, sides=SIDES):
-    """A cell holding one diffusion box inside a contacted tap ring."""
+def _ring_layout(kind="p", gap=SPACE, count=COUNT, sides=SIDES, mcon_sides=SIDES):
+    """A cell holding one diffusion box inside a contacted tap ring wired to met1 net B."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(CELL)
@@ -92,6 +120,11 @@ def _ring_layout(kind="p", gap=SPACE, count=COUNT, sides=SIDES):
     # draw contacts and li
     _cuts(layout, cell, side, gap, count, sides)
     _frame(layout, cell, "li", inner, WIDTH)
+
+    # wire the ring to met1 and label it on the bottom side
+    _mcons(layout, cell, side, mcon_sides)
+    _frame(layout, cell, "met1", inner, WIDTH)
+    _label(layout, cell, NET, side / 2, -WIDTH / 2)
     return layout, cell
 
 
@@ -121,7 +154,16 @@ def test_mirror_in_its_ring_passes(tmp_path):
     # check the ring around the mirror
     passed, message = _run(path, name="mirror_1x4_ring")
     assert passed, message
-    assert message.startswith("closed p+ ring with")
+    assert message.startswith("closed p+ ring on B with")
+
+
+def test_pfet_mirror_in_its_n_ring_passes(tmp_path):
+    path = _save(TEST_CELLS["mirror_p1x4_ring"][0](), tmp_path, "mirror_p1x4_ring.gds")
+
+    # check the n ring around the pfet mirror
+    passed, message = _run(path, "n", name="mirror_p1x4_ring")
+    assert passed, message
+    assert message.startswith("closed n+ ring on B with")
 
 
 def test_bare_mirror_fails(tmp_path):
@@ -138,7 +180,7 @@ def test_contacted_p_ring_passes(tmp_path):
     path = _save(_ring_layout()[0], tmp_path)
 
     # expect 11 cuts on each horizontal side and 9 on each vertical one
-    assert _run(path) == (True, "closed p+ ring with 40 contacts around 1 diffusion shapes")
+    assert _run(path) == (True, "closed p+ ring on B with 40 contacts around 1 diffusion shapes")
 
 
 def test_gap_in_one_side_fails(tmp_path):
@@ -198,7 +240,7 @@ def test_n_ring_passes_as_n_ring(tmp_path):
     path = _save(_ring_layout("n")[0], tmp_path)
 
     # run the check
-    assert _run(path, "n") == (True, "closed n+ ring with 40 contacts around 1 diffusion shapes")
+    assert _run(path, "n") == (True, "closed n+ ring on B with 40 contacts around 1 diffusion shapes")
 
 
 def test_n_ring_outside_nwell_fails(tmp_path):
@@ -290,7 +332,7 @@ def test_main_reports_pass(tmp_path, capsys):
     assert main([str(path), CELL]) == 0
     assert capsys.readouterr().out.splitlines() == [
         f"ring check: {CELL} in {path}, p+ ring",
-        "ring check: PASS: closed p+ ring with 40 contacts around 1 diffusion shapes",
+        "ring check: PASS: closed p+ ring on B with 40 contacts around 1 diffusion shapes",
     ]
 
 
@@ -377,3 +419,107 @@ def test_licon_half_under_li_does_not_count(tmp_path):
 
     # run the check
     _assert_fails(layout, tmp_path, "no contacts covered by local interconnect")
+
+
+# follow the ring's contacts to a labelled met1 net
+def test_ring_without_mcon_fails(tmp_path):
+    layout, cell = _ring_layout()
+    _clear(layout, cell, "mcon")
+
+    # run the check
+    _assert_fails(layout, tmp_path, "reaches no labelled met1 net (40 of 40 contacts reach none)")
+
+
+def test_ring_without_met1_fails(tmp_path):
+    layout, cell = _ring_layout()
+    _clear(layout, cell, "met1")
+
+    # run the check with the labels left in place
+    _assert_fails(layout, tmp_path, "reaches no labelled met1 net (40 of 40 contacts reach none)")
+
+
+def test_ring_without_label_fails(tmp_path):
+    layout, cell = _ring_layout()
+    _clear(layout, cell, "met1_label")
+    _clear(layout, cell, "met1_pin")
+
+    # run the check with met1 in place
+    _assert_fails(layout, tmp_path, "reaches no labelled met1 net (40 of 40 contacts reach none)")
+
+
+def test_li_island_per_contact_fails(tmp_path):
+    layout, cell = _ring_layout(mcon_sides=("bottom",))
+
+    # redraw li as one island around each contact, 0.05 um clear of the next
+    index = layout.layer(*tech.LAYERS["licon"])
+    islands = db.Region(cell.shapes(index)).sized(round((SPACE - 0.05) / 2 / layout.dbu))
+    _clear(layout, cell, "li")
+    cell.shapes(layout.layer(*tech.LAYERS["li"])).insert(islands)
+    assert islands.count() == 40
+
+    # expect the 11 bottom contacts to reach B through their mcons, and the rest nothing
+    _assert_fails(layout, tmp_path, "reaches no labelled met1 net (29 of 40 contacts reach none)")
+
+
+def test_side_li_island_without_mcon_fails(tmp_path):
+    layout, cell = _ring_layout(mcon_sides=("top", "left", "right"))
+
+    # cut li just above the bottom corners, clear of the cuts, so the bottom side is its own island
+    for x in (-WIDTH, SIDE):
+        _cut(layout, cell, "li", x, 0.0, x + WIDTH, 0.04)
+
+    # expect the bottom contacts to reach nothing, though their tap is one with the rest
+    _assert_fails(layout, tmp_path,
+                  "the ring contact at (-0.205, -0.205) um reaches no labelled met1 net "
+                  "(11 of 40 contacts reach none)")
+
+
+def test_ring_on_two_nets_of_one_name_fails(tmp_path):
+    layout, cell = _ring_layout()
+
+    # cut li and met1 just above the bottom corners, and label the upper piece B too
+    for layer in ("li", "met1"):
+        for x in (-WIDTH, SIDE):
+            _cut(layout, cell, layer, x, 0.0, x + WIDTH, 0.04)
+    _label(layout, cell, NET, SIDE / 2, SIDE + WIDTH / 2)
+
+    # expect two nets, each named B
+    _assert_fails(layout, tmp_path,
+                  "the ring contacts reach 2 met1 nets, not one: B from the contact at (-0.205, -0.205) um, "
+                  "B from the contact at (-0.205, 0.135) um")
+
+
+def test_ring_on_two_names_fails(tmp_path):
+    layout, cell = _ring_layout()
+
+    # cut li and met1 as above, and label the upper piece VDD
+    for layer in ("li", "met1"):
+        for x in (-WIDTH, SIDE):
+            _cut(layout, cell, layer, x, 0.0, x + WIDTH, 0.04)
+    _label(layout, cell, "VDD", SIDE / 2, SIDE + WIDTH / 2)
+
+    # run the check
+    _assert_fails(layout, tmp_path, "2 met1 nets, not one: B from the contact at")
+
+
+def test_ring_net_with_two_names_fails(tmp_path):
+    layout, cell = _ring_layout()
+
+    # label the one met1 frame VSS as well as B
+    _label(layout, cell, "VSS", SIDE / 2, SIDE + WIDTH / 2)
+
+    # run the check
+    _assert_fails(layout, tmp_path, "the ring's net carries more than one name (B/VSS), which shorts them")
+
+
+def test_crash_is_an_error(tmp_path, capsys, monkeypatch):
+    path = _save(_ring_layout()[0], tmp_path)
+
+    # make the check itself fail
+    def broken(*args):
+        raise RuntimeError("internal fault")
+    monkeypatch.setattr("pecktap.ring_check.check", broken)
+
+    # run and read the lines
+    assert main([str(path), CELL]) == 2
+    assert capsys.readouterr().out.splitlines()[-1] == "ring check: ERROR: RuntimeError: internal fault"

@@ -4,8 +4,10 @@ import klayout.db as db
 import pytest
 
 from pecktap import tech
-from pecktap.primitives import MirrorParams, mirror
-from pecktap.primitives.params import MAX_FINGERS, MAX_STRIPE
+from pecktap.layout import new_layout
+from pecktap.primitives import MirrorParams, RingParams, guard_ring, mirror
+from pecktap.primitives.params import MAX_CLEARANCE, MAX_FINGERS, MAX_RING_WIDTH, MAX_STRIPE
+from pecktap.ring_check import check
 
 NM = 0.001
 
@@ -76,3 +78,59 @@ def test_patterns_hold_at_every_finger_count():
                 assert pattern == pattern[::-1] and gap == 0, (n_in, n_out, pattern)
             else:
                 assert gap == total, (n_in, n_out, pattern)
+
+
+def _um(name):
+    return round(tech.rule(name) / NM)
+
+
+def _ring_faults(ring, inner):
+    """What is wrong with one guard ring around a small mirror, as text."""
+    drawn = guard_ring(mirror(inner, new_layout()), ring)
+    cell = drawn.cell
+    faults = []
+
+    # space the cuts of each layer
+    for layer, space in (("licon", "licon_space"), ("mcon", "mcon_space")):
+        if not _region(cell, layer).space_check(_um(space)).is_empty():
+            faults.append(f"{layer} closer than {tech.rule(space)} um")
+
+    # enclose the ring's cuts in tap, li and met1
+    tap, licon, mcon = _region(cell, "tap"), _region(cell, "licon"), _region(cell, "mcon")
+    ring_licon = licon & tap
+    if not (ring_licon - tap.sized(-_um("licon_diff_enclosure"))).is_empty():
+        faults.append("a ring licon is less than licon.5a inside its tap")
+    if not (mcon - _region(cell, "met1").sized(-_um("met1_mcon_enclosure"))).is_empty():
+        faults.append("an mcon is less than met1.4 inside met1")
+
+    # run the project's own ring check
+    passed, message = check(drawn.layout, cell, ring.kind)
+    if not passed:
+        faults.append(message)
+    return faults
+
+
+def _ring_cases(values, field):
+    """Rings of both kinds, each around the mirror whose body it may share."""
+    for value in values:
+        yield RingParams(kind="p", net="B", **{field: value}), MirrorParams(name="n", n_in=1, n_out=1,
+                                                                             w=0.42, l=0.15)
+        yield RingParams(kind="n", net="B", **{field: value}), MirrorParams(
+            name="p", n_in=1, n_out=1, w=0.42, l=0.35, device="pfet_01v8_lvt")
+
+
+@pytest.mark.parametrize("field, least, most", [
+    ("width", tech.rule("licon_size") + 2 * tech.rule("licon_tap_enclosure_end"), MAX_RING_WIDTH),
+    ("clearance", tech.rule("implant_enclosure") + tech.rule("implant_space"), MAX_CLEARANCE),
+])
+def test_guard_rings_hold_at_every_size(field, least, most):
+    values = _grid_steps(least, most)
+    print(f"drawing {2 * len(values)} rings over {len(values)} values of {field}")
+
+    # draw a p and an n ring at each value
+    faults = {}
+    for ring, inner in _ring_cases(values, field):
+        found = _ring_faults(ring, inner)
+        if found:
+            faults[(ring.kind, getattr(ring, field))] = found
+    assert not faults, f"{len(faults)} rings fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
