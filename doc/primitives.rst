@@ -34,9 +34,18 @@ Current mirror
 ``mirror(params)`` draws an interdigitated mirror of ``n_in`` diode fingers and
 ``n_out`` output fingers of one device type in one row. Each finger is two gate
 stripes around its own drain, so both ends of every finger are source and the
-fingers share their source diffusion. The diode fingers are spread evenly along
-the row (``BBABB`` for 1:4). A dummy stripe at each end of the row has its gate,
-source and drain on ``S``, and the schematic lists it as a shorted device.
+fingers share their source diffusion. A dummy stripe at each end of the row has
+its gate, source and drain on ``S``, and the schematic lists it as a shorted
+device.
+
+The diode fingers are placed common-centroid. They are spread evenly over the
+left half of the row and mirrored onto the right half, so the diode and output
+centroids meet whenever ``n_in`` or ``n_out`` is even (``BBABB`` for 1:4,
+``ABBA`` for 2:2, ``BABBBBAB`` for 2:6, ``ABBAABBA`` for 4:4). When both counts
+are odd the row has an even number of fingers and no order can be symmetric.
+The middle diode finger then sits just left of the centre, and the centroids
+are ``(n_in + n_out) / (2 n_in n_out)`` finger pitches apart, the least that
+the counts allow (a third of a pitch for 3:3).
 
 .. code-block:: python
 
@@ -44,7 +53,7 @@ source and drain on ``S``, and the schematic lists it as a shorted device.
 
    params = MirrorParams(name="tail_mirror", n_in=1, n_out=4, w=2.0, l=1.0)
    drawn = mirror(params)
-   drawn.cell.layout().write("tail_mirror.gds")
+   drawn.write("tail_mirror.gds")
    netlist = mirror_subckt(params)
 
 .. list-table:: Mirror parameters
@@ -58,13 +67,13 @@ source and drain on ``S``, and the schematic lists it as a shorted device.
      - a plain identifier
    * - ``n_in``, ``n_out``
      - diode and output fingers; the drawn ratio is ``n_out / n_in``
-     - whole numbers, at least 1
+     - whole numbers from 1 to 32
    * - ``w``
      - width of each gate stripe, in um (a finger is ``2 w`` wide)
-     - at least 0.42, on the 5 nm grid
+     - 0.42 to 20, on the 5 nm grid
    * - ``l``
      - gate length, in um
-     - at least 0.15 for ``nfet_01v8_lvt``, 0.35 for ``pfet_01v8_lvt``
+     - 0.15 (``nfet_01v8_lvt``) or 0.35 (``pfet_01v8_lvt``) to 20, on the 5 nm grid
    * - ``device``
      - ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``
      -
@@ -87,9 +96,14 @@ source and drain on ``S``, and the schematic lists it as a shorted device.
      - body tap strip (bottom rail)
 
 The source straps are local interconnect from each source column to the source
-rail, all of one length. A free local-interconnect track runs between the
-source rail and the gate row. The pfet mirror is drawn in one n-well that holds
-its n+ body strip.
+rail, all of one length. The gate rail sits one met1 spacing under the source
+rail. The pfet mirror is drawn in one n-well that holds its n+ body strip. A
+dummy stripe shorter than 0.27 um gets a wider head for its poly contact, grown
+by the same whole number of grid steps on both sides, so the head stays
+centred on its stripe at every length on the grid.
+
+The tests draw the mirror at every length on the grid of each device, every
+finger count up to 32, and check the heads, poly spacing and finger order.
 
 .. figure:: images/mirror_1x4.png
 
@@ -98,14 +112,37 @@ its n+ body strip.
 Guard ring
 ----------
 
-``guard_ring(cell, params)`` returns a new cell that holds the given cell,
-flattened, inside a closed ring of contacted taps: p+ substrate taps for
-``kind="p"``, or n+ taps in an n-well for ``kind="n"``. The ring carries licon,
-local interconnect, mcon and met1 all round, and its met1 is labelled with
-``net``. The ring taps the same substrate as the cell's own p+ taps, so a p ring
-must carry the name of the cell's body net. An n ring around a cell that has its
-own n-well fills the ring with well, because two wells closer than 1.27 um break
-nwell.2a, so that ring too must carry the name of the cell's body net.
+``guard_ring(drawn, params)`` takes the ``Drawn`` result of a generator and
+returns a new ``Drawn`` cell that holds the given cell, flattened, inside a
+closed ring of contacted taps: p+ substrate taps for ``kind="p"``, or n+ taps
+in an n-well for ``kind="n"``. The ring carries licon, local interconnect, mcon
+and met1 all round, with as many rows of contacts as its width holds, and its
+met1 is a port named ``net``. The inner cell's ports are kept.
+
+The ring's net follows from what it taps:
+
+* A p ring taps the substrate. Around a cell that ties the substrate itself
+  (an nfet mirror's body ``B``) the ring must be on that net. Around a cell
+  with no substrate tap (a pfet mirror) the ring's net is a new port of the
+  ringed cell, and the netlist writer adds it too.
+* An n ring around a cell with its own n-well fills the ring with well,
+  because two wells closer than 1.27 um break nwell.2a, so the ring must be on
+  the cell's well net. Around a cell with no well, the ring draws its own well
+  and its net is a new port.
+
+A ring on any other net would short two of the cell's nets, and both
+``guard_ring`` and ``mirror_subckt`` refuse it with a ``ValueError`` that names
+the net to use.
+
+.. code-block:: python
+
+   from pecktap.primitives import MirrorParams, RingParams, guard_ring, mirror, mirror_subckt
+
+   params = MirrorParams(name="load", n_in=1, n_out=4, device="pfet_01v8_lvt")
+   ring = RingParams(kind="p", net="VSUB")
+   ringed = guard_ring(mirror(params), ring, name="load_ring")
+   ringed.write("load_ring.gds")
+   netlist = mirror_subckt(params, name="load_ring", ring=ring)   # ports IN OUT S B VSUB
 
 .. list-table:: Guard ring parameters
    :header-rows: 1
@@ -121,10 +158,14 @@ nwell.2a, so that ring too must carry the name of the cell's body net.
      - not empty
    * - ``clearance``
      - from the cell's bounding box to the ring, in um (default 0.6)
-     - at least 0.505, so the implants keep their spacing
+     - 0.505 to 2.0, so the implants keep their spacing
    * - ``width``
      - ring width, in um (default 0.41)
-     - at least 0.41
+     - 0.41 to 2.0
+
+The tests draw a p ring and an n ring at every width and every clearance on
+the grid, check the contact spacing and enclosures, and run the ring check on
+each.
 
 .. figure:: images/mirror_1x4_ring.png
 
@@ -143,14 +184,24 @@ of the ring must lie within 0.5 um, in x and in y, of a licon that sits wholly
 on the ring under local interconnect. Tap shapes that touch only at a corner do
 not close a ring.
 
+Every contact of the ring must also reach one labelled met1 net. The check
+follows the connection from licon through local interconnect and mcon to met1
+and a label on met1's label layer (68/5). The tap itself does not count as a
+connection, so a ring whose local interconnect is split into islands fails
+unless every island reaches the net through its own mcon. Two met1 pieces that
+carry the same label are two nets, and the check fails when the contacts reach
+more than one of them, or when the ring's net carries two different labels.
+
 .. code-block:: console
 
    $ python3 -m pecktap.ring_check build/gds/mirror_1x4_ring.gds mirror_1x4_ring
    ring check: mirror_1x4_ring in build/gds/mirror_1x4_ring.gds, p+ ring
-   ring check: PASS: closed p+ ring with 148 contacts around 1 diffusion shapes
+   ring check: PASS: closed p+ ring on B with 148 contacts around 1 diffusion shapes
 
-It exits with 0 when the ring passes, 1 when it fails, and 2 when it cannot run
-(a missing or unreadable GDS, or no cell of that name).
+A failure gives the position of an offending contact in um and names the nets
+found. The check exits with 0 when the ring passes, 1 when it fails, and 2 when
+it cannot run (a missing or unreadable GDS, no cell of that name, or a crash
+of the check itself).
 
 Test cells
 ----------
@@ -158,7 +209,7 @@ Test cells
 ``signoff/primitives.toml`` signs off the test cells below. Each is extracted
 with resistance and capacitance, because the mirror ratio is a DC figure that
 capacitance alone cannot move. The bench ``benches/mirror.sp`` feeds 10 uA into
-the diode, holds the output at the diode's drain voltage and prints
+each diode finger, holds the output at the diode's drain voltage and prints
 ``ratio_error_pct`` for each cell.
 
 .. list-table::
@@ -174,10 +225,15 @@ the diode, holds the output at the diode's drain voltage and prints
      - the same mirror in pfets, sources and well on the supply
    * - ``mirror_p1x4_ring``
      - the pfet mirror inside an n+ guard ring that shares its well
+   * - ``mirror_p1x4_vsub``
+     - the pfet mirror inside a p+ guard ring on its own net, ``VSUB``
+   * - ``mirror_p2x6_l355``
+     - 2:6 pfet mirror (``BABBBBAB``) at odd grid multiples, w = 1.005 um and
+       l = 0.355 um, the pfet minimum plus one grid step, 10 uA a diode finger
 
 The table gives the figures of ``signoff run signoff/primitives.toml`` on the
-commit that added it, after extraction with resistance and capacitance. The
-specification allows 1% of ratio error at every corner.
+commit that last changed it, after extraction with resistance and capacitance.
+The specification allows 1% of ratio error at every corner.
 
 .. list-table:: Mirror ratio error and area
    :header-rows: 1
@@ -191,22 +247,36 @@ specification allows 1% of ratio error at every corner.
      - 0.204
      - 0.236
      - 0.186
-     - 94.3
+     - 90.9
    * - ``mirror_1x4_ring``
      - 0.204
      - 0.236
      - 0.186
-     - 150.6
+     - 146.7
    * - ``mirror_p1x4``
      - 0.189
      - 0.227
      - 0.162
-     - 95.8
+     - 92.4
    * - ``mirror_p1x4_ring``
      - 0.189
      - 0.227
      - 0.162
-     - 155.5
+     - 151.6
+   * - ``mirror_p1x4_vsub``
+     - 0.189
+     - 0.227
+     - 0.162
+     - 148.6
+   * - ``mirror_p2x6_l355``
+     - 0.189
+     - 0.230
+     - 0.149
+     - 58.1
+
+.. figure:: images/mirror_p2x6_l355.png
+
+   ``mirror_p2x6_l355``: a 2:6 pfet mirror at w = 1.005 um and l = 0.355 um.
 
 On the schematic netlists the same bench gives less than 1e-10 % at tt_27
 (``signoff sim signoff/primitives.toml mirror --corner tt_27 --schematic``), so
