@@ -2,130 +2,170 @@ Design review findings
 ======================
 
 A review of the fine counter's plan, made before any layout was drawn, gave the
-findings below, and each of them changed the plan. Each row gives the finding in short, the test or run
-that covers it, and where it stands. A finding stays open until the part that it
-concerns is built and the named test or run shows it. The open items are also
-rows of ``signoff/pending``, which CI prints on every run.
+findings R1 to R13 below, and each of them changed the plan. A review of the
+first primitives on main gave P1 to P6, and the ring sweep written for P5 found
+P7. Each row gives the case, its severity, the fix (or the reason for none), the
+test or run that covers it, and where it stands. A finding stays open until the
+part that it concerns is built and the named test or run shows it. The open
+items are also rows of ``signoff/pending``, which CI prints on every run.
 
-The figures given as met come from ``signoff run signoff/primitives.toml`` on the
-commit that last changed this table, on an 8-core machine.
+The figures given as met come from ``signoff run signoff/primitives.toml`` and
+``python3 -m pytest tests`` on the commit that last changed this table, on an
+8-core machine. The counts of cases that failed before a fix come from the same
+tests run against the code before that fix.
 
-Findings
---------
+Plan review
+-----------
 
-.. list-table::
+.. list-table:: Findings of the plan review
    :header-rows: 1
-   :widths: 6 34 36 24
+   :widths: 5 7 22 22 22 22
 
    * - Finding
+     - Severity
      - Case
+     - Fix
      - Test or run
      - Status
    * - R1
-     - A plain four-transistor starved inverter is already slower than the
-       75 ps bin limit with its starvers fully on, so the line uses skewed
-       half-starved cells in which only START's edge runs through a starver.
-     - The delay-cell study's schematic bench at tt_27 with the real latch
-       input and wire load.
+     - high
+     - A plain four-transistor starved inverter is already slower than the 75 ps bin limit with its starvers fully on.
+     - The line uses skewed half-starved cells in which only START's edge runs through a starver.
+     - The delay-cell study's schematic bench at tt_27 with the real latch input and wire load.
      - Open, release 2 (``open:study:delay_cell``).
    * - R2
-     - The half-width starver fault moved its bin by only 0.16 to 0.41 LSB in
-       planning runs. The budget is now the fault's own response, at least
-       0.7 LSB at one corner of the DNL row, reached without weakening the
-       design, or the fault is listed as uncaught after three recorded
-       attempts.
+     - high
+     - The half-width starver fault moved its bin by only 0.16 to 0.41 LSB in planning runs, so a fault of the specification could go uncaught.
+     - The budget is the fault's own response, at least 0.7 LSB at one corner of the DNL row, reached without weakening the design. After three recorded attempts that miss it, the fault is listed as uncaught with its best figure.
      - The delay-cell study prints the faulted DNL at all seven corners.
      - Open, release 2 (``open:fault:starver_half_width``).
    * - R3
-     - An nfet-input StrongARM latch does not decide at ss_cold with a tap at
-       0.6 V, so the latch is chosen by its own resolution bench, and its
-       input capacitance counts in the tap load.
+     - high
+     - An nfet-input StrongARM latch does not decide at ss_cold with a tap at 0.6 V.
+     - The latch is chosen by its own resolution bench from a pfet-input sense amplifier and a full-swing master-slave flip-flop, and its input capacitance counts in the tap load.
      - Latch bench at ss_cold with inputs 10 mV and 1 mV from the trip point.
      - Open, release 2 (``open:tdc:latch``).
    * - R4
-     - Short mirrors let the reference current move 10% between 1.1 V and
-       1.3 V, so the reference mirrors are at least 8 um long or cascoded
-       where the headroom allows.
+     - high
+     - Short mirrors let the reference current move 10% between 1.1 V and 1.3 V, against the 3% row.
+     - The reference mirrors are at least 8 um long, or cascoded where the headroom study shows that the cascode works at ss_cold and 1.1 V.
      - Supply sweep bench of the reference at all seven corners.
      - Open, release 1 bias (``open:bias:line_regulation``).
    * - R5
-     - With a DNL sigma of 0.15 LSB the worst of 63 bins over 30 seeds
-       breaks 0.6 LSB, so the budget is 0.12 LSB of sigma and 0.10 LSB for
-       all systematic terms.
+     - high
+     - With a DNL sigma of 0.15 LSB the worst of 63 bins over 30 seeds breaks 0.6 LSB.
+     - The budget is 0.12 LSB of sigma and 0.10 LSB for all systematic terms together.
      - ``make mc SAMPLES=300`` on the line.
      - Open, release 2 (``open:tdc:dnl_mc``, ``open:tdc:mc_target``).
    * - R6
-     - Mirror ratio and pair offset are DC figures that capacitance-only
-       extraction cannot move, so the primitive test cells are extracted
-       with resistance and a lengthened source strap must fail the ratio row.
-     - ``signoff/primitives.toml`` sets ``parasitics = "rc"`` for every test
-       cell. The fault ``mirror_strap_long`` reroutes one source strap of the
-       1:4 mirror about 12 um along the free track under the source rail.
-     - Covered for the mirror: clean ratio error 0.16% to 0.24% at tt_27,
-       ss_cold and ff_hot, and the fault reads 1.19% to 2.85% against the 1%
-       limit. The pair offset row is open (``primitives:spec:pair_offset``).
+     - high
+     - Mirror ratio and pair offset are DC figures that capacitance-only extraction cannot move, so both rows would pass by construction.
+     - Every primitive test cell is extracted with resistance, and a lengthened source strap must fail the ratio row.
+     - ``parasitics = "rc"`` in ``signoff/primitives.toml``, and the fault ``mirror_strap_long``, which reroutes one source strap of each mirror about 12 um along a track that the faulted copy makes for it.
+     - Covered for the mirror. Clean ratio error 0.149% to 0.236% over the six test cells at tt_27, ss_cold and ff_hot, and the fault reads 0.961% to 2.855%, 17 of 18 values past the 1% limit. The pair offset row is open (``primitives:spec:pair_offset``).
    * - R7
-     - Under a layout fault signoff can probe only nets labelled in the top
-       cell, and with resistance extraction only the labelled piece keeps the
-       net's name, so every tap net and every latch clock pin is labelled in
-       the top cell, each clock label at the latch pin.
-     - ``signoff run signoff/tdc.toml --only faults`` prints a DNL figure for
-       ``stop_branch_long``.
+     - high
+     - Under a layout fault signoff can probe only nets labelled in the top cell, and with resistance extraction only the labelled piece keeps the net's name, so every layout fault of the line would be void.
+     - Every tap net and every latch clock pin is labelled in the top cell, each clock label at the latch pin.
+     - ``signoff run signoff/tdc.toml --only faults`` prints a DNL figure for ``stop_branch_long``.
      - Open, release 2 (``open:fault:stop_branch_long``).
    * - R8
-     - A missing guard ring passes DRC and LVS, because the shared taps keep
-       the substrate one node. The project's own ring check on the built GDS
-       passes only when the named cell holds a closed, contacted tap ring
-       around all of its device diffusion.
-     - ``python3 -m pecktap.ring_check`` with its tests in
-       ``tests/test_ring_check.py``, and the fault ``guard_ring_gap``, which
-       opens one side of the test mirror's ring.
-     - Covered for the primitives: the ring check passes the ringed mirror and
-       the fault is caught. The bias fault ``guard_ring_removed`` waits for
-       the reference (``open:fault:guard_ring_removed``).
+     - high
+     - A missing guard ring passes DRC and LVS, because the shared taps keep the substrate one node.
+     - The project's own ring check on the built GDS passes only when the named cell holds a closed tap ring around all of its device diffusion, with every contact wired through li and mcon to one labelled met1 net.
+     - ``python3 -m pecktap.ring_check`` with ``tests/test_ring_check.py``, and the faults ``guard_ring_gap`` (one side of the ring opened) and ``guard_ring_floating`` (the ring's mcon, met1 and port deleted).
+     - Covered for the primitives: the ring check passes the three ringed test cells and catches both faults. The bias fault ``guard_ring_removed`` waits for the reference (``open:fault:guard_ring_removed``).
    * - R9
-     - The literal start-up figure fails a good reference and passes a dead
-       one. The figure is floored at zero, and a reference whose final current
-       is below half the lowest running current reads the window length.
-     - Start-up bench at ss_cold and ff_hot, and the fault
-       ``startup_disabled``.
+     - high
+     - The literal start-up figure fails a good reference and passes a dead one.
+     - The figure is floored at zero, and a reference whose final current is below half the lowest running current over the corners reads the window length.
+     - Start-up bench at ss_cold and ff_hot, and the fault ``startup_disabled``.
      - Open, release 1 bias (``open:bias:startup_settle``).
    * - R10
-     - Halving the output-to-input ratio slows the line, so full scale cannot
-       fail. The tree's ratio is input to output, and halving it doubles every
-       branch current.
-     - The fault ``mirror_ratio_halved`` fails ``spec:full_scale``. The mirror
-       generator already takes the diode fingers (``n_in``) and the output
-       fingers (``n_out``) apart.
+     - high
+     - Halving the output-to-input ratio slows the line, so the full scale row cannot fail under the halved-ratio fault.
+     - The tree's ratio is input to output, and halving it doubles every branch current. The current-lowering case stays as the extra fault ``mirror_ratio_output_halved``.
+     - The fault ``mirror_ratio_halved`` fails ``spec:full_scale``. The mirror generator already takes the diode fingers (``n_in``) and the output fingers (``n_out``) apart.
      - Open, release 1 bias (``open:fault:mirror_ratio_halved``).
    * - R11
-     - The line bench runs 59 times in CI, so its run time sets the CI budget
-       on a machine of 2 cores.
-     - Per-check seconds in ``report.json`` of a full tdc run against the
-       written budget.
-     - Open. The primitives configuration takes about 10 s on an 8-core
-       machine.
+     - medium
+     - The line bench runs 59 times in CI, so its run time sets the CI budget on a machine of 2 cores.
+     - The bench uses a 10 ps print step, starts from the operating point and stops once the last latch has resolved. The budget is written from the measured run time of an rc-extracted 8-slice line.
+     - Per-check seconds in ``report.json`` of a full tdc run against the written budget.
+     - Open. The primitives configuration takes about 15 s and the tests about 65 s on an 8-core machine.
    * - R12
-     - Odd taps fall and even taps rise, so a latch that decides away from
-       VDD/2 makes the real bins alternate while VDD/2 crossings show none of
-       it. A 90 mV trip offset on taps slewing at 9 mV/ps hides 0.31 LSB.
-     - The line bench with tap times corrected by each latch's decision
-       offset, and the transistor-level STOP sweep over bins 1, 2, 62 and 63.
-     - Open, release 2 (``open:case:latch_edge_offsets``). Held for the plan,
-       not simulated: the latch is not drawn yet.
+     - high
+     - Odd taps fall and even taps rise, so a latch that decides away from VDD/2 makes the real bins alternate while VDD/2 crossings show none of it. A 90 mV trip offset on taps slewing at 9 mV/ps hides 0.31 LSB.
+     - Each tap time is corrected by its latch's decision offset for that edge direction, found by a replica latch in the same deck at each corner and for each seed.
+     - The line bench with the correction, and the transistor-level STOP sweep over bins 1, 2, 62 and 63.
+     - Open, release 2 (``open:case:latch_edge_offsets``). Held for the plan, not simulated, because the latch is not drawn yet.
    * - R13
-     - A flip-flop clocked by a running STOP samples again at every edge, so
-       a second clock edge turns a code of 7 into a code of 53 that looks like
-       a new hit.
-     - A fine-counter bench with a running clock over three periods, in which
-       the code and VALID hold after the first sampling edge.
-     - Open, release 2 (``open:case:stop_protocol``). Held for the plan, not
-       simulated: the latch and the STOP gate are not built yet.
+     - high
+     - A flip-flop clocked by a running STOP samples again at every edge, so a second clock edge turns a code of 7 into a code of 53 that looks like a new hit.
+     - A clock gate at the root of the STOP tree passes exactly one STOP pulse after each START rise, and the code and VALID hold until the next START rise.
+     - A fine-counter bench with a running clock over three periods, in which the code and VALID hold after the first sampling edge.
+     - Open, release 2 (``open:case:stop_protocol``). Held for the plan, not simulated, because the latch and the STOP gate are not built yet.
+
+Review of the primitives
+------------------------
+
+.. list-table:: Findings of the review of the mirror, guard ring and ring check
+   :header-rows: 1
+   :widths: 5 7 22 22 22 22
+
+   * - Finding
+     - Severity
+     - Case
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - high
+     - The ring check passed a ring wired to no net. With the ring's mcon, met1 and port deleted it still passed, and so did a ring whose li was split into one island per licon.
+     - The check follows each ring contact through li and mcon to met1 and a label on it, without counting the tap as a connection. Every contact must reach one labelled met1 net that carries one name.
+     - ``tests/test_ring_check.py``: mcon, met1 or label removed, li split into islands, one side's li cut off, two met1 pieces of one name, two names on one net, and the good p and n rings. The fault ``guard_ring_floating`` runs the check on a copy without the ring's mcon, met1 and port.
+     - Fixed. 14 of the new tests failed on the check before the fix, and all 38 pass now. The fault is caught ("reaches no labelled met1 net").
+   * - P2
+     - high
+     - Legal gate lengths drew dummy heads off their stripes. At an odd multiple of 5 nm the head moved 5 nm, which broke poly.4 and poly.8 in Magic's DRC.
+     - A short stripe's head is widened by the same whole number of grid steps on both sides, and a longer stripe's head is the stripe itself.
+     - ``tests/test_sweeps.py`` draws every length on the grid from each device's minimum to 20 um and checks each head's symmetry about its stripe, poly width and poly spacing. The signed-off cell ``mirror_p2x6_l355`` has l = 0.355 um, the pfet minimum plus one grid step.
+     - Fixed. The sweep found 1890 nfet and 1870 pfet lengths off their stripes before the fix and none now, and ``mirror_p2x6_l355`` is clean in KLayout's and Magic's DRC.
+   * - P3
+     - medium
+     - Finger orders were not common-centroid where they could be: ABAB for 2:2, ABABABAB for 4:4, BBABBBAB for 2:6.
+     - The diode fingers are spread over the left half of the row and mirrored, rounding exact halves down and up in turn, so the orders are ABBA, ABBAABBA and BABBBBAB. Where both counts are odd, the centroids are the least possible distance apart.
+     - ``tests/test_primitives.py`` computes both centroids for every ``n_in`` and ``n_out`` up to 8, with the worked case 2:6, reads the drawn order back through li, mcon and the IN and OUT rails, and ``tests/test_sweeps.py`` checks every count up to 32.
+     - Fixed. 13 of the new cases failed before the fix, 3:3 among them, whose centroids were a whole finger apart instead of a third.
+   * - P4
+     - medium
+     - The clean mirror was enlarged for the planted fault. A free li track, used only by ``mirror_strap_long``, cost 0.2 um of height and of every stripe's poly.
+     - The track is removed from the product. The patch lowers the gate rail in the faulted copy to make its own room, then reroutes the strap as before.
+     - ``tests/test_primitives.py`` checks that the gate rail sits one met1 spacing under the source rail, and the fault ``mirror_strap_long`` must still fail ``spec:mirror_ratio``.
+     - Fixed. The gap was 0.34 um before and is 0.14 um now, and ``mirror_1x4`` shrank from 94.3 to 90.9 um2. The fault reads 0.961% to 2.855% over the six cells, 17 of 18 values past 1%.
+   * - P5
+     - medium
+     - Rings wider than about 1.17 um failed the project's own ring check, because they were drawn with one centred row of contacts.
+     - The ring draws as many rows of contacts as its width holds, and widths above 2.0 um are refused.
+     - ``tests/test_sweeps.py`` draws a p and an n ring at every width from 0.41 to 2.0 um and runs the ring check on each. ``tests/test_primitives.py`` counts the rows at 0.41 to 2.0 um and refuses 2.005 um.
+     - Fixed. The sweep found every width from 1.175 um up failing before the fix, and none now.
+   * - P6
+     - low
+     - A p ring around the pfet mirror had to carry the body net's name, so the substrate and the n-well were both B and LVS reported that port B was open. The netlist writer had no port for a ring on a net of its own.
+     - A ring's net is a port of the ringed cell wherever the cell does not already tie what the ring taps. A net that would short two of the cell's nets is refused by ``guard_ring`` and ``mirror_subckt`` alike.
+     - ``tests/test_primitives.py`` checks the ports of four ring and device pairs and five refused nets, and the signed-off cell ``mirror_p1x4_vsub`` puts a p ring on ``VSUB`` around the pfet mirror.
+     - Fixed. ``mirror_p1x4_vsub`` is clean in DRC and LVS and reads 0.162% to 0.227% of ratio error.
+   * - P7
+     - high
+     - Found by the ring sweep written for P5: the side columns of mcon were centred between the corner rows with only the met1 end enclosure, so at some clearances they came 0.18 um from a corner row, under mcon.2's 0.19 um.
+     - The side columns keep one cut spacing from the innermost corner row.
+     - ``tests/test_sweeps.py`` checks licon and mcon spacing and enclosure for a p and an n ring at every clearance from 0.505 to 2.0 um.
+     - Fixed. The sweep found 32 rings with mcon too close before the fix, and none now.
 
 Rules for parts not yet built
 -----------------------------
 
-The last two findings set rules for parts of release 2. They are stated here
+Findings R12 and R13 set rules for parts of release 2. They are stated here
 so that the parts are built to them.
 
 Line bench

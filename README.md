@@ -2,7 +2,7 @@
 
 Pecktap draws the SKY130 layout primitives and blocks of a 64-tap delay-line TDC fine counter, and the bias that sets its bin width, for the time-of-flight channel of a detector group. It is a Python library: every layout is drawn by the project's own code with klayout.db, and every schematic netlist is written from the same parameters by separate code that never reads the layout. No kit PCell or kit macro is used.
 
-The first release holds the layout primitives. Today the library draws an interdigitated current mirror with end dummies and a closed guard ring, and signs off four test cells built from them.
+The first release holds the layout primitives. Today the library draws a common-centroid interdigitated current mirror with end dummies and a closed guard ring, and signs off six test cells built from them. Each generator returns its cell with port objects, from which it draws the labels, so that larger blocks connect to a cell's ports by name.
 
 ## Set-up and build
 
@@ -25,7 +25,7 @@ The specification is locked: `signoff/*.limits.toml` are copies of the locked fi
 
 | configuration | cells | rows |
 |---|---|---|
-| signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4, mirror_p1x4_ring | mirror ratio (pair offset open) |
+| signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4, mirror_p1x4_ring, mirror_p1x4_vsub, mirror_p2x6_l355 | mirror ratio (pair offset open) |
 
 ## Drawing a primitive
 
@@ -40,7 +40,7 @@ print([port.name for port in ringed.ports])
 print(mirror_subckt(params))
 ```
 
-The parameters are described in `doc/primitives.rst`. Bad parameters are refused with a `ValueError` that names the parameter and the limit.
+The parameters are described in `doc/primitives.rst`. Bad parameters are refused with a `ValueError` that names the parameter and the limit, and so is a ring whose net would short two of the cell's nets.
 
 ## Layout of the repository
 
