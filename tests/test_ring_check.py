@@ -193,12 +193,19 @@ def test_gap_in_one_side_fails(tmp_path):
     _assert_fails(layout, tmp_path, "no closed tap ring")
 
 
-def test_ring_without_licon_fails(tmp_path):
+@pytest.mark.parametrize("layers, reason", [
+    (("licon",), "no contacts covered by local interconnect"),
+    (("mcon",), "reaches no labelled met1 net (40 of 40 contacts reach none)"),
+    (("met1",), "reaches no labelled met1 net (40 of 40 contacts reach none)"),
+    (("met1_label", "met1_pin"), "reaches no labelled met1 net (40 of 40 contacts reach none)"),
+])
+def test_ring_missing_a_layer_fails(tmp_path, layers, reason):
     layout, cell = _ring_layout()
-    _clear(layout, cell, "licon")
+    for layer in layers:
+        _clear(layout, cell, layer)
 
-    # run the check
-    _assert_fails(layout, tmp_path, "no contacts covered by local interconnect")
+    # run the check with every other layer in place
+    _assert_fails(layout, tmp_path, reason)
 
 
 def test_licon_not_under_li_fails(tmp_path):
@@ -422,31 +429,6 @@ def test_licon_half_under_li_does_not_count(tmp_path):
 
 
 # follow the ring's contacts to a labelled met1 net
-def test_ring_without_mcon_fails(tmp_path):
-    layout, cell = _ring_layout()
-    _clear(layout, cell, "mcon")
-
-    # run the check
-    _assert_fails(layout, tmp_path, "reaches no labelled met1 net (40 of 40 contacts reach none)")
-
-
-def test_ring_without_met1_fails(tmp_path):
-    layout, cell = _ring_layout()
-    _clear(layout, cell, "met1")
-
-    # run the check with the labels left in place
-    _assert_fails(layout, tmp_path, "reaches no labelled met1 net (40 of 40 contacts reach none)")
-
-
-def test_ring_without_label_fails(tmp_path):
-    layout, cell = _ring_layout()
-    _clear(layout, cell, "met1_label")
-    _clear(layout, cell, "met1_pin")
-
-    # run the check with met1 in place
-    _assert_fails(layout, tmp_path, "reaches no labelled met1 net (40 of 40 contacts reach none)")
-
-
 def test_li_island_per_contact_fails(tmp_path):
     layout, cell = _ring_layout(mcon_sides=("bottom",))
 
