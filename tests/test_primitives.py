@@ -5,7 +5,7 @@ import pytest
 
 from pecktap import tech
 from pecktap.cells import MIRROR_1X4, TEST_CELLS
-from pecktap.layout import Drawn
+from pecktap.layout import Drawn, Port
 from pecktap.ring_check import check
 from pecktap.primitives import (MirrorParams, RingParams, guard_ring, mirror, mirror_devices,
                                 mirror_subckt)
@@ -309,3 +309,29 @@ def test_generators_refuse_the_wrong_parameter_type():
         mirror(RingParams())
     with pytest.raises(TypeError):
         guard_ring(mirror(MIRROR_1X4), MIRROR_1X4)
+
+
+# ports and written cells
+def test_port_refuses_a_layer_without_pins_and_an_empty_box():
+    with pytest.raises(ValueError, match="port X is on li, which carries no pins"):
+        Port("X", "li", (0.0, 0.0, 1.0, 1.0))
+    with pytest.raises(ValueError, match="port X has an empty box"):
+        Port("X", "met1", (1.0, 0.0, 1.0, 1.0))
+
+
+def test_unknown_port_names_the_ports_there_are():
+    drawn = mirror(MIRROR_1X4)
+    assert drawn.port("OUT").layer == "met1"
+    with pytest.raises(KeyError, match="mirror_1x4 has no port VDD; it has IN, OUT, S, B"):
+        drawn.port("VDD")
+
+
+def test_ringed_cell_is_written_as_one_top_cell(tmp_path):
+    ringed = TEST_CELLS["mirror_1x4_ring"][0]()
+
+    # write and read back
+    path = tmp_path / "ring.gds"
+    ringed.write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    assert [cell.name for cell in layout.top_cells()] == ["mirror_1x4_ring"]

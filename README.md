@@ -35,7 +35,7 @@ from pecktap.primitives import MirrorParams, RingParams, guard_ring, mirror, mir
 params = MirrorParams(name="bias_mirror", n_in=1, n_out=4, w=2.0, l=1.0)
 drawn = mirror(params)
 ringed = guard_ring(drawn, RingParams(kind="p", net="B"))
-ringed.cell.layout().write("bias_mirror.gds")
+ringed.write("bias_mirror.gds")
 print([port.name for port in ringed.ports])
 print(mirror_subckt(params))
 ```
