@@ -36,7 +36,7 @@ params = MirrorParams(name="bias_mirror", n_in=1, n_out=4, w=2.0, l=1.0)
 drawn = mirror(params)
 ringed = guard_ring(drawn, RingParams(kind="p", net="B"))
 ringed.write("bias_mirror.gds")
-print([port.name for port in ringed.ports])
+print(ringed.names)            # IN OUT S B: the ring is one more shape of B
 print(mirror_subckt(params))
 ```
 
