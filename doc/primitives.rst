@@ -102,8 +102,10 @@ dummy stripe shorter than 0.27 um gets a wider head for its poly contact, grown
 by the same whole number of grid steps on both sides, so the head stays
 centred on its stripe at every length on the grid.
 
-The tests draw the mirror at every length on the grid of each device, every
-finger count up to 32, and check the heads, poly spacing and finger order.
+The tests draw the mirror of each device at every length and every width on
+the grid, and at every finger count up to 8 of each kind, and check the gates,
+the dummy heads, poly width and spacing, and the spacing and enclosure of every
+contact. They also check the finger order of every count up to 32.
 
 .. figure:: images/mirror_1x4.png
 

@@ -1,5 +1,8 @@
 """Generators over every legal parameter on the grid."""
 
+import multiprocessing
+import os
+
 import klayout.db as db
 import pytest
 
@@ -11,6 +14,9 @@ from pecktap.ring_check import check
 
 NM = 0.001
 
+# each case is drawn on its own, so the sweeps share out over up to four cores
+WORKERS = 4
+
 
 def _region(cell, name):
     layout = cell.layout()
@@ -19,19 +25,30 @@ def _region(cell, name):
     return region
 
 
+def _um(name):
+    return round(tech.rule(name) / NM)
+
+
 def _grid_steps(least, most):
     """Every value on the 5 nm grid from least to most, in um."""
     first, last = round(least / tech.GRID), round(most / tech.GRID)
     return [round(step * tech.GRID, 3) for step in range(first, last + 1)]
 
 
-def _head_faults(params):
-    """What is wrong with the dummy heads and the poly of one mirror, as text."""
+def _mirror_faults(params):
+    """What is wrong with the dummy heads, poly and cuts of one mirror, as text."""
     drawn = mirror(params)
     cell = drawn.cell
-    poly = _region(cell, "poly")
-    gates = sorted((poly & _region(cell, "diff")).each(), key=lambda gate: gate.bbox().left)
+    poly, diff = _region(cell, "poly"), _region(cell, "diff")
+    gates = sorted((poly & diff).each(), key=lambda gate: gate.bbox().left)
     faults = []
+
+    # count the gates and their sizes
+    if len(gates) != 2 * params.fingers + 2:
+        faults.append(f"{len(gates)} gates drawn")
+    if {(gate.bbox().width(), gate.bbox().height()) for gate in gates} != {
+            (round(params.l / NM), round(params.w / NM))}:
+        faults.append("a gate is not w by l")
 
     # mirror each end dummy's poly about its own stripe
     for gate in (gates[0], gates[-1]):
@@ -42,25 +59,67 @@ def _head_faults(params):
             faults.append(f"dummy head at x = {stripe.left * NM:.3f} um is not symmetric about its stripe")
 
     # check poly width, spacing and notches
-    if not poly.width_check(round(tech.rule("poly_width") / NM)).is_empty():
+    if not poly.width_check(_um("poly_width")).is_empty():
         faults.append("poly narrower than poly.1a")
-    if not poly.space_check(round(tech.rule("poly_space") / NM)).is_empty():
+    if not poly.space_check(_um("poly_space")).is_empty():
         faults.append("poly space or notch below poly.2")
+
+    # space the cuts and enclose them in what they join
+    licon, mcon = _region(cell, "licon"), _region(cell, "mcon")
+    for layer, region, space in (("licon", licon, "licon_space"), ("mcon", mcon, "mcon_space")):
+        if not region.space_check(_um(space)).is_empty():
+            faults.append(f"{layer} closer than {tech.rule(space)} um")
+    if not ((licon & diff) - diff.sized(-_um("licon_diff_enclosure"))).is_empty():
+        faults.append("a diffusion licon is less than licon.5a inside diffusion")
+    if not ((licon & poly) - poly.sized(-_um("licon_poly_enclosure"))).is_empty():
+        faults.append("a poly licon is less than licon.8 inside poly")
+    if not (licon - _region(cell, "li")).is_empty():
+        faults.append("a licon is not under li")
+    if not (mcon - _region(cell, "met1").sized(-_um("met1_mcon_enclosure"))).is_empty():
+        faults.append("an mcon is less than met1.4 inside met1")
     return faults
 
 
+def _sweep(cases, faults_of=None):
+    """Draws every (key, params) case in a pool of workers and returns the faults, keyed by the case."""
+    cases = list(cases)
+    workers = min(WORKERS, os.cpu_count() or 1)
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        found = pool.map(faults_of or _mirror_faults, [params for _, params in cases], chunksize=64)
+    return {key: faults for (key, _), faults in zip(cases, found) if faults}
+
+
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
-def test_dummy_heads_hold_at_every_length(device):
+def test_mirror_holds_at_every_length(device):
     lengths = _grid_steps(tech.device(device).min_l, MAX_STRIPE)
     print(f"drawing {len(lengths)} lengths of {device}")
 
     # draw the smallest mirror at each length
-    faults = {}
-    for length in lengths:
-        found = _head_faults(MirrorParams(name="m", n_in=1, n_out=1, w=0.42, l=length, device=device))
-        if found:
-            faults[length] = found
+    faults = _sweep((length, MirrorParams(name="m", n_in=1, n_out=1, w=0.42, l=length, device=device))
+                    for length in lengths)
     assert not faults, f"{len(faults)} lengths fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_mirror_holds_at_every_width(device):
+    model = tech.device(device)
+    widths = _grid_steps(model.min_w, MAX_STRIPE)
+    print(f"drawing {len(widths)} widths of {device}")
+
+    # draw the smallest mirror at each width
+    faults = _sweep((width, MirrorParams(name="m", n_in=1, n_out=1, w=width, l=model.min_l, device=device))
+                    for width in widths)
+    assert not faults, f"{len(faults)} widths fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+
+
+def test_mirror_holds_at_small_finger_counts():
+    counts = [(n_in, n_out) for n_in in range(1, 9) for n_out in range(1, 9)]
+    print(f"drawing {len(counts)} finger counts")
+
+    # draw each count at the nfet minimum
+    faults = _sweep((count, MirrorParams(name="m", n_in=count[0], n_out=count[1], w=0.42, l=0.15))
+                    for count in counts)
+    assert not faults, f"{len(faults)} counts fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
 
 
 def test_patterns_hold_at_every_finger_count():
@@ -80,12 +139,9 @@ def test_patterns_hold_at_every_finger_count():
                 assert gap == total, (n_in, n_out, pattern)
 
 
-def _um(name):
-    return round(tech.rule(name) / NM)
-
-
-def _ring_faults(ring, inner):
+def _ring_faults(case):
     """What is wrong with one guard ring around a small mirror, as text."""
+    ring, inner = case
     drawn = guard_ring(mirror(inner, new_layout()), ring)
     cell = drawn.cell
     faults = []
@@ -128,9 +184,6 @@ def test_guard_rings_hold_at_every_size(field, least, most):
     print(f"drawing {2 * len(values)} rings over {len(values)} values of {field}")
 
     # draw a p and an n ring at each value
-    faults = {}
-    for ring, inner in _ring_cases(values, field):
-        found = _ring_faults(ring, inner)
-        if found:
-            faults[(ring.kind, getattr(ring, field))] = found
+    faults = _sweep((((ring.kind, getattr(ring, field)), (ring, inner))
+                     for ring, inner in _ring_cases(values, field)), _ring_faults)
     assert not faults, f"{len(faults)} rings fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
