@@ -456,32 +456,22 @@ def test_side_li_island_without_mcon_fails(tmp_path):
                   "(11 of 40 contacts reach none)")
 
 
-def test_ring_on_two_nets_of_one_name_fails(tmp_path):
+@pytest.mark.parametrize("upper, reason", [
+    (NET, "the ring contacts reach 2 met1 nets, not one: B from the contact at (-0.205, -0.205) um, "
+          "B from the contact at (-0.205, 0.135) um"),
+    ("VDD", "2 met1 nets, not one: B from the contact at"),
+])
+def test_ring_on_two_nets_fails(tmp_path, upper, reason):
     layout, cell = _ring_layout()
 
-    # cut li and met1 just above the bottom corners, and label the upper piece B too
+    # cut li and met1 just above the bottom corners, and label the upper piece
     for layer in ("li", "met1"):
         for x in (-WIDTH, SIDE):
             _cut(layout, cell, layer, x, 0.0, x + WIDTH, 0.04)
-    _label(layout, cell, NET, SIDE / 2, SIDE + WIDTH / 2)
-
-    # expect two nets, each named B
-    _assert_fails(layout, tmp_path,
-                  "the ring contacts reach 2 met1 nets, not one: B from the contact at (-0.205, -0.205) um, "
-                  "B from the contact at (-0.205, 0.135) um")
-
-
-def test_ring_on_two_names_fails(tmp_path):
-    layout, cell = _ring_layout()
-
-    # cut li and met1 as above, and label the upper piece VDD
-    for layer in ("li", "met1"):
-        for x in (-WIDTH, SIDE):
-            _cut(layout, cell, layer, x, 0.0, x + WIDTH, 0.04)
-    _label(layout, cell, "VDD", SIDE / 2, SIDE + WIDTH / 2)
+    _label(layout, cell, upper, SIDE / 2, SIDE + WIDTH / 2)
 
     # run the check
-    _assert_fails(layout, tmp_path, "2 met1 nets, not one: B from the contact at")
+    _assert_fails(layout, tmp_path, reason)
 
 
 def test_ring_net_with_two_names_fails(tmp_path):
