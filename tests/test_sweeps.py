@@ -35,6 +35,17 @@ def _grid_steps(least, most):
     return [round(step * tech.GRID, 3) for step in range(first, last + 1)]
 
 
+def _cut_faults(cell):
+    """Cut spacing, and mcon enclosure in met1, of any cell, as text."""
+    faults = []
+    for layer, space in (("licon", "licon_space"), ("mcon", "mcon_space")):
+        if not _region(cell, layer).space_check(_um(space)).is_empty():
+            faults.append(f"{layer} closer than {tech.rule(space)} um")
+    if not (_region(cell, "mcon") - _region(cell, "met1").sized(-_um("met1_mcon_enclosure"))).is_empty():
+        faults.append("an mcon is less than met1.4 inside met1")
+    return faults
+
+
 def _mirror_faults(params):
     """What is wrong with the dummy heads, poly and cuts of one mirror, as text."""
     drawn = mirror(params)
@@ -65,18 +76,14 @@ def _mirror_faults(params):
         faults.append("poly space or notch below poly.2")
 
     # space the cuts and enclose them in what they join
-    licon, mcon = _region(cell, "licon"), _region(cell, "mcon")
-    for layer, region, space in (("licon", licon, "licon_space"), ("mcon", mcon, "mcon_space")):
-        if not region.space_check(_um(space)).is_empty():
-            faults.append(f"{layer} closer than {tech.rule(space)} um")
+    faults += _cut_faults(cell)
+    licon = _region(cell, "licon")
     if not ((licon & diff) - diff.sized(-_um("licon_diff_enclosure"))).is_empty():
         faults.append("a diffusion licon is less than licon.5a inside diffusion")
     if not ((licon & poly) - poly.sized(-_um("licon_poly_enclosure"))).is_empty():
         faults.append("a poly licon is less than licon.8 inside poly")
     if not (licon - _region(cell, "li")).is_empty():
         faults.append("a licon is not under li")
-    if not (mcon - _region(cell, "met1").sized(-_um("met1_mcon_enclosure"))).is_empty():
-        faults.append("an mcon is less than met1.4 inside met1")
     return faults
 
 
@@ -144,20 +151,12 @@ def _ring_faults(case):
     ring, inner = case
     drawn = guard_ring(mirror(inner, new_layout()), ring)
     cell = drawn.cell
-    faults = []
 
-    # space the cuts of each layer
-    for layer, space in (("licon", "licon_space"), ("mcon", "mcon_space")):
-        if not _region(cell, layer).space_check(_um(space)).is_empty():
-            faults.append(f"{layer} closer than {tech.rule(space)} um")
-
-    # enclose the ring's cuts in tap, li and met1
-    tap, licon, mcon = _region(cell, "tap"), _region(cell, "licon"), _region(cell, "mcon")
-    ring_licon = licon & tap
-    if not (ring_licon - tap.sized(-_um("licon_diff_enclosure"))).is_empty():
+    # space the cuts, and enclose the ring's licon in tap
+    faults = _cut_faults(cell)
+    tap = _region(cell, "tap")
+    if not ((_region(cell, "licon") & tap) - tap.sized(-_um("licon_diff_enclosure"))).is_empty():
         faults.append("a ring licon is less than licon.5a inside its tap")
-    if not (mcon - _region(cell, "met1").sized(-_um("met1_mcon_enclosure"))).is_empty():
-        faults.append("an mcon is less than met1.4 inside met1")
 
     # run the project's own ring check
     passed, message = check(drawn.layout, cell, ring.kind)
