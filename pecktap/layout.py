@@ -10,7 +10,7 @@ from pecktap.tech import rule
 
 
 # pin and label layers of each layer that can carry a port
-PIN_LAYERS = {"met1": ("met1_pin", "met1_label")}
+PIN_LAYERS = {"met1": ("met1_pin", "met1_label"), "met2": ("met2_pin", "met2_label")}
 
 
 @dataclass(frozen=True)
@@ -39,7 +39,9 @@ class Drawn:
     """A generator's result: the cell, its ports, and the nets of its substrate and well taps.
 
     substrate names the net that the cell ties to the p substrate, and well the
-    net of its n-well, or None where the cell has no such tap. Keep the Drawn
+    net of its n-well, or None where the cell has no such tap. boundary is the
+    box in um at whose edges the cell abuts its neighbours in an array, or None
+    for a cell that is not made to be arrayed. Keep the Drawn
     object while you use its cell: it holds the layout, and klayout.db frees a
     layout's cells with the layout.
     """
@@ -49,6 +51,7 @@ class Drawn:
     layout: db.Layout
     substrate: str = None
     well: str = None
+    boundary: tuple = None
 
     @property
     def names(self):
@@ -114,7 +117,7 @@ class Canvas:
         self.ports.append(port)
         return port
 
-    def finish(self, substrate=None, well=None, inherited=()):
+    def finish(self, substrate=None, well=None, inherited=(), boundary=None):
         """Draws a pin and a label for every new port, and returns the Drawn cell."""
         for port in self.ports:
             pin, text = PIN_LAYERS[port.layer]
@@ -123,7 +126,7 @@ class Canvas:
             self.label(text, port.name, x, y)
             self.label(pin, port.name, x, y)
         ports = tuple(inherited) + tuple(self.ports)
-        return Drawn(self.cell, ports, self.layout, substrate, well)
+        return Drawn(self.cell, ports, self.layout, substrate, well, boundary)
 
     def bbox_um(self):
         box = self.cell.bbox()

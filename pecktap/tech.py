@@ -22,6 +22,10 @@ LAYERS = {
     "met1": (68, 20),
     "met1_label": (68, 5),
     "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
 }
 
 GRID = 0.005
@@ -71,6 +75,15 @@ RULES = {
     "met1_mcon_enclosure": Rule(0.03, "met1.4", "metal 1 overlap of mcon"),
     "met1_mcon_enclosure_end": Rule(0.06, "met1.5", "metal 1 overlap of mcon in one direction"),
     "met1_area": Rule(0.083, "met1.6", "metal 1 area, um2"),
+    "via_size": Rule(0.15, "via.1a_a", "via width"),
+    "via_space": Rule(0.17, "via.2", "via spacing"),
+    "met1_via_enclosure": Rule(0.055, "via.4a", "metal 1 overlap of via"),
+    "met1_via_enclosure_end": Rule(0.085, "via.5a", "metal 1 overlap of via on one of two adjacent sides"),
+    "met2_width": Rule(0.14, "met2.1", "metal 2 width"),
+    "met2_space": Rule(0.14, "met2.2", "metal 2 spacing"),
+    "met2_via_enclosure": Rule(0.055, "m2.4", "metal 2 overlap of via"),
+    "met2_via_enclosure_end": Rule(0.085, "m2.5", "metal 2 overlap of via on one of two adjacent sides"),
+    "met2_area": Rule(0.0676, "m2.6", "metal 2 area, um2"),
     "implant_enclosure": Rule(0.125, "nsd.5a", "select implant overlap of diffusion"),
     "implant_width": Rule(0.38, "nsdm.2", "select implant width"),
     "implant_space": Rule(0.38, "nsdm.1", "select implant spacing"),

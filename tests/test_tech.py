@@ -24,7 +24,7 @@ MAGIC_LAYERS = {
     "nwell": "NWELL", "diff": "DIFF", "tap": "TAP", "poly": "POLY", "licon": "CONT",
     "npc": "NPC", "nsdm": "NSDM", "psdm": "PSDM", "lvtn": "LVTN", "li": "LI",
     "li_label": "LITXT", "mcon": "MCON", "met1": "MET1", "met1_label": "MET1TXT",
-    "met1_pin": "MET1PIN",
+    "met1_pin": "MET1PIN", "via": "VIA1", "met2": "MET2", "met2_label": "MET2TXT", "met2_pin": "MET2PIN",
 }
 
 
