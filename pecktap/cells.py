@@ -1,7 +1,7 @@
 """The test cells that signoff/primitives.toml signs off."""
 
 from pecktap.layout import new_layout
-from pecktap.primitives import MirrorParams, RingParams, guard_ring, mirror, mirror_subckt
+from pecktap.primitives import MirrorParams, PairParams, RingParams, guard_ring, mirror, mirror_subckt, pair, pair_subckt
 
 # 1:4 nfet mirror at about 10 uA a finger (two 2 um stripes, L = 1 um)
 MIRROR_1X4 = MirrorParams(name="mirror_1x4", n_in=1, n_out=4, w=2.0, l=1.0)
@@ -17,6 +17,10 @@ MIRROR_P_SUBSTRATE_RING = RingParams(kind="p", net="VSUB")
 # odd grid multiples: the pfet minimum length plus one step, and w of 201 steps
 MIRROR_P2X6 = MirrorParams(name="mirror_p2x6_l355", n_in=2, n_out=6, w=1.005, l=0.355,
                            device="pfet_01v8_lvt")
+
+# nfet differential pair in one row, and in two rows at the minimum length plus one grid step
+PAIR_ABBA = PairParams(name="pair_abba", fingers=2, w=2.0, l=0.5)
+PAIR_ABBA_BAAB = PairParams(name="pair_abba_baab", fingers=4, w=1.005, l=0.155, pattern="ABBA/BAAB")
 
 
 def _bare(params):
@@ -40,4 +44,6 @@ TEST_CELLS = {
     "mirror_p1x4_ring": _ringed(MIRROR_P1X4, MIRROR_P_RING, "mirror_p1x4_ring"),
     "mirror_p1x4_vsub": _ringed(MIRROR_P1X4, MIRROR_P_SUBSTRATE_RING, "mirror_p1x4_vsub"),
     "mirror_p2x6_l355": _bare(MIRROR_P2X6),
+    "pair_abba": (lambda: pair(PAIR_ABBA, new_layout()), lambda: pair_subckt(PAIR_ABBA)),
+    "pair_abba_baab": (lambda: pair(PAIR_ABBA_BAAB, new_layout()), lambda: pair_subckt(PAIR_ABBA_BAAB)),
 }

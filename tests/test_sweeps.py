@@ -8,7 +8,7 @@ import pytest
 
 from pecktap import tech
 from pecktap.layout import new_layout
-from pecktap.primitives import MirrorParams, RingParams, guard_ring, mirror
+from pecktap.primitives import MirrorParams, PairParams, RingParams, guard_ring, mirror, pair
 from pecktap.primitives.params import MAX_CLEARANCE, MAX_FINGERS, MAX_RING_WIDTH, MAX_STRIPE
 from pecktap.ring_check import check
 
@@ -68,8 +68,13 @@ def _mirror_faults(params):
         flipped = dummy.transformed(db.Trans(db.Trans.M90, stripe.left + stripe.right, 0))
         if not (dummy ^ flipped).is_empty():
             faults.append(f"dummy head at x = {stripe.left * NM:.3f} um is not symmetric about its stripe")
+    return faults + _poly_and_contact_faults(cell)
 
-    # check poly width, spacing and notches
+
+def _poly_and_contact_faults(cell):
+    """Poly width and spacing, and the spacing and enclosure of every contact, as text."""
+    poly, diff = _region(cell, "poly"), _region(cell, "diff")
+    faults = []
     if not poly.width_check(_um("poly_width")).is_empty():
         faults.append("poly narrower than poly.1a")
     if not poly.space_check(_um("poly_space")).is_empty():
@@ -84,6 +89,32 @@ def _mirror_faults(params):
         faults.append("a poly licon is less than licon.8 inside poly")
     if not (licon - _region(cell, "li")).is_empty():
         faults.append("a licon is not under li")
+    return faults
+
+
+def _pair_faults(params):
+    """What is wrong with the poly, cuts, metal and vias of one pair, as text."""
+    drawn = pair(params)
+    cell = drawn.cell
+    faults = _poly_and_contact_faults(cell)
+    gates = _region(cell, "poly") & _region(cell, "diff")
+    if gates.count() != 2 * 2 * params.fingers + 2 * len(params.rows()):
+        faults.append(f"{gates.count()} gates drawn")
+
+    # width and spacing of each wiring layer
+    for layer, width, space in (("li", "li_width", "li_space"), ("met1", "met1_width", "met1_space"),
+                                ("met2", "met2_width", "met2_space")):
+        region = _region(cell, layer)
+        if not region.width_check(_um(width)).is_empty() or not region.space_check(_um(space)).is_empty():
+            faults.append(f"{layer} narrower or closer than {tech.RULES[width].kit_rule} or {tech.RULES[space].kit_rule}")
+
+    # space the vias and enclose them in both metals
+    via = _region(cell, "via")
+    if not via.space_check(_um("via_space")).is_empty():
+        faults.append("via closer than via.2")
+    for layer, side in (("met1", "met1_via_enclosure"), ("met2", "met2_via_enclosure")):
+        if not (via - _region(cell, layer).sized(-_um(side))).is_empty():
+            faults.append(f"a via is less than {tech.RULES[side].kit_rule} inside {layer}")
     return faults
 
 
@@ -117,6 +148,30 @@ def test_mirror_holds_at_every_width(device):
     faults = _sweep((width, MirrorParams(name="m", n_in=1, n_out=1, w=width, l=model.min_l, device=device))
                     for width in widths)
     assert not faults, f"{len(faults)} widths fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+@pytest.mark.parametrize("field", ["l", "w"])
+def test_pair_holds_at_every_length_and_width(device, field):
+    model = tech.device(device)
+    least = model.min_l if field == "l" else model.min_w
+    values = _grid_steps(least, MAX_STRIPE)
+    print(f"drawing {len(values)} two-row pairs of {device} over {field}")
+
+    # draw the smallest two-row pair at each value, the other size at its minimum
+    smallest = {"w": model.min_w, "l": model.min_l}
+    faults = _sweep(((value, PairParams(name="p", fingers=4, pattern="ABBA/BAAB", device=device,
+                                        **{**smallest, field: value})) for value in values), _pair_faults)
+    assert not faults, f"{len(faults)} values fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+
+
+def test_pair_holds_at_small_finger_counts():
+    cases = [(pattern, fingers) for pattern, unit in (("ABBA", 2), ("ABBA/BAAB", 4))
+             for fingers in range(unit, 17, unit)]
+    print(f"drawing {len(cases)} pairs")
+    faults = _sweep(((case, PairParams(name="p", fingers=case[1], pattern=case[0], w=0.42, l=0.15))
+                     for case in cases), _pair_faults)
+    assert not faults, f"{len(faults)} pairs fail: {faults}"
 
 
 def test_mirror_holds_at_small_finger_counts():

@@ -96,6 +96,58 @@ class MirrorParams:
         return "".join("A" if index in diode else "B" for index in range(total))
 
 
+# rows of each pair pattern, in side letters, for k units of the pattern
+PAIR_PATTERNS = {
+    "ABBA": lambda k: ["ABBA" * k],
+    "ABBA/BAAB": lambda k: ["ABBA" * k, "BAAB" * k],
+}
+
+
+@dataclass(frozen=True)
+class PairParams:
+    """A common-centroid pair of two equal sides, A and B, of fingers fingers each.
+
+    Each finger is two gate stripes of width w around its own drain. "ABBA"
+    draws one row, and "ABBA/BAAB" two rows whose second row swaps the sides.
+    """
+
+    name: str
+    fingers: int = 2
+    w: float = 2.0
+    l: float = 0.5
+    pattern: str = "ABBA"
+    device: str = "nfet_01v8_lvt"
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        tech.check_kit(self.kit)
+        model = tech.device(self.device)
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ValueError(f"cell name {self.name!r} must be a plain identifier")
+        if self.pattern not in PAIR_PATTERNS:
+            known = ", ".join(repr(name) for name in PAIR_PATTERNS)
+            raise ValueError(f"unknown pair pattern {self.pattern!r}: use one of {known}")
+        _whole("fingers", self.fingers, most=MAX_FINGERS)
+        if self.fingers % self.unit:
+            need = "an even number" if self.unit == 2 else f"a multiple of {self.unit}"
+            raise ValueError(f"the {self.pattern} pattern needs {need} of fingers on each side, not {self.fingers}")
+        _length("w", self.w, model.min_w, self.device, MAX_STRIPE)
+        _length("l", self.l, model.min_l, self.device, MAX_STRIPE)
+
+    @property
+    def model(self):
+        return tech.device(self.device)
+
+    def rows(self):
+        """Finger order of each row, top row first, in side letters."""
+        return PAIR_PATTERNS[self.pattern](self.fingers // self.unit)
+
+    @property
+    def unit(self):
+        """Fingers of each side in one unit of the pattern: two in each row."""
+        return 2 * len(PAIR_PATTERNS[self.pattern](1))
+
+
 @dataclass(frozen=True)
 class RingParams:
     """A closed tap ring around a cell: 'p' for substrate taps, 'n' for well taps."""
