@@ -61,8 +61,8 @@ Plan review
      - high
      - Mirror ratio and pair offset are DC figures that capacitance-only extraction cannot move, so both rows would pass by construction.
      - Every primitive test cell is extracted with resistance, and a lengthened source strap must fail the ratio row.
-     - ``parasitics = "rc"`` in ``signoff/primitives.toml``, and the fault ``mirror_strap_long``, which reroutes one source strap of each mirror about 12 um along a track that the faulted copy makes for it.
-     - Covered for the mirror. Clean ratio error 0.149% to 0.236% over the six test cells at tt_27, ss_cold and ff_hot, and the fault reads 0.961% to 2.855%, 17 of 18 values past the 1% limit. The pair offset row is open (``primitives:spec:pair_offset``).
+     - ``parasitics = "rc"`` in ``signoff/primitives.toml``, the fault ``mirror_strap_long``, which reroutes one source strap of each mirror about 12 um along a track that the faulted copy makes for it, and the fault ``pair_strap_long``, which reroutes one B-side source strap of each pair's top row about 12 um in li.
+     - Covered. In ``signoff run signoff/primitives.toml``, clean ratio error is 0.149% to 0.236% over the six mirrors and clean offset 1.5 uV to 52.0 uV over the two pairs, at tt_27, ss_cold and ff_hot. ``mirror_strap_long`` reads 0.961% to 2.855%, 17 of 18 values past the 1% limit, and ``pair_strap_long`` reads 511 uV to 2667 uV, all 6 values past the 200 uV limit.
    * - R7
      - high
      - Under a layout fault signoff can probe only nets labelled in the top cell, and with resistance extraction only the labelled piece keeps the net's name, so every layout fault of the line would be void.

@@ -111,6 +111,183 @@ contact. They also check the finger order of every count up to 32.
 
    The 1:4 nfet test mirror ``mirror_1x4`` (w = 2 um, l = 1 um).
 
+Common-centroid pair
+--------------------
+
+``pair(params)`` draws a differential pair of two equal sides, A and B, of one
+device type. Each finger is two gate stripes around its own drain, as in the
+mirror, with a dummy stripe at each end of every row. ``"ABBA"`` draws one row
+of ``fingers / 2`` ABBA units. ``"ABBA/BAAB"`` draws two rows whose second row
+is the first turned through 180 degrees about the centre of the shared body
+strip, with the sides swapped, so that it reads BAAB.
+
+The A fingers take their drains down to ``D1`` and their gates up to ``G1``,
+and the B fingers take their drains up to ``D2`` and their gates down to
+``G2``. Both drain rails sit the same distance from the row, so every drain
+strap on both sides is one li column of one length with one mcon. Each source
+column is strapped in met1 over an mcon at every licon, down to the source
+rail under the row. In the two-row pair the rails of the two rows are joined
+by met2 straps beyond the row ends, three at each end, and each join is the
+other end's image through the centre, so side A's wiring is side B's turned
+through 180 degrees.
+
+.. code-block:: python
+
+   from pecktap.primitives import PairParams, pair, pair_subckt
+
+   params = PairParams(name="input_pair", fingers=4, w=2.0, l=0.5, pattern="ABBA/BAAB")
+   drawn = pair(params)
+   drawn.write("input_pair.gds")
+   netlist = pair_subckt(params)
+
+.. list-table:: Pair parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limits
+   * - ``name``
+     - cell and subcircuit name
+     - a plain identifier
+   * - ``fingers``
+     - fingers of each side
+     - 1 to 32, even for ``"ABBA"`` and a multiple of 4 for ``"ABBA/BAAB"``
+   * - ``w``
+     - width of each gate stripe, in um
+     - 0.42 to 20, on the 5 nm grid
+   * - ``l``
+     - gate length, in um
+     - 0.15 (``nfet_01v8_lvt``) or 0.35 (``pfet_01v8_lvt``) to 20, on the 5 nm grid
+   * - ``pattern``
+     - ``"ABBA"`` or ``"ABBA/BAAB"``
+     -
+   * - ``device``
+     - ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``
+     -
+
+.. list-table:: Pair ports, all labelled on met1
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - ``D1``, ``G1``
+     - drain and gate of side A
+   * - ``D2``, ``G2``
+     - drain and gate of side B
+   * - ``S``
+     - common source and the dummies
+   * - ``B``
+     - body tap strip, shared by both rows
+
+The one-row pair keeps a small systematic offset. The source columns next to
+the end dummies carry one stripe's current where every other column carries
+two, and in ABBA both end fingers belong to side A, so side A's sources sit
+lower. With li source straps this gave 174 uV at tt_27 on ``pair_abba``, and
+the met1 straps bring it to 52 uV. In two rows the ends belong to A in one row
+and to B in the other, and the offset falls to about 1.5 uV, so use
+``"ABBA/BAAB"`` where offset matters.
+
+The tests read the drawn wiring back through poly, licon, li, mcon, met1, via
+and met2 to the labels, stripe by stripe, and compare it with the pattern.
+They check that the drain straps and contact counts are equal on both sides,
+that the one-row pair is mirror-symmetric and the two-row pair is its own
+image through the centre, and they draw the two-row pair at every length and
+every width on the grid for both devices.
+
+.. figure:: images/pair_abba_baab.png
+
+   ``pair_abba_baab``: two rows of nfets at w = 1.005 um and l = 0.155 um,
+   joined in met2 at both ends.
+
+Tiler
+-----
+
+``tiler(unit, rows, columns, dummy, name)`` arrays a unit cell in ``rows`` by
+``columns`` and surrounds the array with a ring of dummy units, so every active
+unit has the same neighbours on all four sides. The unit and the dummy are
+``Drawn`` results with a ``boundary``, the box at whose edges a unit abuts its
+neighbours. Each is drawn once and placed by cell instances at the pitch of
+its boundary.
+
+A unit made for the tiler draws its body tap strips straddling its bottom and
+top boundary edges, with licon and li along the whole edge, so that the strips
+of neighbouring units overlap exactly and every strip is shared. Its nets join
+by abutment: a port shape that reaches the boundary edges touches the
+neighbour's shape of the same name. The tiler labels the unit's ports on the
+active unit at the lower left, draws met1 with a row of mcon over the two
+outermost tap strips, which belong to dummies only, and labels that met1 with
+the unit's substrate net.
+
+.. code-block:: python
+
+   from pecktap.primitives import tiler
+   from pecktap.primitives.capacitor import CapParams, cap_unit, tap_strip
+   from pecktap.layout import new_layout
+
+   params = CapParams(name="decap", w=2.0, l=1.0, rows=2, columns=8)
+   layout = new_layout()
+   strip = tap_strip(params, layout)
+   unit = cap_unit(params, layout, strip=strip)
+   dummy = cap_unit(params, layout, dummy=True, strip=strip)
+   drawn = tiler(unit, params.rows, params.columns, dummy, params.name)
+
+.. list-table:: Tiler parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limits
+   * - ``unit``, ``dummy``
+     - ``Drawn`` cells of one boundary size, in one layout, whose tap strips
+       straddle their bottom and top edges
+     - the unit names its substrate net
+   * - ``rows``, ``columns``
+     - active units along y and x
+     - whole numbers from 1 to 64
+   * - ``name``
+     - cell name
+     - a plain identifier
+
+The tiler refuses a unit or dummy with no boundary, a dummy whose boundary
+differs in size from the unit's, a unit whose tap does not cross its bottom and
+top edges from end to end, and bad counts, each with a ``ValueError`` that
+names the cell and the limit.
+
+Capacitor bank
+~~~~~~~~~~~~~~
+
+``capbank(params)`` draws a bank of nfet_01v8_lvt gate capacitors with the
+tiler, for bias decoupling. Each unit is one gate of ``w`` by ``l``. The gates
+form one plate, ``G``, on a met1 grid that every active unit carries to all
+four of its edges. The source, drain and body form the other plate, ``B``,
+through li columns that run from tap strip to tap strip. The dummy units have
+their gates tied to ``B`` in li and carry no met1, so the ``G`` grid stops at
+the ring. ``capbank_subckt(params)`` writes the active gates and the dummies,
+which LVS drops as shorted devices.
+
+.. list-table:: Capacitor bank parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limits
+   * - ``name``
+     - cell and subcircuit name
+     - a plain identifier
+   * - ``w``, ``l``
+     - gate width and length of each unit, in um
+     - ``w`` 0.42 to 20, ``l`` 0.4 to 20, on the 5 nm grid; below 0.4 um the
+       gate contact's li pad would come closer than li.3 to the source and
+       drain columns
+   * - ``rows``, ``columns``
+     - active units
+     - 1 to 64
+
+.. figure:: images/capbank_4x4.png
+
+   ``capbank_4x4``: 16 active units of w = 2 um and l = 1.005 um in a ring of
+   20 dummy units.
+
 Guard ring
 ----------
 
@@ -212,7 +389,12 @@ Test cells
 with resistance and capacitance, because the mirror ratio is a DC figure that
 capacitance alone cannot move. The bench ``benches/mirror.sp`` feeds 10 uA into
 each diode finger, holds the output at the diode's drain voltage and prints
-``ratio_error_pct`` for each cell.
+``ratio_error_pct`` for each cell. The bench ``benches/pair.sp`` puts each pair
+in a differential stage with 30 kOhm loads, a 20 uA tail and a common-mode
+input of 0.7 V, sweeps the differential input from -10 mV to 10 mV in 5 uV
+steps, and prints ``offset_uv``, the input at which both drain currents are
+equal. The bench ``benches/capbank.sp`` holds the bank's gate at the supply and
+prints ``gate_cap_ff`` from a 1 MHz AC run.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +414,15 @@ each diode finger, holds the output at the diode's drain voltage and prints
    * - ``mirror_p2x6_l355``
      - 2:6 pfet mirror (``BABBBBAB``) at odd grid multiples, w = 1.005 um and
        l = 0.355 um, the pfet minimum plus one grid step, 10 uA a diode finger
+   * - ``pair_abba``
+     - nfet differential pair in one row (ABBA), two 2 um stripes a finger,
+       l = 0.5 um, 10 uA a side
+   * - ``pair_abba_baab``
+     - nfet differential pair in two rows (ABBA over BAAB), four fingers a
+       side at w = 1.005 um and l = 0.155 um, the nfet minimum plus one grid step
+   * - ``capbank_4x4``
+     - 4 x 4 nfet gate capacitor bank drawn with the tiler, w = 2 um and
+       l = 1.005 um a unit, in a ring of 20 dummy units
 
 The table gives the figures of ``signoff run signoff/primitives.toml`` on the
 commit that last changed it, after extraction with resistance and capacitance.
@@ -275,6 +466,41 @@ The specification allows 1% of ratio error at every corner.
      - 0.230
      - 0.149
      - 58.1
+
+.. list-table:: Pair offset and area
+   :header-rows: 1
+
+   * - Cell
+     - tt_27 (uV)
+     - ss_cold (uV)
+     - ff_hot (uV)
+     - Area (um2)
+   * - ``pair_abba``
+     - 51.6
+     - 52.0
+     - 51.4
+     - 55.6
+   * - ``pair_abba_baab``
+     - 1.5
+     - 1.6
+     - 1.5
+     - 77.3
+
+The specification allows 200 uV of offset at every corner. On the schematic
+netlists the offset is below 1e-7 uV, so all of it comes from the extracted
+wiring.
+
+The fault ``pair_strap_long`` reroutes the source strap between the first two
+B fingers of the top row in li, about 12 um the long way round to the source
+rail. It reads 511 uV to 2667 uV over both pairs and the three corners.
+
+The capacitor bank reads 261.8 fF at tt_27, 262.3 fF at ss_cold and 261.6 fF
+at ff_hot (``signoff sim signoff/primitives.toml capbank --corner tt_27``).
+The oxide capacitance of nfet_01v8_lvt, 3.9 eps0 over the kit's toxe of
+4.148 nm, is 8.33 fF/um2, and the 16 active gates of 2 um by 1.005 um give
+267.7 fF, so the extracted figure is 0.978 of the hand figure. The test
+``tests/test_capbank.py`` runs the bench and requires 0.85 to 1.15. The bench
+is not a row of the specification, so ``signoff run`` does not run it.
 
 .. figure:: images/mirror_p2x6_l355.png
 

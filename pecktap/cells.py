@@ -1,7 +1,9 @@
 """The test cells that signoff/primitives.toml signs off."""
 
 from pecktap.layout import new_layout
-from pecktap.primitives import MirrorParams, PairParams, RingParams, guard_ring, mirror, mirror_subckt, pair, pair_subckt
+from pecktap.primitives import (MirrorParams, PairParams, RingParams, capbank, capbank_subckt, guard_ring, mirror,
+                                mirror_subckt, pair, pair_subckt)
+from pecktap.primitives.capacitor import CAPBANK_4X4
 
 # 1:4 nfet mirror at about 10 uA a finger (two 2 um stripes, L = 1 um)
 MIRROR_1X4 = MirrorParams(name="mirror_1x4", n_in=1, n_out=4, w=2.0, l=1.0)
@@ -46,4 +48,5 @@ TEST_CELLS = {
     "mirror_p2x6_l355": _bare(MIRROR_P2X6),
     "pair_abba": (lambda: pair(PAIR_ABBA, new_layout()), lambda: pair_subckt(PAIR_ABBA)),
     "pair_abba_baab": (lambda: pair(PAIR_ABBA_BAAB, new_layout()), lambda: pair_subckt(PAIR_ABBA_BAAB)),
+    "capbank_4x4": (lambda: capbank(CAPBANK_4X4, new_layout()), lambda: capbank_subckt(CAPBANK_4X4)),
 }

@@ -50,6 +50,7 @@ RULES = {
     "poly_width": Rule(0.15, "poly.1a", "poly width"),
     "poly_space": Rule(0.21, "poly.2", "poly spacing"),
     "poly_diff_space": Rule(0.075, "poly.4", "poly spacing to diffusion"),
+    "poly_tap_space": Rule(0.055, "poly.5", "poly spacing to tap"),
     "diff_gate_extension": Rule(0.25, "poly.7", "diffusion overhang of a gate"),
     "gate_endcap": Rule(0.13, "poly.8", "poly overhang of a gate"),
     "licon_size": Rule(0.17, "licon.1", "contact width"),

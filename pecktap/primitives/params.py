@@ -35,6 +35,19 @@ def _length(name, value, least, device_name, most=None):
         raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
 
 
+def _name(name):
+    if not isinstance(name, str) or not name.isidentifier():
+        raise ValueError(f"cell name {name!r} must be a plain identifier")
+
+
+def _cell(name, kit, device):
+    """Checks a cell's name, kit and device, and returns the device."""
+    tech.check_kit(kit)
+    model = tech.device(device)
+    _name(name)
+    return model
+
+
 @dataclass(frozen=True)
 class MirrorParams:
     """An interdigitated mirror of n_in diode fingers and n_out output fingers.
@@ -52,10 +65,7 @@ class MirrorParams:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        tech.check_kit(self.kit)
-        model = tech.device(self.device)
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"cell name {self.name!r} must be a plain identifier")
+        model = _cell(self.name, self.kit, self.device)
         _whole("n_in", self.n_in, most=MAX_FINGERS)
         _whole("n_out", self.n_out, most=MAX_FINGERS)
         _length("w", self.w, model.min_w, self.device, MAX_STRIPE)
@@ -120,10 +130,7 @@ class PairParams:
     kit: str = tech.KIT
 
     def __post_init__(self):
-        tech.check_kit(self.kit)
-        model = tech.device(self.device)
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"cell name {self.name!r} must be a plain identifier")
+        model = _cell(self.name, self.kit, self.device)
         if self.pattern not in PAIR_PATTERNS:
             known = ", ".join(repr(name) for name in PAIR_PATTERNS)
             raise ValueError(f"unknown pair pattern {self.pattern!r}: use one of {known}")

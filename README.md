@@ -2,7 +2,7 @@
 
 Pecktap draws the SKY130 layout primitives and blocks of a 64-tap delay-line TDC fine counter, and the bias that sets its bin width, for the time-of-flight channel of a detector group. It is a Python library: every layout is drawn by the project's own code with klayout.db, and every schematic netlist is written from the same parameters by separate code that never reads the layout. No kit PCell or kit macro is used.
 
-The first release holds the layout primitives. Today the library draws a common-centroid interdigitated current mirror with end dummies and a closed guard ring, and signs off six test cells built from them. Each generator returns its cell with port objects, from which it draws the labels, so that larger blocks connect to a cell's ports by name.
+The first release holds the layout primitives. Today the library draws the four primitives of that release: a common-centroid interdigitated current mirror with end dummies, a common-centroid differential pair in one or two rows, a tiler that arrays a unit cell inside a ring of dummy units with shared body taps, and a closed guard ring. It signs off nine test cells built from them. Each generator returns its cell with port objects, from which it draws the labels, so that larger blocks connect to a cell's ports by name.
 
 ## Set-up and build
 
@@ -25,7 +25,7 @@ The specification is locked: `signoff/*.limits.toml` are copies of the locked fi
 
 | configuration | cells | rows |
 |---|---|---|
-| signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4, mirror_p1x4_ring, mirror_p1x4_vsub, mirror_p2x6_l355 | mirror ratio (pair offset open) |
+| signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4, mirror_p1x4_ring, mirror_p1x4_vsub, mirror_p2x6_l355, pair_abba, pair_abba_baab, capbank_4x4 | mirror ratio, pair offset |
 
 ## Drawing a primitive
 
