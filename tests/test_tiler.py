@@ -17,11 +17,8 @@ from pecktap.primitives.tiler import MAX_TILES, tiler
 
 NM = 0.001
 
-# each case is drawn on its own; CI has 2 cores and the project allows 3 processes
+# each case is drawn on its own, so the sweeps share out over three workers
 WORKERS = 3
-
-# poly.5 in the kit's Magic deck, which tech.RULES does not list
-POLY_TAP_SPACE = tech.rule("poly_tap_space")
 
 SMALL = CapParams(name="cb", w=0.42, l=SHORTEST_GATE, rows=1, columns=1)
 
@@ -87,7 +84,7 @@ def _layout_faults(layers):
     # check poly and its contacts
     fault(poly.width_check(_rule("poly_width")), "poly narrower than poly.1a")
     fault(poly.space_check(_rule("poly_space")), "poly closer than poly.2")
-    fault((poly - gate).separation_check(tap, _nm(POLY_TAP_SPACE)), "poly closer than poly.5 to tap")
+    fault((poly - gate).separation_check(tap, _rule("poly_tap_space")), "poly closer than poly.5 to tap")
     fault(licon.overlapping(_rim(poly, _rule("licon_poly_enclosure"))),
           "a poly licon is less than licon.8 inside poly")
     fault(licon.overlapping(_rim(poly, _rule("licon_poly_enclosure_end"), True)),
