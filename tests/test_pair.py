@@ -7,6 +7,8 @@ from pecktap import tech
 from pecktap.cells import PAIR_ABBA, PAIR_ABBA_BAAB
 from pecktap.primitives import PairParams, pair, pair_devices, pair_subckt
 
+from geometry import region as _region
+
 NM = 0.001
 DRAWN = ["nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "lvtn", "li", "mcon", "met1", "via",
          "met2"]
@@ -14,12 +16,6 @@ DRAWN = ["nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "lvtn",
 
 def _layer(cell, name):
     return cell.layout().layer(*tech.LAYERS[name])
-
-
-def _region(cell, name):
-    region = db.Region(cell.begin_shapes_rec(_layer(cell, name)))
-    region.merge()
-    return region
 
 
 def _netlist(cell):

@@ -10,13 +10,7 @@ from pecktap.ring_check import check
 from pecktap.primitives import (MirrorParams, RingParams, guard_ring, mirror, mirror_devices,
                                 mirror_subckt)
 
-
-def _region(cell, name):
-    number, datatype = tech.LAYERS[name]
-    layout = cell.layout()
-    region = db.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
-    region.merge()
-    return region
+from geometry import region as _region
 
 
 def _labels(cell, name):

@@ -12,27 +12,16 @@ from pecktap.primitives import MirrorParams, PairParams, RingParams, guard_ring,
 from pecktap.primitives.params import MAX_CLEARANCE, MAX_FINGERS, MAX_RING_WIDTH, MAX_STRIPE
 from pecktap.ring_check import check
 
+from geometry import grid_steps as _grid_steps, region as _region
+
 NM = 0.001
 
 # each case is drawn on its own, so the sweeps share out over up to four cores
 WORKERS = 4
 
 
-def _region(cell, name):
-    layout = cell.layout()
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
-    region.merge()
-    return region
-
-
 def _um(name):
     return round(tech.rule(name) / NM)
-
-
-def _grid_steps(least, most):
-    """Every value on the 5 nm grid from least to most, in um."""
-    first, last = round(least / tech.GRID), round(most / tech.GRID)
-    return [round(step * tech.GRID, 3) for step in range(first, last + 1)]
 
 
 def _cut_faults(cell):

@@ -15,6 +15,8 @@ from pecktap.primitives.capacitor import (CAPBANK_4X4, SHORTEST_GATE, CapParams,
 from pecktap.primitives.params import MAX_STRIPE
 from pecktap.primitives.tiler import MAX_TILES, tiler
 
+from geometry import grid_steps as _grid_steps, region as _region
+
 NM = 0.001
 
 # each case is drawn on its own, so the sweeps share out over three workers
@@ -23,25 +25,12 @@ WORKERS = 3
 SMALL = CapParams(name="cb", w=0.42, l=SHORTEST_GATE, rows=1, columns=1)
 
 
-def _region(cell, name):
-    layout = cell.layout()
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
-    region.merge()
-    return region
-
-
 def _nm(value):
     return round(value / NM)
 
 
 def _rule(name):
     return _nm(tech.rule(name))
-
-
-def _grid_steps(least, most):
-    """Every value on the 5 nm grid from least to most, in um."""
-    first, last = round(least / tech.GRID), round(most / tech.GRID)
-    return [round(step * tech.GRID, 3) for step in range(first, last + 1)]
 
 
 def _rim(outer, amount, directional=False):

@@ -54,10 +54,7 @@ def mirror(params, layout=None):
         canvas.rect("met1", left_edge, rail[0], right_edge, rail[1])
     canvas.rect("met1", left_edge, gate_rail[0], side, in_rail[1])
     canvas.rect("met1", snap(width - side), gate_rail[0], right_edge, in_rail[1])
-    row.body_strip(canvas, left_edge, right_edge, body_rail, polarity)
-    if polarity == "p":
-        well = rule("pdiff_nwell_enclosure")
-        canvas.rect("nwell", left_edge - well, body_rail[0] - well, right_edge + well, w + well)
+    row.body_strip(canvas, left_edge, right_edge, body_rail, polarity, w)
 
     # label the ports
     canvas.port("IN", left_edge, in_rail[0], right_edge, in_rail[1])

@@ -38,13 +38,12 @@ def _source_strap(canvas, x, w, rail, top):
     """
     licon_column(canvas, x, 0, w)
     half, mcon = rule("li_width") / 2, rule("mcon_size")
-    bottom, _ = row.column_li(w)
+    bottom, covered = row.column_li(w)
     canvas.rect("li", snap(x - half), bottom, snap(x + half), top)
-    contact_row(canvas, "mcon", bottom, row.column_li(w)[1], snap(x - mcon / 2), mcon, rule("mcon_space"), 0.0,
-                vertical=True)
+    contact_row(canvas, "mcon", bottom, covered, snap(x - mcon / 2), mcon, rule("mcon_space"), 0.0, vertical=True)
     side = rule("met1_mcon_enclosure")
     canvas.rect("met1", snap(x - mcon / 2 - side), rail[1], snap(x + mcon / 2 + side),
-                snap(row.column_li(w)[1] + rule("met1_mcon_enclosure_end")))
+                snap(covered + rule("met1_mcon_enclosure_end")))
 
 
 def _row(layout, name, pattern, params):
@@ -83,10 +82,7 @@ def _row(layout, name, pattern, params):
     # draw the rails and the body strip
     for role in ("S", "DA", "DB", "GA", "GB"):
         canvas.rect("met1", left_edge, rails[role][0], right_edge, rails[role][1])
-    row.body_strip(canvas, left_edge, right_edge, rails["body"], polarity)
-    if polarity == "p":
-        well = rule("pdiff_nwell_enclosure")
-        canvas.rect("nwell", left_edge - well, rails["body"][0] - well, right_edge + well, w + well)
+    row.body_strip(canvas, left_edge, right_edge, rails["body"], polarity, w)
     return canvas.cell, rails, (left_edge, right_edge), width
 
 

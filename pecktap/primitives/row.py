@@ -134,8 +134,9 @@ def tie_dummies(canvas, gates, cols, l, w):
     return link
 
 
-def body_strip(canvas, left, right, rail, polarity):
-    """A contacted tap strip on a rail: p+ substrate taps for nfets, n+ well taps for pfets."""
+def body_strip(canvas, left, right, rail, polarity, w):
+    """A contacted tap strip on a rail under a row w tall: p+ substrate taps for nfets, or for pfets
+    n+ well taps in one n-well with the row."""
     enclosure, licon = rule("implant_enclosure"), rule("licon_size")
     m1_end = rule("met1_mcon_enclosure_end")
     tap_type = "psdm" if polarity == "n" else "nsdm"
@@ -146,3 +147,6 @@ def body_strip(canvas, left, right, rail, polarity):
     canvas.rect("li", left, low, right, low + licon)
     mcon_row(canvas, left + m1_end, right - m1_end, low)
     canvas.rect("met1", left, rail[0], right, rail[1])
+    if polarity == "p":
+        well = rule("pdiff_nwell_enclosure")
+        canvas.rect("nwell", left - well, rail[0] - well, right + well, w + well)
