@@ -1,7 +1,7 @@
 # Pecktap build and sign-off
 
 PYTHON ?= python3
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/bias.toml
 
 .PHONY: all gds netlists cells images check test signoff ring clean
 
@@ -21,7 +21,7 @@ cells: netlists
 # render pictures for the user guide
 images: gds
 	$(PYTHON) scripts/render.py build/gds doc/images mirror_1x4 mirror_1x4_ring mirror_p2x6_l355 \
-		pair_abba pair_abba_baab capbank_4x4
+		pair_abba pair_abba_baab capbank_4x4 res_1p41x3 bias_ref
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -9,9 +9,9 @@ test or run that covers it, and where it stands. A finding stays open until the
 part that it concerns is built and the named test or run shows it. The open
 items are also rows of ``signoff/pending``, which CI prints on every run.
 
-The figures given as met come from ``signoff run signoff/primitives.toml`` and
-``python3 -m pytest tests`` on the commit that last changed this table, on an
-8-core machine. The counts of cases that failed before a fix come from the same
+The figures given as met come from ``signoff run signoff/primitives.toml``,
+``signoff run signoff/bias.toml``, ``python3 scripts/bias_study.py`` and
+``python3 -m pytest tests`` on the commit that last changed this table. The counts of cases that failed before a fix come from the same
 tests run against the code before that fix.
 
 Plan review
@@ -48,9 +48,9 @@ Plan review
    * - R4
      - high
      - Short mirrors let the reference current move 10% between 1.1 V and 1.3 V, against the 3% row.
-     - The reference mirrors are at least 8 um long, or cascoded where the headroom study shows that the cascode works at ss_cold and 1.1 V.
-     - Supply sweep bench of the reference at all seven corners.
-     - Open, release 1 bias (``open:bias:line_regulation``).
+     - The reference mirrors are at least 8 um long, or cascoded where the headroom study shows that the cascode works at ss_cold and 1.1 V. The schematic study showed that 8 um alone leaves 3.17% at ss_cold and 16 um no better, so the pfet mirror is low-voltage cascoded and the resistor-side nfet (8 um long) is cascoded too.
+     - ``python3 scripts/bias_study.py`` sweeps the supply at all seven corners on the schematic, with the saturation margin of every mirror and cascode device at 1.1 V, and benches/supply.sp runs in ``signoff run signoff/bias.toml`` on the extracted reference.
+     - Covered. On the schematic the span is 0.52% to 0.99% and every device is saturated at 1.1 V at every corner (least margin 0.013 V, P4C at ff_hot). Extracted, it is 0.57% to 1.40% (ff_hot) against the 3% row.
    * - R5
      - high
      - With a DNL sigma of 0.15 LSB the worst of 63 bins over 30 seeds breaks 0.6 LSB.
@@ -73,14 +73,14 @@ Plan review
      - high
      - A missing guard ring passes DRC and LVS, because the shared taps keep the substrate one node.
      - The project's own ring check on the built GDS passes only when the named cell holds a closed tap ring around all of its device diffusion, with every contact wired through li and mcon to one labelled met1 net.
-     - ``python3 -m pecktap.ring_check`` with ``tests/test_ring_check.py``, and the faults ``guard_ring_gap`` (one side of the ring opened) and ``guard_ring_floating`` (the ring's mcon, met1 and port deleted).
-     - Covered for the primitives: the ring check passes the three ringed test cells and catches both faults. The bias fault ``guard_ring_removed`` waits for the reference (``open:fault:guard_ring_removed``).
+     - ``python3 -m pecktap.ring_check`` with ``tests/test_ring_check.py``, the faults ``guard_ring_gap`` (one side of the ring opened) and ``guard_ring_floating`` (the ring's mcon, met1 and port deleted), and the bias fault ``guard_ring_removed``, whose command is the ring check on ``bias_ref``.
+     - Covered. The ring check passes the three ringed test cells and ``bias_ref`` ("closed p+ ring on VSS with 1448 contacts around 46 diffusion shapes") and catches both primitive faults. In ``signoff run signoff/bias.toml`` the fault ``guard_ring_removed``, which draws the reference without its ring, is caught: the check exits 1 with "no closed tap ring".
    * - R9
      - high
      - The literal start-up figure fails a good reference and passes a dead one.
      - The figure is floored at zero, and a reference whose final current is below half the lowest running current over the corners reads the window length.
-     - Start-up bench at ss_cold and ff_hot, and the fault ``startup_disabled``.
-     - Open, release 1 bias (``open:bias:startup_settle``).
+     - benches/startup.sp at all seven corners, ``tests/test_bias_benches.py`` on stand-in currents (settling after the ramp, an overshoot, settled before the ramp's end, dead, and just either side of the dead threshold), and the fault ``startup_disabled``.
+     - Covered. In ``signoff run signoff/bias.toml`` the extracted reference settles in 0.90 us to 1.42 us (1.24 us at ss_cold, 1.13 us at ff_hot). ``startup_disabled`` reads 5 us at all seven corners and fails ``spec:startup_settle``.
    * - R10
      - high
      - Halving the output-to-input ratio slows the line, so the full scale row cannot fail under the halved-ratio fault.

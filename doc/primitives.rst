@@ -199,6 +199,54 @@ every width on the grid for both devices.
    ``pair_abba_baab``: two rows of nfets at w = 1.005 um and l = 0.155 um,
    joined in met2 at both ends.
 
+Device row
+----------
+
+``device_row(params)`` draws a row of fingers of one device type on one gate
+net and one source net, whose drains go to up to four nets. ``pattern`` gives
+each finger's drain as a letter, ``A`` for the first net of ``drains``, ``B``
+for the second and so on. A gate net equal to the first drain net makes those
+fingers a diode, joined to the gate rail at the row's right end. The fingers,
+the end dummies and the straps are the mirror's. Under the row lie the source
+rail, the gate rail and the body strip, and above it one drain rail for each
+net, in the order of ``drains``.
+
+Every rail runs from the row's left edge, so a block can stack rows and run
+each rail left to a track of its net, as the reference does. The rails are
+labelled with their nets. A row whose diffusion would reach farther than
+14 um from its body strip (the 15 um latch-up distance less 1 um) takes a
+second body strip above its drain rails.
+
+.. list-table:: ``RowParams``
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Range
+   * - ``pattern``
+     - drain letter of each finger, left to right
+     - 1 to 32 fingers, letters A to D
+   * - ``drains``
+     - drain nets, one rail each
+     - a tuple of 1 to 4 distinct names, each with a finger
+   * - ``gate``, ``source``, ``body``
+     - the row's other nets
+     - the gate may be the first drain net, the source no drain net
+   * - ``w``, ``l``
+     - stripe width and length in um
+     - the device's minimum to 20 um, on the 5 nm grid
+   * - ``device``
+     - ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``
+     -
+
+``row_devices(params, prefix)`` writes the row's device lines, two stripes a
+finger and the two dummies, for a block's netlist. The tests read every
+stripe's gate, source and drain nets back through li, mcon and met1 to the
+labels of four rows, check the second body strip against the latch-up
+distance, and draw a four-net diode row of each device at every length and
+every width on the grid, checking poly, contacts, li, met1 and the tap
+distance.
+
 Tiler
 -----
 
@@ -287,6 +335,112 @@ which LVS drops as shorted devices.
 
    ``capbank_4x4``: 16 active units of w = 2 um and l = 1.005 um in a ring of
    20 dummy units.
+
+Precision resistor
+------------------
+
+``resistor(params)`` draws a ``sky130_fd_pr__res_xhigh_po`` resistor, the
+kit's 2 kOhm/sq p+ poly, as ``stripes`` straight poly stripes of width ``w``
+in series. Each stripe is a body of length ``l`` under the poly resistor marker
+(66/13), with 2.08 um of poly beyond it at each end for the contact. Each
+contact end holds the number of 0.19 um by 2.0 um licon slots that the kit
+allows for the width (one at 0.35 and 0.69 um, two at 1.41 um, four at
+2.85 um and eight at 5.73 um), under li that covers the whole end and 0.08 um
+of the body, as Magic reads it. Neighbouring stripes are joined in li at
+alternate ends, first at the top, so the poly never bends. The two free ends
+are contacted in met1 as ``R0`` and ``R1``. One urpm (79/20), one npc and one
+psdm cover all the stripes, and a p+ tap strip under them, 0.48 um from the
+poly, is the body ``B``. A guard ring around the resistor must be a p ring on
+``B``.
+
+With ``dummies=True`` a dummy stripe of the same size is drawn at each side of
+the array, and an li strap along its outer side ties both of its ends to the
+tap. The extracted dummies are shorted, so LVS drops them.
+
+The gap between stripes is 0.21 um (poly.2), except at w = 0.35 um, where it
+is 0.36 um because the slots of neighbouring stripes face each other along
+their long sides and must keep licon.2c. The cell's boundary lies 0.42 um,
+half of urpm.2, outside everything drawn, so two cells placed edge to edge keep
+the urpm spacing. Poly of another cell must stay 0.48 um from the stripes
+(poly.9), which the boundary also gives.
+
+Magic extracts each stripe as the kit's subcircuit of its width, for example
+``sky130_fd_pr__res_xhigh_po_1p41``, with ``l`` equal to the length of the
+body marker. It takes 0.08 um off each end of the body for the contact and
+adds the 0.16 um back (``l=l+0.16`` in its tech file). ``resistor_subckt``
+writes one such device for each stripe, and the dummies with all three
+terminals on ``B``. Sign-off merges series stripes on both sides before it
+compares lengths.
+
+The shortest body is 0.51 um, because Magic requires the body that is left
+between the contacts to be 0.35 um long (P+ poly.1a). The kit's own minimum of
+0.5 um fails that rule.
+
+.. code-block:: python
+
+   from pecktap.primitives import ResistorParams, resistor, resistor_subckt
+
+   params = ResistorParams(name="ref_res", w=1.41, l=10.0, stripes=4, dummies=True)
+   drawn = resistor(params)
+   drawn.write("ref_res.gds")
+   netlist = resistor_subckt(params)
+
+.. list-table:: Resistor parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Limits
+   * - ``name``
+     - cell and subcircuit name
+     - a plain identifier
+   * - ``w``
+     - stripe width, in um
+     - 0.35, 0.69, 1.41, 2.85 or 5.73, the widths that the kit models
+   * - ``l``
+     - body length of one stripe, in um
+     - 0.51 to 40, on the 5 nm grid
+   * - ``stripes``
+     - stripes in series
+     - 1 to 16
+   * - ``dummies``
+     - a dummy stripe at each side, tied to ``B``
+     - ``True`` or ``False``
+   * - ``kit``
+     - process kit
+     - ``sky130A`` only
+
+.. list-table:: Resistor ports, all labelled on met1
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - ``R0``
+     - bottom end of the first stripe
+   * - ``R1``
+     - free end of the last stripe, at the top for an odd number of stripes
+       and at the bottom for an even number
+   * - ``B``
+     - body tap strip under the stripes, and the dummies
+
+At tt each stripe is ``2000 (l - 0.0592) / (w - 0.056)`` Ohm of body and two
+heads of ``188.2 / (w - 0.056 + 1.41)`` Ohm, from the kit's model. For
+``res_1p41x3`` that gives 5964.5 Ohm a stripe and 17893.6 Ohm in all, and
+ngspice gives 17893.2 Ohm for its schematic netlist at tt_27. The extracted
+li joins add about 60 Ohm each.
+
+The tests draw every width at every tenth length on the grid from 0.51 um to
+40 um, at both ends and at odd grid multiples, and every stripe count from 1
+to 16 with and without dummies. They check the stripes, body markers, slots,
+implants, tap, li, mcon and met1 against the rules in ``pecktap/tech.py``,
+read the wiring back to confirm that ``R0`` and ``R1`` meet every stripe once
+in series and the dummies reach only ``B``, and compare the simulated
+resistance of ``res_1p41x3`` with the hand figure within 2%.
+
+.. figure:: images/res_1p41x3.png
+
+   ``res_1p41x3``: three stripes of w = 1.41 um and l = 4.005 um in series,
+   with a dummy at each side.
 
 Guard ring
 ----------
@@ -423,6 +577,12 @@ prints ``gate_cap_ff`` from a 1 MHz AC run.
    * - ``capbank_4x4``
      - 4 x 4 nfet gate capacitor bank drawn with the tiler, w = 2 um and
        l = 1.005 um a unit, in a ring of 20 dummy units
+   * - ``res_1p41x3``
+     - res_xhigh_po, three stripes of w = 1.41 um in series at
+       l = 4.005 um, an odd grid multiple, with a dummy at each side
+   * - ``res_0p35_l051``
+     - res_xhigh_po, one stripe at the narrowest width and the shortest body,
+       w = 0.35 um and l = 0.51 um, without dummies
 
 The table gives the figures of ``signoff run signoff/primitives.toml`` on the
 commit that last changed it, after extraction with resistance and capacitance.

@@ -4,13 +4,16 @@ import argparse
 import pathlib
 import sys
 
+from pecktap.blocks import BLOCK_CELLS
 from pecktap.cells import TEST_CELLS
+
+CELLS = {**TEST_CELLS, **BLOCK_CELLS}
 
 
 def write_gds(folder, names):
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
-        drawn = TEST_CELLS[name][0]()
+        drawn = CELLS[name][0]()
         if drawn.cell.name != name:
             raise RuntimeError(f"the builder of {name} drew a cell named {drawn.cell.name}")
         path = folder / f"{name}.gds"
@@ -22,7 +25,7 @@ def write_netlists(folder, names):
     folder.mkdir(parents=True, exist_ok=True)
     for name in names:
         path = folder / f"{name}.spice"
-        path.write_text(TEST_CELLS[name][1]())
+        path.write_text(CELLS[name][1]())
         print(f"wrote {path}")
 
 
@@ -32,10 +35,10 @@ def main(argv=None):
     parser.add_argument("folder", type=pathlib.Path)
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     args = parser.parse_args(argv)
-    unknown = [name for name in args.cells if name not in TEST_CELLS]
+    unknown = [name for name in args.cells if name not in CELLS]
     if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(TEST_CELLS)}")
-    names = args.cells or list(TEST_CELLS)
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
+    names = args.cells or list(CELLS)
     if args.view == "gds":
         write_gds(args.folder, names)
     else:

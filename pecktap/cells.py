@@ -1,9 +1,10 @@
 """The test cells that signoff/primitives.toml signs off."""
 
 from pecktap.layout import new_layout
-from pecktap.primitives import (MirrorParams, PairParams, RingParams, capbank, capbank_subckt, guard_ring, mirror,
-                                mirror_subckt, pair, pair_subckt)
+from pecktap.primitives import (MirrorParams, PairParams, ResistorParams, RingParams, capbank, capbank_subckt,
+                                guard_ring, mirror, mirror_subckt, pair, pair_subckt, resistor, resistor_subckt)
 from pecktap.primitives.capacitor import CAPBANK_4X4
+from pecktap.primitives.params import SHORTEST_RESISTOR
 
 # 1:4 nfet mirror at about 10 uA a finger (two 2 um stripes, L = 1 um)
 MIRROR_1X4 = MirrorParams(name="mirror_1x4", n_in=1, n_out=4, w=2.0, l=1.0)
@@ -23,6 +24,12 @@ MIRROR_P2X6 = MirrorParams(name="mirror_p2x6_l355", n_in=2, n_out=6, w=1.005, l=
 # nfet differential pair in one row, and in two rows at the minimum length plus one grid step
 PAIR_ABBA = PairParams(name="pair_abba", fingers=2, w=2.0, l=0.5)
 PAIR_ABBA_BAAB = PairParams(name="pair_abba_baab", fingers=4, w=1.005, l=0.155, pattern="ABBA/BAAB")
+
+# res_xhigh_po of about 18 kOhm in three stripes with dummies, at an odd grid multiple of l
+RES_1P41X3 = ResistorParams(name="res_1p41x3", w=1.41, l=4.005, stripes=3, dummies=True)
+
+# the narrowest and shortest stripe, alone
+RES_0P35_L051 = ResistorParams(name="res_0p35_l051", w=0.35, l=SHORTEST_RESISTOR, stripes=1, dummies=False)
 
 
 def _bare(params):
@@ -49,4 +56,6 @@ TEST_CELLS = {
     "pair_abba": (lambda: pair(PAIR_ABBA, new_layout()), lambda: pair_subckt(PAIR_ABBA)),
     "pair_abba_baab": (lambda: pair(PAIR_ABBA_BAAB, new_layout()), lambda: pair_subckt(PAIR_ABBA_BAAB)),
     "capbank_4x4": (lambda: capbank(CAPBANK_4X4, new_layout()), lambda: capbank_subckt(CAPBANK_4X4)),
+    "res_1p41x3": (lambda: resistor(RES_1P41X3, new_layout()), lambda: resistor_subckt(RES_1P41X3)),
+    "res_0p35_l051": (lambda: resistor(RES_0P35_L051, new_layout()), lambda: resistor_subckt(RES_0P35_L051)),
 }

@@ -13,6 +13,8 @@ LAYERS = {
     "poly": (66, 20),
     "licon": (66, 44),
     "npc": (95, 20),
+    "urpm": (79, 20),
+    "poly_res": (66, 13),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -93,6 +95,19 @@ RULES = {
     "lvtn_space": Rule(0.38, "lvtn.2", "lvtn spacing"),
     "nwell_width": Rule(0.84, "nwell.1", "n-well width"),
     "latchup_tap_distance": Rule(15.0, "LU.2", "diffusion distance to a tap of its well"),
+    "res_width": Rule(0.35, "P+ poly.1a", "precision resistor body width and length"),
+    "res_space": Rule(0.21, "poly.2", "spacing between precision resistors"),
+    "res_poly_space": Rule(0.48, "poly.9", "precision resistor spacing to other poly"),
+    "res_diff_space": Rule(0.48, "poly.9", "precision resistor spacing to diffusion and tap"),
+    "res_contact_width": Rule(0.19, "licon.1b", "width of a poly resistor contact slot"),
+    "res_contact_length": Rule(2.0, "licon.1c", "length of a poly resistor contact slot"),
+    "res_contact_space": Rule(0.52, "licon.2c", "slot spacing side by side as Magic writes it, over 0.51"),
+    "res_contact_extension": Rule(2.16, "licon.1c + li.5", "poly resistor contact extension beyond the body"),
+    "urpm_width": Rule(1.27, "urpm.1a", "urpm width"),
+    "urpm_space": Rule(0.84, "urpm.2", "urpm spacing"),
+    "urpm_enclosure": Rule(0.20, "rpm.3", "urpm overlap of the resistor poly"),
+    "res_psdm_enclosure": Rule(0.11, "rpm.4", "psdm overlap of the resistor poly"),
+    "res_npc_enclosure": Rule(0.095, "rpm.5", "npc overlap of the resistor poly"),
 }
 
 
@@ -110,6 +125,10 @@ DEVICES = {
 }
 
 
+# widths of res_xhigh_po that the kit models, in um
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
 def rule(name):
     return RULES[name].value
 
@@ -124,6 +143,14 @@ def device(name):
         known = ", ".join(sorted(DEVICES))
         raise ValueError(f"unknown device {name!r}: use one of {known}")
     return DEVICES[name]
+
+
+def xhigh_po_model(w):
+    """The kit's subcircuit of res_xhigh_po at one of its widths."""
+    if not any(abs(w - known) < 1e-9 for known in XHIGH_PO_WIDTHS):
+        known = ", ".join(f"{width:g}" for width in XHIGH_PO_WIDTHS)
+        raise ValueError(f"w = {w} um is not a width that the kit models for res_xhigh_po: use one of {known}")
+    return f"sky130_fd_pr__res_xhigh_po_{w:.2f}".replace(".", "p")
 
 
 def snap(value):

@@ -4,18 +4,18 @@ import klayout.db as db
 import pytest
 
 from pecktap import build
-from pecktap.cells import TEST_CELLS
+from pecktap.build import CELLS
 
 
 def test_build_writes_every_cell(tmp_path, capsys):
     assert build.main(["gds", str(tmp_path / "gds")]) == 0
     assert build.main(["netlists", str(tmp_path / "cells")]) == 0
-    for name in TEST_CELLS:
+    for name in CELLS:
         layout = db.Layout()
         layout.read(str(tmp_path / "gds" / f"{name}.gds"))
         assert layout.cell(name) is not None
         assert f".subckt {name} " in (tmp_path / "cells" / f"{name}.spice").read_text()
-    assert capsys.readouterr().out.count("wrote ") == 2 * len(TEST_CELLS)
+    assert capsys.readouterr().out.count("wrote ") == 2 * len(CELLS)
 
 
 def test_build_takes_named_cells(tmp_path):

@@ -9,6 +9,7 @@ import pytest
 from pecktap import tech
 from pecktap.layout import new_layout
 from pecktap.primitives import MirrorParams, PairParams, RingParams, guard_ring, mirror, pair
+from pecktap.primitives.device_row import LATCHUP_MARGIN, RowParams, device_row
 from pecktap.primitives.params import MAX_CLEARANCE, MAX_FINGERS, MAX_RING_WIDTH, MAX_STRIPE
 from pecktap.ring_check import check
 
@@ -104,6 +105,26 @@ def _pair_faults(params):
     for layer, side in (("met1", "met1_via_enclosure"), ("met2", "met2_via_enclosure")):
         if not (via - _region(cell, layer).sized(-_um(side))).is_empty():
             faults.append(f"a via is less than {tech.RULES[side].kit_rule} inside {layer}")
+    return faults
+
+
+def _row_faults(params):
+    """What is wrong with the poly, cuts, metal and body taps of one device row, as text."""
+    drawn = device_row(params)
+    cell = drawn.cell
+    faults = _poly_and_contact_faults(cell)
+    gates = _region(cell, "poly") & _region(cell, "diff")
+    if gates.count() != 2 * len(params.pattern) + 2:
+        faults.append(f"{gates.count()} gates drawn")
+    for layer, width, space in (("li", "li_width", "li_space"), ("met1", "met1_width", "met1_space")):
+        region = _region(cell, layer)
+        if not region.width_check(_um(width)).is_empty() or not region.space_check(_um(space)).is_empty():
+            faults.append(f"{layer} narrower or closer than {tech.RULES[width].kit_rule} or {tech.RULES[space].kit_rule}")
+
+    # keep every diffusion point within the latch-up distance of a body tap
+    reach = _um("latchup_tap_distance") - round(LATCHUP_MARGIN / NM)
+    if not (_region(cell, "diff") - _region(cell, "tap").sized(reach)).is_empty():
+        faults.append("diffusion beyond the latch-up distance of a tap")
     return faults
 
 
@@ -230,3 +251,19 @@ def test_guard_rings_hold_at_every_size(field, least, most):
     faults = _sweep((((ring.kind, getattr(ring, field)), (ring, inner))
                      for ring, inner in _ring_cases(values, field)), _ring_faults)
     assert not faults, f"{len(faults)} rings fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+@pytest.mark.parametrize("field", ["l", "w"])
+def test_device_row_holds_at_every_length_and_width(device, field):
+    model = tech.device(device)
+    least = model.min_l if field == "l" else model.min_w
+    values = _grid_steps(least, MAX_STRIPE)
+    print(f"drawing {len(values)} device rows of {device} over {field}")
+
+    # draw a diode row with four drain rails at each value, the other size at its minimum
+    smallest = {"w": model.min_w, "l": model.min_l}
+    faults = _sweep(((value, RowParams(name="r", pattern="CABD", drains=("D1", "D2", "D3", "D4"), gate="D1",
+                                       source="S", body="B", device=device, **{**smallest, field: value}))
+                     for value in values), _row_faults)
+    assert not faults, f"{len(faults)} values fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"

@@ -13,16 +13,23 @@ MAGIC = KIT_TECH / "magic" / "sky130A.tech"
 KLAYOUT = KIT_TECH / "klayout" / "drc" / "sky130A_mr.drc"
 
 # Rules that no DRC statement names: Magic draws these layers itself when it
-# writes GDS, so the value is the grow of that layer in its cifoutput section
+# writes GDS, so the value is the last number of a statement in the layer's
+# cifoutput section, a grow or the size, border and spacing of its slots
 GENERATED = {
     "licon.15": ("layer NPC pc", "grow 100"),
     "lvtn.4b": ("layer LVTN", "grow 180"),
+    "rpm.3": ("layer URPM", "bloat-all uhrpoly xpc grow 200"),
+    "rpm.4": ("or xhrpoly,uhrpoly,xpc", "grow 110"),
+    "rpm.5": ("layer NPC xpc,xhrpoly,uhrpoly", "grow 95"),
+    "licon.1b": ("layer CONT xpc", "slots 80 190"),
+    "licon.2c": ("layer CONT xpc", "slots 80 190 520"),
+    "licon.1c": ("layer CONT xpc", "slots 80 190 520 80 2000"),
 }
 
 # Magic's names for the layers as it reads GDS
 MAGIC_LAYERS = {
     "nwell": "NWELL", "diff": "DIFF", "tap": "TAP", "poly": "POLY", "licon": "CONT",
-    "npc": "NPC", "nsdm": "NSDM", "psdm": "PSDM", "lvtn": "LVTN", "li": "LI",
+    "npc": "NPC", "urpm": "URPM", "poly_res": "POLYRES", "nsdm": "NSDM", "psdm": "PSDM", "lvtn": "LVTN", "li": "LI",
     "li_label": "LITXT", "mcon": "MCON", "met1": "MET1", "met1_label": "MET1TXT",
     "met1_pin": "MET1PIN", "via": "VIA1", "met2": "MET2", "met2_label": "MET2TXT", "met2_pin": "MET2PIN",
 }
@@ -53,11 +60,11 @@ def _stated(rule):
 def test_rule_value_is_the_kits(key):
     rule = tech.RULES[key]
     if rule.kit_rule in GENERATED:
-        layer, grow = GENERATED[rule.kit_rule]
-        text = MAGIC.read_text()
+        layer, statement = GENERATED[rule.kit_rule]
+        text = " ".join(re.sub(r"#.*", "", MAGIC.read_text()).split())
         start = text.index(layer)
-        assert grow in text[start:start + 200]
-        assert float(grow.split()[1]) / 1000 == pytest.approx(rule.value)
+        assert statement in text[start:start + 200]
+        assert float(statement.split()[-1]) / 1000 == pytest.approx(rule.value)
         return
     values = _stated(rule)
     assert values, f"{rule.kit_rule} is named nowhere in the kit's Magic tech file or KLayout deck"
@@ -74,6 +81,20 @@ def test_layers_are_the_kits():
     assert set(MAGIC_LAYERS) == set(tech.LAYERS)
     for name, magic_name in MAGIC_LAYERS.items():
         assert tech.LAYERS[name] in stated[magic_name], name
+
+
+def test_resistor_widths_are_the_kits():
+    models = (KIT_TECH / "combined" / "rescap" / "sky130_fd_pr__model__res.model.spice").read_text()
+    magic = " ".join(MAGIC.read_text().replace("\\\n", " ").split())
+    for w in tech.XHIGH_PO_WIDTHS:
+        name = tech.xhigh_po_model(w)
+        assert re.search(rf"^\.subckt {name} r0 r1 sub .*\n.* w={w:.2f} ", models, re.MULTILINE), name
+
+        # Magic extracts that subcircuit from uhrpoly of this width
+        assert f"device rsubcircuit {name} uhrpoly xpc nwell,pwell,space/w error w>{w - 0.01:.2f} w<{w + 0.01:.2f}" \
+            in magic, name
+    with pytest.raises(ValueError, match="not a width that the kit models"):
+        tech.xhigh_po_model(1.0)
 
 
 def test_devices_and_grid():

@@ -14,6 +14,14 @@ MAX_FINGERS = 32
 MAX_RING_WIDTH = 2.0
 MAX_CLEARANCE = 2.0
 
+# longest resistor stripe, in um, and most stripes in series
+MAX_RESISTOR_LENGTH = 40.0
+MAX_STRIPES = 16
+
+# Magic takes li.5 (0.08 um) off each end of the body for the contact, and what
+# is left must still meet the 0.35 um resistor width
+SHORTEST_RESISTOR = tech.snap(tech.rule("res_width") + 2 * tech.rule("li_licon_enclosure_end"))
+
 
 def _whole(name, value, least=1, most=None):
     if isinstance(value, bool) or not isinstance(value, int):
@@ -202,3 +210,30 @@ class RingParams:
         if self.net in ports:
             raise ValueError(f"ring net {self.net} is already a port of {cell}, which the ring would short")
         return True
+
+
+@dataclass(frozen=True)
+class ResistorParams:
+    """stripes res_xhigh_po stripes of width w and body length l in series, with an optional dummy at each side."""
+
+    name: str
+    w: float = 1.41
+    l: float = 4.0
+    stripes: int = 1
+    dummies: bool = True
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        tech.check_kit(self.kit)
+        _name(self.name)
+        if isinstance(self.w, bool) or not isinstance(self.w, (int, float)):
+            raise ValueError(f"w must be a width in um, not {self.w!r}")
+        tech.xhigh_po_model(self.w)
+        _length("l", self.l, SHORTEST_RESISTOR, "sky130_fd_pr__res_xhigh_po", MAX_RESISTOR_LENGTH)
+        _whole("stripes", self.stripes, most=MAX_STRIPES)
+        if not isinstance(self.dummies, bool):
+            raise ValueError(f"dummies must be True or False, not {self.dummies!r}")
+
+    @property
+    def model(self):
+        return tech.xhigh_po_model(self.w)

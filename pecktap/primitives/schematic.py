@@ -1,6 +1,6 @@
 """SPICE subcircuits written from the primitives' parameters."""
 
-from pecktap.primitives.params import MirrorParams, PairParams
+from pecktap.primitives.params import MirrorParams, PairParams, ResistorParams
 
 
 def _device(name, drain, gate, source, body, params):
@@ -71,3 +71,24 @@ def pair_subckt(params, name=None):
     about = (f"{params.device} common-centroid pair, {params.pattern}, {params.fingers} fingers a side,"
              f" w={params.w:g} l={params.l:g} for each of two stripes a finger")
     return subckt(name, ["D1", "D2", "G1", "G2", "S", "B"], about, pair_devices(params))
+
+
+def resistor_devices(params):
+    """Device lines of the resistor, one for each stripe from R0 to R1, then the dummies on B."""
+    if not isinstance(params, ResistorParams):
+        raise TypeError("resistor_devices() takes ResistorParams")
+    nets = ["R0"] + [f"N{index}" for index in range(1, params.stripes)] + ["R1"]
+    lines = [f"XR{index + 1} {nets[index]} {nets[index + 1]} B {params.model} l={params.l:g}"
+             for index in range(params.stripes)]
+    if params.dummies:
+        lines += [f"XDUMMY_{side} B B B {params.model} l={params.l:g}" for side in "LR"]
+    return lines
+
+
+def resistor_subckt(params, name=None):
+    """The resistor as a subcircuit with ports R0 R1 B."""
+    name = name or params.name
+    stripes = f"{params.stripes} stripes in series" if params.stripes > 1 else "one stripe"
+    dummies = ", with a dummy stripe at each side" if params.dummies else ""
+    about = f"res_xhigh_po, {stripes} of w={params.w:g} l={params.l:g}{dummies}"
+    return subckt(name, ["R0", "R1", "B"], about, resistor_devices(params))

@@ -1,0 +1,124 @@
+"""Constant-gm reference block."""
+
+import klayout.db as db
+import pytest
+
+from pecktap import tech
+from pecktap.blocks import BIAS_REF, ReferenceParams, reference, reference_subckt
+from pecktap.blocks.reference import NETS, PORTS, reference_devices
+from pecktap.primitives.params import ResistorParams, RingParams
+from pecktap.ring_check import check
+
+LABELLED = ("met1", "met2")
+
+# port names of the resistor and the bank, and the block nets they are on
+ALIASES = {"R0": "S2", "R1": "VSS", "B": "VSS", "G": "VBN"}
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    print("drawing the reference")
+    return reference(BIAS_REF)
+
+
+def _nets(drawn):
+    """Label names on each net of the drawn wiring, from diffusion and poly up to met2."""
+    layout, cell = drawn.layout, drawn.cell
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layer = lambda name: layout.layer(*tech.LAYERS[name])
+    layers = {name: l2n.make_polygon_layer(layer(name), name)
+              for name in ("diff", "tap", "poly", "poly_res", "licon", "li", "mcon", "met1", "via", "met2")}
+
+    # a resistor's body is no wire
+    layers["poly"] = layers["poly"] - layers["poly_res"]
+    l2n.register(layers["poly"], "wire_poly")
+    sd = layers["diff"] - layers["poly"]
+    l2n.register(sd, "sd")
+    labels = {name: l2n.make_text_layer(layer(name + "_label"), name + "_label") for name in LABELLED}
+    for name in ("poly", "licon", "li", "mcon", "met1", "via", "met2", "tap"):
+        l2n.connect(layers[name])
+    l2n.connect(sd)
+    for lower, upper in (("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"),
+                         ("via", "met2"), ("tap", "licon")):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(sd, layers["licon"])
+    for name in LABELLED:
+        l2n.connect(layers[name], labels[name])
+    l2n.extract_netlist()
+
+    # collect the label texts that land on each net
+    found = {}
+    for name in LABELLED:
+        shapes = db.Shapes()
+        shapes.insert(db.Texts(cell.begin_shapes_rec(layer(name + "_label"))))
+        for text in shapes.each():
+            point = text.text.trans.disp
+            net = l2n.probe_net(layers[name], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
+            assert net is not None, f"label {text.text.string} on {name} lies on no {name}"
+            found.setdefault(net.cluster_id, set()).add(ALIASES.get(text.text.string, text.text.string))
+    return found
+
+
+def test_every_name_is_one_net_and_every_net_one_name(drawn):
+    nets = _nets(drawn)
+    shorted = [names for names in nets.values() if len(names) > 1]
+    assert not shorted, f"labels shorted together: {shorted}"
+    pieces = {}
+    for names in nets.values():
+        for name in names:
+            pieces[name] = pieces.get(name, 0) + 1
+    # the guard ring meets the core's VSS only through the substrate, which this read-back leaves out
+    assert pieces.pop("VSS") == 2
+    opens = {name: count for name, count in pieces.items() if count > 1}
+    assert not opens, f"nets in more than one piece: {opens}"
+    assert set(pieces) | {"VSS"} == set(NETS)
+
+
+def test_ports_are_on_the_channel_in_met2(drawn):
+    top = [port for port in drawn.ports if port.layer == "met2"]
+    assert sorted(port.name for port in top) == sorted(PORTS)
+    assert [port.name for port in drawn.ports if port.layer == "met1"] == ["VSS"]
+
+
+def test_the_ring_check_passes(drawn):
+    passed, message = check(drawn.layout, drawn.cell, "p")
+    print(message)
+    assert passed
+
+
+def test_schematic_matches_the_sizing():
+    lines = reference_devices(BIAS_REF)
+    text = reference_subckt(BIAS_REF)
+    assert text.splitlines()[2] == ".subckt bias_ref VDD VSS IBIAS_TEST VBN VBP"
+    count = lambda prefix: sum(line.startswith(prefix) for line in lines)
+
+    # k = 4: four fingers of M2 for the diode's one, two stripes each
+    assert count("XM2_X2_") == 4 * count("XN_VBN_") == 8
+    assert count("XP_X3_") == count("XP_X4_") == 8
+    assert count("XR_R1 ") == 1 and count("XR_DUMMY") == 2
+    assert "XR_R1 S2 VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=4" in lines
+    assert count("XC_") == 16 + 20
+    assert all(" m=" not in line for line in lines)
+
+
+@pytest.mark.parametrize("changes, error, message", [
+    ({"name": "bias ref"}, ValueError, "plain identifier"),
+    ({"resistor": "r"}, ValueError, "resistor must be ResistorParams"),
+    ({"decap": 3}, ValueError, "decap must be CapParams"),
+    ({"ring": RingParams(kind="n", net="VSS")}, ValueError, "p ring on VSS"),
+    ({"ring": RingParams(kind="p", net="GND")}, ValueError, "p ring on VSS"),
+])
+def test_bad_references_are_refused(changes, error, message):
+    with pytest.raises(error, match=message):
+        ReferenceParams(**changes)
+
+
+def test_a_longer_resistor_still_routes():
+    params = ReferenceParams(name="ref_long", resistor=ResistorParams("ref_long_r", w=1.41, l=8.005, stripes=3))
+    drawn = reference(params)
+    assert sorted(port.name for port in drawn.ports if port.layer == "met2") == sorted(PORTS)
+
+
+def test_reference_needs_its_params():
+    with pytest.raises(TypeError):
+        reference("bias_ref")
