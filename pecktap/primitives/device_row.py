@@ -103,26 +103,14 @@ def device_row(params, layout=None):
     row.draw_diffusion(canvas, width, w, polarity)
 
     # strap the sources down and each drain up to its own rail
-    half = rule("li_width") / 2
-    link = row.tie_dummies(canvas, gates, cols, l, w)
-    for role, _, x in cols:
-        if role in ("S", "outer"):
-            row.strap(canvas, x, w, source_rail, up=False)
-        else:
-            row.strap(canvas, x, w, drain_rails["ABCD".index(role[1])], up=True)
-        if role == "outer":
-            canvas.rect("li", snap(x - half), row.column_li(w)[1], snap(x + half), link[1])
+    row.strap_columns(canvas, cols, gates, l, w, source_rail,
+                      lambda role: drain_rails["ABCD".index(role[1])])
 
     # join the gates by a poly bar and contact it under each drain
-    low, high = row.bar(gate_rail)
-    active = [x for role, _, x in gates if role != "dummy"]
-    canvas.rect("poly", active[0], low, active[-1] + l, high)
-    for x in active:
-        canvas.rect("poly", x, high, x + l, w + rule("gate_endcap"))
-    row.gate_pads(canvas, [x for role, _, x in cols if role.startswith("D")], gate_rail)
+    row.gate_bar(canvas, cols, gates, l, w, gate_rail)
 
     # run the rails from the left edge; a diode's gate rail turns up to its drain rail on the right
-    m1_end = rule("met1_mcon_enclosure_end")
+    half, m1_end = rule("li_width") / 2, rule("met1_mcon_enclosure_end")
     sources = [x for role, _, x in cols if role in ("S", "outer")]
     source_right = snap(sources[-1] + half + m1_end)
     canvas.rect("met1", left_edge, source_rail[0], source_right, source_rail[1])

@@ -27,26 +27,13 @@ def mirror(params, layout=None):
     row.draw_diffusion(canvas, width, w, polarity)
 
     # strap the sources down and the drains up
-    half = rule("li_width") / 2
-    link = row.tie_dummies(canvas, gates, cols, l, w)
-    for role, _, x in cols:
-        if role in ("S", "outer"):
-            row.strap(canvas, x, w, source_rail, up=False)
-        else:
-            row.strap(canvas, x, w, in_rail if role == "DA" else out_rail, up=True)
-        if role == "outer":
-            canvas.rect("li", snap(x - half), row.column_li(w)[1], snap(x + half), link[1])
+    row.strap_columns(canvas, cols, gates, l, w, source_rail, lambda role: in_rail if role == "DA" else out_rail)
 
     # join the active gates by a poly bar and contact it under each drain
-    low, high = row.bar(gate_rail)
-    active = [x for role, _, x in gates if role != "dummy"]
-    canvas.rect("poly", active[0], low, active[-1] + l, high)
-    for x in active:
-        canvas.rect("poly", x, high, x + l, w + rule("gate_endcap"))
-    row.gate_pads(canvas, [x for role, _, x in cols if role.startswith("D")], gate_rail)
+    row.gate_bar(canvas, cols, gates, l, w, gate_rail)
 
     # draw the metal rails and the body strip
-    m1_end = rule("met1_mcon_enclosure_end")
+    half, m1_end = rule("li_width") / 2, rule("met1_mcon_enclosure_end")
     sources = [x for role, _, x in cols if role in ("S", "outer")]
     canvas.rect("met1", snap(sources[0] - half - m1_end), source_rail[0],
                 snap(sources[-1] + half + m1_end), source_rail[1])

@@ -150,3 +150,27 @@ def body_strip(canvas, left, right, rail, polarity, w):
     if polarity == "p":
         well = rule("pdiff_nwell_enclosure")
         canvas.rect("nwell", left - well, rail[0] - well, right + well, w + well)
+
+
+def strap_columns(canvas, cols, gates, l, w, source_rail, drain_rail):
+    """Straps every source column down to the source rail and each drain up to drain_rail(role),
+    and ties the end dummies to their outer columns."""
+    half = rule("li_width") / 2
+    link = tie_dummies(canvas, gates, cols, l, w)
+    for role, _, x in cols:
+        if role in ("S", "outer"):
+            strap(canvas, x, w, source_rail, up=False)
+        else:
+            strap(canvas, x, w, drain_rail(role), up=True)
+        if role == "outer":
+            canvas.rect("li", snap(x - half), column_li(w)[1], snap(x + half), link[1])
+
+
+def gate_bar(canvas, cols, gates, l, w, gate_rail):
+    """Joins the active gates by a poly bar on the gate rail, contacted under each drain."""
+    low, high = bar(gate_rail)
+    active = [x for role, _, x in gates if role != "dummy"]
+    canvas.rect("poly", active[0], low, active[-1] + l, high)
+    for x in active:
+        canvas.rect("poly", x, high, x + l, w + rule("gate_endcap"))
+    gate_pads(canvas, [x for role, _, x in cols if role.startswith("D")], gate_rail)
