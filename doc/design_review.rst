@@ -92,7 +92,7 @@ Plan review
      - The line bench runs 59 times in CI, so its run time sets the CI budget on a machine of 2 cores.
      - The bench uses a 10 ps print step, starts from the operating point and stops once the last latch has resolved. The budget is written from the measured run time of an rc-extracted 8-slice line.
      - Per-check seconds in ``report.json`` of a full tdc run against the written budget.
-     - Open. On a clean clone limited to 2 cores, ``.ci/run`` took 364 s, of which the tests took 324 s, most of them the sweeps of the mirror, pair, guard ring and capacitor bank over every size on the grid.
+     - Open. On a clean clone limited to 2 cores, ``.ci/run`` took about 1016 s. The tests took 457 s, most of them the sweeps of the mirror, pair, device row, guard ring and capacitor bank over every size on the grid. ``signoff run signoff/bias.toml`` spent 262 s on the benches at seven corners and 254 s on its two faults, and the primitives configuration about 60 s.
    * - R12
      - high
      - Odd taps fall and even taps rise, so a latch that decides away from VDD/2 makes the real bins alternate while VDD/2 crossings show none of it. A 90 mV trip offset on taps slewing at 9 mV/ps hides 0.31 LSB.
