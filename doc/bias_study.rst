@@ -335,9 +335,16 @@ The worst span on the schematic is 0.99% at ff_hot, inside the 2% budget.
 ``signoff sim signoff/bias.toml supply --schematic`` gives the same IREF at
 every corner (a second simulator set-up of the same deck). IREF runs from 0.61
 (ss_cold) to 1.61 (ff_hot) times its tt_27 value, wider than the 0.73 to 1.37
-of the planning runs. The resistor's body falls by about 0.25% per kelvin in
-the kit's model and its sheet resistance moves by 15% with the resistor
-corner, so IREF rises with temperature and at the fast corners. The delay-cell
+of the planning runs. The resistor's sheet resistance moves by 15% with the
+resistor corner, and IREF goes as its inverse square. In ngspice the kit's
+res_xhigh_po barely moves with temperature (5953 Ohm at -40 C, 5957 Ohm at
+27 C and 5947 Ohm at 85 C at tt, from a single-resistor deck that is not kept),
+although the model file gives the body a tc1 of about -0.25% per kelvin. The
+simulated value does not follow that coefficient. IREF's rise with temperature
+in these runs therefore comes from the falling mobility, as the formula below
+expects. If the silicon follows the coefficient, IREF at 85 C would be higher
+still, about 35% above the simulated figure, which the delay-cell study should
+allow for. The delay-cell
 study of release 2 takes this spread as its input.
 
 Hand check of IREF
@@ -351,9 +358,9 @@ The beta multiplier's square-law current is
 
 With the kit's tt nfet model for l = 8 um (u0 = 0.03199 m2/Vs, toxe =
 4.148 nm) μnCox is 266.3 uA/V2. N1 has W/L = 28/8, k = 4, and the resistor's
-model equations give R = 5928 Ohm at 27 C (body 2000 Ohm/sq over the effective
-length and width, two heads, and their temperature coefficients). The formula
-gives 15.26 uA, and the schematic 14.28 uA at tt_27, a ratio of 0.935. The
+model equations give R = 5957 Ohm (body 2000 Ohm/sq over the effective length
+and width, and two heads). The formula gives 15.12 uA, and the schematic
+14.28 uA at tt_27, a ratio of 0.944. The
 formula ignores M2's body effect and the mobility's fall with gate voltage,
 both of which lower the current. ``tests/test_bias_benches.py`` repeats the
 comparison and requires a ratio from 0.75 to 1.33, which a factor of 2 in

@@ -123,7 +123,7 @@ def without_startup(cells):
 
 
 def hand_iref():
-    """IREF of the beta multiplier by the square law, from the kit's tt model and resistor equations at 27 C."""
+    """IREF of the beta multiplier by the square law, from the kit's tt nfet model and resistor equations."""
     models = (KIT / "continuous/models_fet.spice").read_text()
     block = None
     for match in re.finditer(r"\.model nlowvt_model\.\d+ nmos(.*?)(?=\.model|\.ends)", models, re.S):
@@ -138,12 +138,11 @@ def hand_iref():
     w_over_l = 2 * 14.0 / 8.0
     k = 4.0
 
-    # the resistor at 27 C: body and two heads, with their first-order temperature coefficients
+    # the resistor's body and two heads; the simulator applies no temperature coefficient to this
+    # model's expression-valued resistors, so the nominal figure holds at 27 C too
     w, l = BIAS_REF.resistor.w, BIAS_REF.resistor.l
     weff, leff = w - 0.056, l - 0.0592
-    body = 2000.0 * leff / weff * (1 + (-1.47e-3 - 5e-7 * 2000.0) * (27 - 25))
-    heads = 2 * 188.2 / (weff + 1.41) * (1 - 4.3e-4 * (27 - 25))
-    resistance = body + heads
+    resistance = 2000.0 * leff / weff + 2 * 188.2 / (weff + 1.41)
     iref = 2 / (mu_cox * w_over_l * resistance ** 2) * (1 - 1 / math.sqrt(k)) ** 2
     return iref, mu_cox, resistance
 
