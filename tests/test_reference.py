@@ -5,14 +5,14 @@ import pytest
 
 from pecktap import tech
 from pecktap.blocks import BIAS_REF, ReferenceParams, reference, reference_subckt
-from pecktap.blocks.reference import NETS, PORTS, reference_devices
+from pecktap.blocks.reference import DECAP_NETS, NETS, PORTS, RESISTOR_NETS, reference_devices
 from pecktap.primitives.params import ResistorParams, RingParams
 from pecktap.ring_check import check
 
 LABELLED = ("met1", "met2")
 
 # port names of the resistor and the bank, and the block nets they are on
-ALIASES = {"R0": "S2", "R1": "VSS", "B": "VSS", "G": "VBN"}
+ALIASES = {**RESISTOR_NETS, **DECAP_NETS}
 
 
 @pytest.fixture(scope="module")
@@ -105,6 +105,7 @@ def test_schematic_matches_the_sizing():
     ({"name": "bias ref"}, ValueError, "plain identifier"),
     ({"resistor": "r"}, ValueError, "resistor must be ResistorParams"),
     ({"decap": 3}, ValueError, "decap must be CapParams"),
+    ({"ring": "p"}, ValueError, "ring must be RingParams"),
     ({"ring": RingParams(kind="n", net="VSS")}, ValueError, "p ring on VSS"),
     ({"ring": RingParams(kind="p", net="GND")}, ValueError, "p ring on VSS"),
 ])

@@ -27,6 +27,10 @@ CHANNEL_GAP = 1.0
 
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
+# the block nets of the resistor's and the bank's ports
+RESISTOR_NETS = {"R0": "S2", "R1": "VSS", "B": "VSS"}
+DECAP_NETS = {"G": "VBN", "B": "VSS"}
+
 
 def _rows(name):
     """The reference's rows, top to bottom: pfets in their wells, then nfets."""
@@ -74,6 +78,8 @@ class ReferenceParams:
             raise ValueError("resistor must be ResistorParams")
         if not isinstance(self.decap, CapParams):
             raise ValueError("decap must be CapParams")
+        if not isinstance(self.ring, RingParams):
+            raise ValueError("ring must be RingParams")
         if self.ring.net != "VSS" or self.ring.kind != "p":
             raise ValueError("the reference's guard ring is a p ring on VSS")
 
@@ -91,11 +97,15 @@ def _exits(drawn, nets):
     return [(nets.get(port.name, port.name), port.box) for port in drawn.ports if port.layer == "met1"]
 
 
-def _blockers(cell, box, band):
-    """met1 of the cell in the band that is not the port's own shape."""
-    layout = cell.layout()
-    met1 = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["met1"])))
+def _met1(cell):
+    """A cell's met1, flat and merged."""
+    met1 = db.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.LAYERS["met1"])))
     met1.merge()
+    return met1
+
+
+def _blockers(met1, box, band):
+    """met1 in the band that is not the port's own shape."""
     own = met1.interacting(db.Region(box))
     return (met1 - own) & db.Region(band)
 
@@ -108,8 +118,8 @@ def reference(params, layout=None):
     canvas = Canvas(layout, f"{params.name}_core")
     dbu = layout.dbu
     parts = [(device_row(row, layout), {}) for row in params.rows()]
-    parts.append((resistor(params.resistor, layout), {"R0": "S2", "R1": "VSS", "B": "VSS"}))
-    parts.append((capbank(params.decap, layout), {"G": "VBN", "B": "VSS"}))
+    parts.append((resistor(params.resistor, layout), RESISTOR_NETS))
+    parts.append((capbank(params.decap, layout), DECAP_NETS))
 
     # stack the parts downwards, left-aligned on x = 0
     top = 0.0
@@ -128,6 +138,7 @@ def reference(params, layout=None):
     via, m1_end = rule("via_size"), rule("met1_via_enclosure_end")
     reach = {}
     for drawn, nets, dy in placed:
+        met1 = _met1(drawn.cell)
         for net, (x0, y0, x1, y1) in _exits(drawn, nets):
             if net not in NETS:
                 raise ValueError(f"port net {net} of {drawn.cell.name} has no track")
@@ -138,7 +149,7 @@ def reference(params, layout=None):
             band = db.Box(round((left - 1.0) / dbu), round((low - dy - rule("met1_space")) / dbu),
                           round(into / dbu), round((high - dy + rule("met1_space")) / dbu))
             port_box = db.Box(*(round(v / dbu) for v in (x0, y0, x1, y1)))
-            if not _blockers(drawn.cell, port_box, band).is_empty():
+            if not _blockers(met1, port_box, band).is_empty():
                 raise ValueError(f"port {net} of {drawn.cell.name} at y = {centre} um cannot run left "
                                  f"to the channel past the cell's other metal")
             canvas.rect("met1", snap(x - TRACK_WIDTH / 2 - m1_end), low, into, high)
@@ -168,16 +179,15 @@ def reference_devices(params):
     for row in params.rows():
         prefix = row.name[len(params.name) + 1:].upper() + "_"
         lines += row_devices(row, prefix=prefix)
-    nets = {"R0": "S2", "R1": "VSS", "B": "VSS"}
     for line in resistor_devices(params.resistor):
         words = line.split()
         words[0] = "XR_" + words[0][1:]
-        lines.append(" ".join([words[0]] + [nets.get(word, f"R_{word}") for word in words[1:4]] + words[4:]))
+        lines.append(" ".join([words[0]] + [RESISTOR_NETS.get(word, f"R_{word}") for word in words[1:4]]
+                              + words[4:]))
     for line in capbank_devices(params.decap):
         words = line.split()
         words[0] = "XC_" + words[0][1:]
-        lines.append(" ".join([words[0]] + [{"G": "VBN", "B": "VSS"}.get(word, word) for word in words[1:5]]
-                              + words[5:]))
+        lines.append(" ".join([words[0]] + [DECAP_NETS.get(word, word) for word in words[1:5]] + words[5:]))
     return lines
 
 
