@@ -128,6 +128,13 @@ def _row_faults(params):
     return faults
 
 
+def _sizes(device, field):
+    """Every value of w or l on the grid for the device, each with the other size at its minimum."""
+    model = tech.device(device)
+    smallest = {"w": model.min_w, "l": model.min_l}
+    return [(value, {**smallest, field: value}) for value in _grid_steps(smallest[field], MAX_STRIPE)]
+
+
 def _sweep(cases, faults_of=None):
     """Draws every (key, params) case in a pool of workers and returns the faults, keyed by the case."""
     cases = list(cases)
@@ -163,15 +170,12 @@ def test_mirror_holds_at_every_width(device):
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
 @pytest.mark.parametrize("field", ["l", "w"])
 def test_pair_holds_at_every_length_and_width(device, field):
-    model = tech.device(device)
-    least = model.min_l if field == "l" else model.min_w
-    values = _grid_steps(least, MAX_STRIPE)
-    print(f"drawing {len(values)} two-row pairs of {device} over {field}")
+    sizes = _sizes(device, field)
+    print(f"drawing {len(sizes)} two-row pairs of {device} over {field}")
 
     # draw the smallest two-row pair at each value, the other size at its minimum
-    smallest = {"w": model.min_w, "l": model.min_l}
-    faults = _sweep(((value, PairParams(name="p", fingers=4, pattern="ABBA/BAAB", device=device,
-                                        **{**smallest, field: value})) for value in values), _pair_faults)
+    faults = _sweep(((value, PairParams(name="p", fingers=4, pattern="ABBA/BAAB", device=device, **size))
+                     for value, size in sizes), _pair_faults)
     assert not faults, f"{len(faults)} values fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
 
 
@@ -256,14 +260,11 @@ def test_guard_rings_hold_at_every_size(field, least, most):
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
 @pytest.mark.parametrize("field", ["l", "w"])
 def test_device_row_holds_at_every_length_and_width(device, field):
-    model = tech.device(device)
-    least = model.min_l if field == "l" else model.min_w
-    values = _grid_steps(least, MAX_STRIPE)
-    print(f"drawing {len(values)} device rows of {device} over {field}")
+    sizes = _sizes(device, field)
+    print(f"drawing {len(sizes)} device rows of {device} over {field}")
 
     # draw a diode row with four drain rails at each value, the other size at its minimum
-    smallest = {"w": model.min_w, "l": model.min_l}
     faults = _sweep(((value, RowParams(name="r", pattern="CABD", drains=("D1", "D2", "D3", "D4"), gate="D1",
-                                       source="S", body="B", device=device, **{**smallest, field: value}))
-                     for value in values), _row_faults)
+                                       source="S", body="B", device=device, **size))
+                     for value, size in sizes), _row_faults)
     assert not faults, f"{len(faults)} values fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"

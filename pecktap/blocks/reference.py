@@ -8,6 +8,7 @@ from pecktap import tech
 from pecktap.layout import Canvas, new_layout
 from pecktap.primitives.capacitor import CapParams, capbank, capbank_devices
 from pecktap.primitives.device_row import RowParams, device_row, row_devices
+from pecktap.primitives.row import RAIL
 from pecktap.primitives.guard_ring import guard_ring
 from pecktap.primitives.params import ResistorParams, RingParams, _name
 from pecktap.primitives.resistor import resistor
@@ -143,7 +144,7 @@ def reference(params, layout=None):
             if net not in NETS:
                 raise ValueError(f"port net {net} of {drawn.cell.name} has no track")
             centre = snap((y0 + y1) / 2 + dy)
-            low, high = snap(centre - 0.205), snap(centre + 0.205)
+            low, high = snap(centre - RAIL / 2), snap(centre + RAIL / 2)
             x = _track_x(left, net)
             into = snap(x0 + min(0.3, (x1 - x0) / 2))
             band = db.Box(round((left - 1.0) / dbu), round((low - dy - rule("met1_space")) / dbu),
@@ -173,21 +174,22 @@ def reference(params, layout=None):
     return guard_ring(core, params.ring, name=params.name)
 
 
+def _part_lines(lines, prefix, nets, terminals):
+    """A part's device lines under a prefix, its ports on the block's nets and its inner nets prefixed."""
+    for line in lines:
+        name, *words = line.split()
+        mapped = [nets.get(word, prefix + word) for word in words[:terminals]]
+        yield " ".join([f"X{prefix}{name[1:]}"] + mapped + words[terminals:])
+
+
 def reference_devices(params):
     """Device lines of every part, written from the parameters."""
     lines = []
     for row in params.rows():
         prefix = row.name[len(params.name) + 1:].upper() + "_"
         lines += row_devices(row, prefix=prefix)
-    for line in resistor_devices(params.resistor):
-        words = line.split()
-        words[0] = "XR_" + words[0][1:]
-        lines.append(" ".join([words[0]] + [RESISTOR_NETS.get(word, f"R_{word}") for word in words[1:4]]
-                              + words[4:]))
-    for line in capbank_devices(params.decap):
-        words = line.split()
-        words[0] = "XC_" + words[0][1:]
-        lines.append(" ".join([words[0]] + [DECAP_NETS.get(word, word) for word in words[1:5]] + words[5:]))
+    lines += _part_lines(resistor_devices(params.resistor), "R_", RESISTOR_NETS, 3)
+    lines += _part_lines(capbank_devices(params.decap), "C_", DECAP_NETS, 4)
     return lines
 
 
