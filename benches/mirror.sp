@@ -39,6 +39,12 @@ X6 in6 out6 vdd vdd mirror_p2x6_l355
 E6 hold6 0 in6 0 1
 V6 out6 hold6 0
 
+* nfet mirror at the widest stripe, 100 uA in the diode finger for the test mirror's current density
+I7 vdd in7 {10 * iunit}
+X7 in7 out7 0 0 mirror_1x4_w20
+E7 hold7 0 in7 0 1
+V7 hold7 out7 0
+
 .control
 op
 let ratio_error_pct = 100 * abs(i(V1) / 10u - 4) / 4
@@ -52,6 +58,8 @@ print ratio_error_pct
 let ratio_error_pct = 100 * abs(i(V5) / 10u - 4) / 4
 print ratio_error_pct
 let ratio_error_pct = 100 * abs(i(V6) / 20u - 3) / 3
+print ratio_error_pct
+let ratio_error_pct = 100 * abs(i(V7) / 100u - 4) / 4
 print ratio_error_pct
 .endc
 .end

@@ -17,6 +17,9 @@ MIRROR_P_RING = RingParams(kind="n", net="B")
 # a p ring on a net of its own around the pfet mirror, as VSS around a pfet block
 MIRROR_P_SUBSTRATE_RING = RingParams(kind="p", net="VSUB")
 
+# the widest stripe the mirror draws, with a second body strip above its rails for latch-up
+MIRROR_1X4_W20 = MirrorParams(name="mirror_1x4_w20", n_in=1, n_out=4, w=20.0, l=1.0)
+
 # odd grid multiples: the pfet minimum length plus one step, and w of 201 steps
 MIRROR_P2X6 = MirrorParams(name="mirror_p2x6_l355", n_in=2, n_out=6, w=1.005, l=0.355,
                            device="pfet_01v8_lvt")
@@ -53,6 +56,7 @@ TEST_CELLS = {
     "mirror_p1x4_ring": _ringed(MIRROR_P1X4, MIRROR_P_RING, "mirror_p1x4_ring"),
     "mirror_p1x4_vsub": _ringed(MIRROR_P1X4, MIRROR_P_SUBSTRATE_RING, "mirror_p1x4_vsub"),
     "mirror_p2x6_l355": _bare(MIRROR_P2X6),
+    "mirror_1x4_w20": _bare(MIRROR_1X4_W20),
     "pair_abba": (lambda: pair(PAIR_ABBA, new_layout()), lambda: pair_subckt(PAIR_ABBA)),
     "pair_abba_baab": (lambda: pair(PAIR_ABBA_BAAB, new_layout()), lambda: pair_subckt(PAIR_ABBA_BAAB)),
     "capbank_4x4": (lambda: capbank(CAPBANK_4X4, new_layout()), lambda: capbank_subckt(CAPBANK_4X4)),

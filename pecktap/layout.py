@@ -1,5 +1,6 @@
 """Drawing helpers on klayout.db cells, in um."""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -71,6 +72,22 @@ class Drawn:
         raise KeyError(f"cell {self.cell.name} has no port {name}; it has {', '.join(self.names)}")
 
 
+def relabel(drawn, names):
+    """Renames port labels ({old: new}) in a Drawn cell and every cell under it, and returns it with its
+    ports renamed, so that a part placed in a block carries the block's net names."""
+    layout = drawn.layout
+    layers = [layout.layer(*tech.LAYERS[layer]) for pair in PIN_LAYERS.values() for layer in pair]
+    for index in [drawn.cell.cell_index(), *drawn.cell.called_cells()]:
+        cell = layout.cell(index)
+        for layer in layers:
+            for shape in cell.shapes(layer).each():
+                if shape.is_text() and shape.text_string in names:
+                    shape.text_string = names[shape.text_string]
+    ports = tuple(dataclasses.replace(port, name=names.get(port.name, port.name)) for port in drawn.ports)
+    return dataclasses.replace(drawn, ports=ports, substrate=names.get(drawn.substrate, drawn.substrate),
+                               well=names.get(drawn.well, drawn.well))
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -85,25 +102,37 @@ class Canvas:
         self.cell = layout.create_cell(name)
         self.dbu = layout.dbu
         self.ports = []
+        self._shapes = {}
+        self._step = round(tech.GRID / self.dbu)
 
     def layer(self, name):
         number, datatype = tech.LAYERS[name]
         return self.layout.layer(number, datatype)
 
+    def _units(self, value):
+        """A coordinate in database units, refused off the grid."""
+        steps = round(value / tech.GRID)
+        if abs(value / tech.GRID - steps) >= 1e-6:
+            raise ValueError(f"coordinate {value} um is off the {tech.GRID} um grid")
+        return steps * self._step
+
     def box(self, x0, y0, x1, y1):
-        left, right = sorted((x0, x1))
-        bottom, top = sorted((y0, y1))
-        for value in (left, right, bottom, top):
-            if not tech.on_grid(value):
-                raise ValueError(f"coordinate {value} um is off the {tech.GRID} um grid")
-        return db.Box(*(round(v / self.dbu) for v in (left, bottom, right, top)))
+        # db.Box orders its corners itself
+        return db.Box(self._units(x0), self._units(y0), self._units(x1), self._units(y1))
 
     def rect(self, layer, x0, y0, x1, y1):
         box = self.box(x0, y0, x1, y1)
         if box.width() <= 0 or box.height() <= 0:
             raise ValueError(f"empty {layer} rectangle {x0, y0, x1, y1}")
-        self.cell.shapes(self.layer(layer)).insert(box)
+        shapes = self._shapes.get(layer)
+        if shapes is None:
+            shapes = self._shapes[layer] = self.cell.shapes(self.layer(layer))
+        shapes.insert(box)
         return box
+
+    def insert(self, layer, boxes):
+        """Inserts boxes already in database units, in one call."""
+        self.cell.shapes(self.layer(layer)).insert(db.Region(boxes))
 
     def label(self, layer, text, x, y):
         point = db.Trans(round(x / self.dbu), round(y / self.dbu))
@@ -148,12 +177,14 @@ def contact_row(canvas, layer, x0, x1, y0, size, space, enclosure, vertical=Fals
         raise ValueError(f"no {layer} fits in {x1 - x0:.3f} um")
     span = count * size + (count - 1) * space
     start = tech.snap(x0 + (x1 - x0 - span) / 2)
-    for index in range(count):
-        low = tech.snap(start + index * (size + space))
-        if vertical:
-            canvas.rect(layer, y0, low, y0 + size, low + size)
-        else:
-            canvas.rect(layer, low, y0, low + size, y0 + size)
+    across, first = canvas._units(y0), canvas._units(start)
+    cut, pitch = canvas._units(size), canvas._units(tech.snap(size + space))
+    lows = range(first, first + count * pitch, pitch)
+    if vertical:
+        cuts = [db.Box(across, low, across + cut, low + cut) for low in lows]
+    else:
+        cuts = [db.Box(low, across, low + cut, across + cut) for low in lows]
+    canvas.insert(layer, cuts)
     return count
 
 

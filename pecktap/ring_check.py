@@ -11,6 +11,9 @@ from pecktap import tech
 
 REACH = 0.5
 
+# the wiring that a ring contact is followed through, bottom up; labels count on met1 and met2
+WIRING = ("li", "mcon", "met1", "via", "met2")
+
 
 class RingCheckError(Exception):
     """The check could not run: missing file, unreadable GDS or missing cell."""
@@ -46,22 +49,30 @@ def _at(point, dbu):
 
 
 def _nets(contacts, wiring, labels, dbu):
-    """Returns {net id: (name, contact centres)} for the labelled met1 nets, and the unreached centres."""
+    """Returns {net id: (name, contact centres)} for the labelled nets, the unreached centres, and the
+    extractor with its registered layers.
+
+    The wiring runs li, mcon, met1, via and met2, and the labels are the text
+    layers of met1 and met2.
+    """
     extractor = db.LayoutToNetlist("ring", dbu)
 
     # register copies, because the extractor takes over what it is given
     layers = [region.dup() for region in (contacts, *wiring)]
-    for name, layer in zip(("licon", "li", "mcon", "met1"), layers):
+    for name, layer in zip(("licon", *WIRING), layers):
         extractor.register(layer, name)
-    labels = labels.dup()
-    extractor.register(labels, "met1_label")
+    texts = {}
+    for name, found in labels.items():
+        texts[name] = found.dup()
+        extractor.register(texts[name], f"{name}_label")
 
-    # connect licon up to the met1 labels, leaving tap out so that it joins nothing
+    # connect licon up to the labels, leaving tap out so that it joins nothing
     for layer in layers:
         extractor.connect(layer)
     for lower, upper in zip(layers, layers[1:]):
         extractor.connect(lower, upper)
-    extractor.connect(layers[-1], labels)
+    for name, found in texts.items():
+        extractor.connect(layers[1 + WIRING.index(name)], found)
     extractor.extract_netlist()
 
     # probe every contact in turn
@@ -72,13 +83,28 @@ def _nets(contacts, wiring, labels, dbu):
         net = extractor.probe_net(layers[0], centre)
         names = set()
         if net is not None:
-            names = {text.string for text in extractor.shapes_of_net(net, labels).each()}
+            for found in texts.values():
+                names |= {text.string for text in extractor.shapes_of_net(net, found).each()}
         if not names:
             unreached.append(centre)
             continue
         _, reached = nets.setdefault(net.cluster_id, ("/".join(sorted(names)), []))
         reached.append(centre)
-    return nets, unreached
+    return nets, unreached, extractor, dict(zip(("licon", *WIRING), layers))
+
+
+def _unjoined(name, net_id, labels, extractor, layers):
+    """Labels of the ring's name on metal that is not the ring's net, as (layer, point)."""
+    found = []
+    for layer, texts in labels.items():
+        for text in texts.each():
+            if text.string != name:
+                continue
+            point = text.bbox().center()
+            net = extractor.probe_net(layers[layer], point)
+            if net is None or net.cluster_id != net_id:
+                found.append((layer, point))
+    return found
 
 
 def load(path, cell_name):
@@ -105,8 +131,8 @@ def check(layout, cell, kind="p", reach=REACH):
     diff = _region(layout, cell, "diff")
     licon = _region(layout, cell, "licon")
     li = _region(layout, cell, "li")
-    wiring = (li, _region(layout, cell, "mcon"), _region(layout, cell, "met1"))
-    labels = _texts(layout, cell, "met1_label")
+    wiring = [_region(layout, cell, name) for name in WIRING]
+    labels = {name: _texts(layout, cell, f"{name}_label") for name in ("met1", "met2")}
     implant, other = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
     implant, other = _region(layout, cell, implant), _region(layout, cell, other)
     nwell = _region(layout, cell, "nwell")
@@ -145,7 +171,7 @@ def check(layout, cell, kind="p", reach=REACH):
         if not uncovered.is_empty():
             reasons.append(f"the ring has no contact within {reach} um near {_where(uncovered, dbu)}")
             continue
-        nets, unreached = _nets(contacts, wiring, labels, dbu)
+        nets, unreached, extractor, layers = _nets(contacts, wiring, labels, dbu)
         if unreached:
             reasons.append(f"the ring contact at {_at(unreached[0], dbu)} reaches no labelled met1 net "
                            f"({len(unreached)} of {contacts.count()} contacts reach none)")
@@ -155,9 +181,15 @@ def check(layout, cell, kind="p", reach=REACH):
                               for name, centres in nets.values())
             reasons.append(f"the ring contacts reach {len(nets)} met1 nets, not one: {named}")
             continue
-        [(name, _)] = nets.values()
+        [(net_id, (name, _))] = nets.items()
         if "/" in name:
             reasons.append(f"the ring's net carries more than one name ({name}), which shorts them")
+            continue
+        apart = _unjoined(name, net_id, labels, extractor, layers)
+        if apart:
+            layer, point = apart[0]
+            reasons.append(f"the ring's metal is not joined to the {name} label on {layer} at "
+                           f"{_at(point, dbu)} ({len(apart)} labels of {name} apart from the ring)")
             continue
         return True, (f"closed {kind}+ ring on {name} with {contacts.count()} contacts around "
                       f"{diff.count()} diffusion shapes")
@@ -166,7 +198,8 @@ def check(layout, cell, kind="p", reach=REACH):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Checks a closed guard ring wired to one labelled met1 net in a GDS cell.")
+        description="Checks a closed guard ring wired to one labelled net, and joined in metal to every "
+                    "label of that net, in a GDS cell.")
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("--kind", default="p", choices=["p", "n"])

@@ -3,7 +3,8 @@
 import pytest
 
 from pecktap import tech
-from pecktap.primitives.device_row import LATCHUP_MARGIN, RowParams, device_row, row_devices, row_subckt
+from pecktap.primitives.device_row import RowParams, device_row, row_devices, row_subckt
+from pecktap.primitives.row import LATCHUP_MARGIN
 from pecktap.primitives.params import MAX_FINGERS, MAX_STRIPE
 
 from geometry import region as _region

@@ -7,7 +7,7 @@ from pecktap import tech
 from pecktap.cells import PAIR_ABBA, PAIR_ABBA_BAAB
 from pecktap.primitives import PairParams, pair, pair_devices, pair_subckt
 
-from geometry import region as _region
+from geometry import latchup, region as _region
 
 NM = 0.001
 DRAWN = ["nwell", "diff", "tap", "poly", "licon", "npc", "nsdm", "psdm", "lvtn", "li", "mcon", "met1", "via",
@@ -156,6 +156,30 @@ def test_body_net_follows_the_device(device, substrate, well):
 
 
 # netlist
+# the body strip that rows share is drawn once, and a tall row takes a second one beyond its far edge
+LAST_ONE_STRIP = 12.25
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+@pytest.mark.parametrize("pattern, fingers", [("ABBA", 2), ("ABBA/BAAB", 4)])
+@pytest.mark.parametrize("w", [LAST_ONE_STRIP, LAST_ONE_STRIP + 0.005, 13.05, 20.0])
+def test_tall_pairs_keep_every_diffusion_in_reach_of_a_tap(device, pattern, fingers, w):
+    params = PairParams(name="p", fingers=fingers, pattern=pattern, w=w, l=0.35, device=device)
+    drawn = pair(params)
+    faults = [rule for rule, beyond in latchup(lambda name: _region(drawn.cell, name)) if not beyond.is_empty()]
+    assert faults == []
+
+    # one strip for each row's far edge above the threshold, and one that the rows share
+    rows = len(params.rows())
+    strips = 1 + (rows if w > LAST_ONE_STRIP else 0)
+    assert _region(drawn.cell, "tap").count() == strips
+    assert [port.name for port in drawn.ports].count("B") == strips
+
+    # no contact is drawn twice where the rows meet
+    licon = db.Region(drawn.cell.begin_shapes_rec(_layer(drawn.cell, "licon")))
+    assert licon.count() == licon.merged().count()
+
+
 def test_netlist_lists_every_stripe_and_dummy():
     lines = pair_devices(PAIR_ABBA_BAAB)
     assert len(lines) == 2 * 2 * PAIR_ABBA_BAAB.fingers + 4

@@ -5,7 +5,7 @@ import pytest
 
 from pecktap import tech
 from pecktap.cells import MIRROR_1X4, TEST_CELLS
-from pecktap.layout import Drawn, Port
+from pecktap.layout import Canvas, Drawn, Port, new_layout
 from pecktap.ring_check import check
 from pecktap.primitives import (MirrorParams, RingParams, guard_ring, mirror, mirror_devices,
                                 mirror_subckt)
@@ -239,6 +239,50 @@ def test_wide_ring_holds_a_row_of_contacts_for_each_that_fits(tmp_path, width, r
     layout.read(str(path))
     passed, message = check(layout, layout.cell(ringed.cell.name))
     assert passed, message
+
+
+def _metal_nets(drawn):
+    """Label names on each metal net of a drawn cell, from met1 through via to met2."""
+    layout, cell = drawn.layout, drawn.cell
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_polygon_layer(layout.layer(*tech.LAYERS[name]), name) for name in ("met1", "via", "met2")}
+    for name in layers:
+        l2n.connect(layers[name])
+    l2n.connect(layers["met1"], layers["via"])
+    l2n.connect(layers["via"], layers["met2"])
+    l2n.extract_netlist()
+    nets = {}
+    for port in drawn.ports:
+        net = l2n.probe_net(layers[port.layer], db.DPoint(*port.centre))
+        nets.setdefault(net.cluster_id, set()).add(port.name)
+    return list(nets.values())
+
+
+@pytest.mark.parametrize("device, kind", [("nfet_01v8_lvt", "p"), ("pfet_01v8_lvt", "n")])
+def test_ring_is_strapped_to_every_body_rail(device, kind):
+    params = MirrorParams(name="wide", n_in=1, n_out=2, w=20.0, l=1.0, device=device)
+    inner = mirror(params)
+    assert [port.name for port in inner.ports].count("B") == 2
+
+    # the two body rails and the ring are one metal net, and no other port joins them
+    ringed = guard_ring(inner, RingParams(kind=kind, net="B"))
+    nets = _metal_nets(ringed)
+    assert sorted(map(sorted, nets)) == [["B"], ["IN"], ["OUT"], ["S"]]
+    assert [port.name for port in ringed.ports].count("B") == 3
+
+
+def test_ring_strap_blocked_on_every_side_is_refused():
+    canvas = Canvas(new_layout(), "boxed")
+    canvas.rect("diff", 0.0, 0.0, 0.5, 0.5)
+
+    # a met1 port inside a closed met1 frame of another net
+    canvas.rect("met1", 0.9, 0.9, 1.1, 1.1)
+    canvas.port("B", 0.9, 0.9, 1.1, 1.1)
+    for box in ((0.5, 0.5, 1.5, 0.7), (0.5, 1.3, 1.5, 1.5), (0.5, 0.7, 0.7, 1.3), (1.3, 0.7, 1.5, 1.3)):
+        canvas.rect("met1", *box)
+    inner = canvas.finish(substrate="B")
+    with pytest.raises(ValueError, match="port B on met1 .* cannot be strapped to the ring"):
+        guard_ring(inner, RingParams(kind="p", net="B"))
 
 
 def test_guard_ring_refuses_an_empty_cell():

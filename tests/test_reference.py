@@ -5,14 +5,11 @@ import pytest
 
 from pecktap import tech
 from pecktap.blocks import BIAS_REF, ReferenceParams, reference, reference_subckt
-from pecktap.blocks.reference import DECAP_NETS, NETS, PORTS, RESISTOR_NETS, reference_devices
+from pecktap.blocks.reference import NETS, PORTS, reference_devices
 from pecktap.primitives.params import ResistorParams, RingParams
 from pecktap.ring_check import check
 
 LABELLED = ("met1", "met2")
-
-# port names of the resistor and the bank, and the block nets they are on
-ALIASES = {**RESISTOR_NETS, **DECAP_NETS}
 
 
 @pytest.fixture(scope="module")
@@ -55,7 +52,7 @@ def _nets(drawn):
             point = text.text.trans.disp
             net = l2n.probe_net(layers[name], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
             assert net is not None, f"label {text.text.string} on {name} lies on no {name}"
-            found.setdefault(net.cluster_id, set()).add(ALIASES.get(text.text.string, text.text.string))
+            found.setdefault(net.cluster_id, set()).add(text.text.string)
     return found
 
 
@@ -67,11 +64,11 @@ def test_every_name_is_one_net_and_every_net_one_name(drawn):
     for names in nets.values():
         for name in names:
             pieces[name] = pieces.get(name, 0) + 1
-    # the guard ring meets the core's VSS only through the substrate, which this read-back leaves out
-    assert pieces.pop("VSS") == 2
+
+    # the guard ring is strapped to the VSS track, so VSS is one piece of metal too
     opens = {name: count for name, count in pieces.items() if count > 1}
     assert not opens, f"nets in more than one piece: {opens}"
-    assert set(pieces) | {"VSS"} == set(NETS)
+    assert set(pieces) == set(NETS)
 
 
 def test_ports_are_on_the_channel_in_met2(drawn):

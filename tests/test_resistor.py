@@ -1,5 +1,6 @@
 """Precision poly resistor generator."""
 
+import math
 import os
 import pathlib
 import re
@@ -15,10 +16,9 @@ from pecktap.primitives import RingParams, ResistorParams, guard_ring, resistor,
 from pecktap.primitives.params import MAX_RESISTOR_LENGTH, MAX_STRIPES, SHORTEST_RESISTOR
 from pecktap.primitives.resistor import contact_end
 
-from geometry import grid_steps, region
+from geometry import NM, Sheet, grid_steps, region, report, sweep
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-NM = 0.001
 
 # slots in each contact end by width, rpm.1g to rpm.1k of the kit's rules
 SLOTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
@@ -35,8 +35,8 @@ def _nm(name):
     return round(tech.rule(name) / NM)
 
 
-def _boxes(found):
-    return sorted((box.left, box.bottom, box.right, box.top) for box in (shape.bbox() for shape in found.each()))
+def _boxes(polygons):
+    return sorted((box.left, box.bottom, box.right, box.top) for box in (polygon.bbox() for polygon in polygons))
 
 
 # parameters
@@ -74,138 +74,149 @@ def test_shortest_body_keeps_the_resistor_width_inside_the_contacts():
 
 
 # geometry
-def _faults(params):
-    """What is wrong with one drawn resistor, as text."""
-    drawn = resistor(params)
-    cell = drawn.cell
-    layers = {name: region(cell, name) for name in ("poly", "poly_res", "licon", "li", "mcon", "met1", "urpm", "npc",
-                                                    "psdm", "tap")}
-    poly, body, licon, li = layers["poly"], layers["poly_res"], layers["licon"], layers["li"]
-    w, l = round(params.w / NM), round(params.l / NM)
+def _resistor_sheet(cases, draw=resistor):
+    """Draws one chunk of resistors with draw(params, layout) and returns what is wrong with each, keyed by
+    the case's key."""
+    sheet = Sheet()
+    for key, params in cases:
+        sheet.add((key, params), lambda layout: draw(params, layout))
+    layer = sheet.region
+    poly, body, licon, li = layer("poly"), layer("poly_res"), layer("licon"), layer("li")
     end = round(contact_end() / NM)
-    count = params.stripes + 2 * params.dummies
-    faults = []
+    reach = _nm("li_licon_enclosure_end")
 
     # stripes and bodies of the drawn size, evenly spaced
-    stripes = _boxes(poly)
-    if len(stripes) != count or {(x1 - x0, y1 - y0) for x0, y0, x1, y1 in stripes} != {(w, 2 * end + l)}:
-        faults.append(f"stripes are not {count} of {params.w} by {params.l} um with their contact ends")
-    gaps = {right[0] - left[2] for left, right in zip(stripes, stripes[1:])}
-    if len(gaps) > 1 or min(gaps, default=_nm("res_space")) < _nm("res_space"):
-        faults.append(f"stripe gaps {sorted(gaps)} are uneven or below poly.2")
-    bodies = _boxes(body)
-    if len(bodies) != count or {(x1 - x0, y1 - y0) for x0, y0, x1, y1 in bodies} != {(w, l)}:
-        faults.append("a body marker is not w by l")
-    if not (body - poly).is_empty():
-        faults.append("a body marker leaves its poly")
+    for index, (stripes, bodies) in enumerate(zip(sheet.split(poly), sheet.split(body))):
+        params = sheet.keys[index][1]
+        w, l, count = round(params.w / NM), round(params.l / NM), params.stripes + 2 * params.dummies
+        stripes = _boxes(stripes)
+        if len(stripes) != count or {(x1 - x0, y1 - y0) for x0, y0, x1, y1 in stripes} != {(w, 2 * end + l)}:
+            sheet.file(index, f"stripes are not {count} of {params.w} by {params.l} um with their contact ends")
+        gaps = {right[0] - left[2] for left, right in zip(stripes, stripes[1:])}
+        if len(gaps) > 1 or min(gaps, default=_nm("res_space")) < _nm("res_space"):
+            sheet.file(index, f"stripe gaps {sorted(gaps)} are uneven or below poly.2")
+        bodies = _boxes(bodies)
+        if len(bodies) != count or {(x1 - x0, y1 - y0) for x0, y0, x1, y1 in bodies} != {(w, l)}:
+            sheet.file(index, "a body marker is not w by l")
+    sheet.fault(body - poly, "a body marker leaves its poly")
 
     # contact ends as Magic reads them, with li over all of each
     ends = poly - body
-    reach = _nm("li_licon_enclosure_end")
-    if {box[3] - box[1] + reach for box in _boxes(ends)} != {_nm("res_contact_extension")}:
-        faults.append("a contact end does not extend the body by licon.1c + li.5")
-    contacts = ends.sized(0, reach) & poly
-    if not (contacts - li).is_empty():
-        faults.append("a contact end is not wholly under li")
+    sheet.fault(ends.with_bbox_height(_nm("res_contact_extension") - reach, True),
+                "a contact end does not extend the body by licon.1c + li.5")
+    sheet.fault((ends.sized(0, reach) & poly) - li, "a contact end is not wholly under li")
 
     # slots of the kit's size and count, in poly and li, clear of the body
     slots = licon.interacting(poly)
-    sizes = {(x1 - x0, y1 - y0) for x0, y0, x1, y1 in _boxes(slots)}
-    if sizes != {(_nm("res_contact_width"), _nm("res_contact_length"))}:
-        faults.append(f"slots are {sizes} nm, not licon.1b by licon.1c")
-    if slots.count() != 2 * count * SLOTS[params.w]:
-        faults.append(f"{slots.count()} slots drawn, not {SLOTS[params.w]} at each end")
-    if not (slots - poly.sized(-_nm("licon_poly_enclosure_end"))).is_empty():
-        faults.append("a slot is less than licon.8a inside poly")
-    if not (slots - li.sized(-reach)).is_empty():
-        faults.append("a slot is less than li.5 inside li")
-    if not (slots & body).is_empty():
-        faults.append("a slot reaches into the body")
+    slots.merged_semantics = False
+    size = (_nm("res_contact_width"), _nm("res_contact_length"))
+    sheet.fault(slots.with_bbox_width(size[0], True) + slots.with_bbox_height(size[1], True),
+                "a slot is not licon.1b by licon.1c")
+    for index, found in enumerate(sheet.split(slots)):
+        params = sheet.keys[index][1]
+        want = 2 * (params.stripes + 2 * params.dummies) * SLOTS[params.w]
+        if len(found) != want:
+            sheet.file(index, f"{len(found)} slots drawn, not {SLOTS[params.w]} at each end")
+    sheet.fault(slots - poly.sized(-_nm("licon_poly_enclosure_end")), "a slot is less than licon.8a inside poly")
+    sheet.fault(slots - li.sized(-reach), "a slot is less than li.5 inside li")
+    sheet.fault(slots & body, "a slot reaches into the body")
+
     # licon.2c holds between slots side by side, and licon.2b's 0.35 um end to end is less than the shortest body
     squares = licon - slots
     space = _nm("res_contact_space")
     sides = slots.edges().with_length(_nm("res_contact_length"), False)
-    if not sides.space_check(space).is_empty() or not slots.separation_check(squares, space).is_empty():
-        faults.append("a slot is closer than licon.2c to another contact")
+    sheet.fault(sides.space_check(space), "a slot is closer than licon.2c to another slot")
+    sheet.fault(slots.separation_check(squares, space), "a slot is closer than licon.2c to a square contact")
 
-    # implants and markers around the stripes
+    # implants and markers around the stripes, one shape each
     for name, rule in (("urpm", "urpm_enclosure"), ("npc", "res_npc_enclosure"), ("psdm", "res_psdm_enclosure")):
-        if layers[name].count() != 1 or not (poly - layers[name].sized(-_nm(rule))).is_empty():
-            faults.append(f"{name} is not one shape {tech.rule(rule)} um around the poly")
+        for index, found in enumerate(sheet.split(layer(name))):
+            if len(found) != 1:
+                sheet.file(index, f"{name} is {len(found)} shapes, not one")
+        sheet.fault(poly - layer(name).sized(-_nm(rule)), f"{name} is less than {tech.rule(rule)} um around the poly")
     for name, rule in (("urpm", "urpm_width"), ("npc", "npc_width"), ("psdm", "implant_width")):
-        if not layers[name].width_check(_nm(rule)).is_empty():
-            faults.append(f"{name} narrower than {tech.RULES[rule].kit_rule}")
+        sheet.fault(layer(name).width_check(_nm(rule)), f"{name} narrower than {tech.RULES[rule].kit_rule}")
 
     # body tap, clear of the resistor
-    tap = layers["tap"]
-    if tap.count() != 1 or not tap.separation_check(poly, _nm("res_diff_space")).is_empty():
-        faults.append("the tap is not one strip poly.9 from the stripes")
-    if not (tap & layers["urpm"]).is_empty():
-        faults.append("the tap lies under urpm")
-    if not (tap - layers["psdm"].sized(-_nm("implant_enclosure"))).is_empty():
-        faults.append("the tap is less than nsd.5a inside psdm")
-    if not (squares - tap).is_empty():
-        faults.append("a square contact is off the tap")
+    tap = layer("tap")
+    for index, found in enumerate(sheet.split(tap)):
+        if len(found) != 1:
+            sheet.file(index, f"the tap is {len(found)} strips, not one")
+    sheet.fault(tap.separation_check(poly, _nm("res_diff_space")), "the tap is closer than poly.9 to a stripe")
+    sheet.fault(tap & layer("urpm"), "the tap lies under urpm")
+    sheet.fault(tap - layer("psdm").sized(-_nm("implant_enclosure")), "the tap is less than nsd.5a inside psdm")
+    sheet.fault(squares - tap, "a square contact is off the tap")
 
-    # wiring widths, spacings and cut enclosures
-    mcon, met1 = layers["mcon"], layers["met1"]
-    for name, width, spacing in (("li", "li_width", "li_space"), ("met1", "met1_width", "met1_space")):
-        found = layers[name]
-        if not found.width_check(_nm(width)).is_empty() or not found.space_check(_nm(spacing)).is_empty():
-            faults.append(f"{name} breaks {tech.RULES[width].kit_rule} or {tech.RULES[spacing].kit_rule}")
-    for name, area in (("li", "li_area"), ("met1", "met1_area")):
-        if min(shape.area() for shape in layers[name].each()) * NM * NM < tech.rule(area):
-            faults.append(f"{name} smaller than {tech.RULES[area].kit_rule}")
-    if not mcon.space_check(_nm("mcon_space")).is_empty():
-        faults.append("mcon closer than mcon.2")
-    if not (mcon - met1.sized(-_nm("met1_mcon_enclosure"))).is_empty() or not (mcon - li).is_empty():
-        faults.append("an mcon is less than met1.4 inside met1 or off li")
+    # wiring widths, spacings, areas and cut enclosures
+    mcon, met1 = layer("mcon"), layer("met1")
+    for name, width, spacing, area in (("li", "li_width", "li_space", "li_area"),
+                                       ("met1", "met1_width", "met1_space", "met1_area")):
+        found = layer(name)
+        text = f"{name} breaks {tech.RULES[width].kit_rule} or {tech.RULES[spacing].kit_rule}"
+        sheet.fault(found.width_check(_nm(width)), text)
+        sheet.fault(found.space_check(_nm(spacing)), text)
+        sheet.fault(found.with_area(0, math.ceil(tech.rule(area) / NM ** 2), False),
+                    f"{name} smaller than {tech.RULES[area].kit_rule}")
+    sheet.fault(mcon.isolated_check(_nm("mcon_space")), "mcon closer than mcon.2")
+    sheet.fault(mcon - (li & met1.sized(-_nm("met1_mcon_enclosure"))), "an mcon is less than met1.4 inside met1 or off li")
 
     # ports on met1, and the boundary around everything
-    if drawn.names != ["R0", "R1", "B"] or drawn.substrate != "B":
-        faults.append(f"ports {drawn.names}, substrate {drawn.substrate}")
-    for port in drawn.ports:
-        box = db.DBox(*port.box).to_itype(NM)
-        if not (db.Region(box) - met1).is_empty():
-            faults.append(f"port {port.name} is not on met1")
-    boundary, inside = db.DBox(*drawn.boundary).to_itype(NM), cell.bbox().enlarged(_nm("urpm_space") // 2)
-    if (boundary & inside) != inside:
-        faults.append("the boundary is less than half urpm.2 outside the cell")
-    return faults
+    ports = db.Region()
+    for index, drawn in enumerate(sheet.drawn):
+        if drawn.names != ["R0", "R1", "B"] or drawn.substrate != "B":
+            sheet.file(index, f"ports {drawn.names}, substrate {drawn.substrate}")
+        ports.insert([sheet.box(index, port.box) for port in drawn.ports])
+        boundary = sheet.box(index, drawn.boundary)
+        inside = drawn.cell.bbox().moved(0, sheet.shifts[index]).enlarged(_nm("urpm_space") // 2)
+        if (boundary & inside) != inside:
+            sheet.file(index, "the boundary is less than half urpm.2 outside the cell")
+    sheet.fault(ports - met1, "a port is not on met1")
+    return {key: found for (key, _), found in sheet.faults.items()}
 
 
 def test_test_cells_hold():
-    for params in (RES_1P41X3, RES_0P35_L051):
-        assert _faults(params) == [], params.name
+    faults = _resistor_sheet([(params.name, params) for params in (RES_1P41X3, RES_0P35_L051)])
+    assert faults == {}
 
 
-def _lengths():
-    """Every 10th grid step over the whole range, both ends, and a few odd multiples of the grid."""
-    steps = grid_steps(SHORTEST_RESISTOR, MAX_RESISTOR_LENGTH)
-    return sorted(set(steps[::10] + [steps[-1], 0.515, 1.005, 4.005, 13.335, 39.995]))
+def test_checks_catch_a_missing_slot_and_a_short_body():
+    def damaged(params, layout):
+        drawn = resistor(params, layout)
+        if params.name == "slot":
+            licon = drawn.cell.shapes(layout.layer(*tech.LAYERS["licon"]))
+            slot = next(shape for shape in licon.each() if shape.bbox().height() == _nm("res_contact_length"))
+            licon.erase(slot)
+        if params.name == "body":
+            body = drawn.cell.shapes(layout.layer(*tech.LAYERS["poly_res"]))
+            marker = next(body.each())
+            body.replace(marker, marker.bbox().enlarged(0, -5))
+        return drawn
+
+    # damage the middle case of three, and leave the others as drawn
+    cases = [(name, ResistorParams(name=name, w=1.41, l=4.0, stripes=2)) for name in ("clean", "slot", "body")]
+    faults = _resistor_sheet(cases, damaged)
+    assert faults == {"slot": ["15 slots drawn, not 2 at each end"],
+                      "body": ["a body marker is not w by l", "a contact end does not extend the body by licon.1c + li.5"]}
 
 
 @pytest.mark.parametrize("w", tech.XHIGH_PO_WIDTHS)
 def test_every_width_holds_over_its_lengths(w):
     # two stripes with dummies join once at the top and tie both dummies to B
-    lengths = _lengths()
+    lengths = grid_steps(SHORTEST_RESISTOR, MAX_RESISTOR_LENGTH)
     print(f"drawing {len(lengths)} lengths at w = {w} um")
     start = time.monotonic()
-    faults = {l: found for l in lengths if (found := _faults(ResistorParams(name="r", w=w, l=l, stripes=2)))}
+    faults = sweep(((l, ResistorParams(name="r", w=w, l=l, stripes=2)) for l in lengths), _resistor_sheet)
     print(f"drew them in {time.monotonic() - start:.1f} s")
-    assert not faults, f"{len(faults)} lengths fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+    assert not faults, report(faults, "lengths")
 
 
 @pytest.mark.parametrize("w", tech.XHIGH_PO_WIDTHS)
 def test_every_stripe_count_holds(w):
     print(f"drawing 1 to {MAX_STRIPES} stripes at w = {w} um, with and without dummies")
-    faults = {}
-    for stripes in range(1, MAX_STRIPES + 1):
-        for dummies in (False, True):
-            found = _faults(ResistorParams(name="r", w=w, l=SHORTEST_RESISTOR, stripes=stripes, dummies=dummies))
-            if found:
-                faults[stripes, dummies] = found
-    assert not faults, f"{len(faults)} counts fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+    faults = _resistor_sheet([((stripes, dummies), ResistorParams(name="r", w=w, l=SHORTEST_RESISTOR, stripes=stripes,
+                                                                  dummies=dummies))
+                              for stripes in range(1, MAX_STRIPES + 1) for dummies in (False, True)])
+    assert not faults, report(faults, "counts")
 
 
 # connectivity

@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from pecktap import tech
+from pecktap.blocks import BIAS_REF, reference
 from pecktap.cells import TEST_CELLS
 from pecktap.ring_check import REACH, RingCheckError, check, load, main
 
@@ -164,6 +165,26 @@ def test_pfet_mirror_in_its_n_ring_passes(tmp_path):
     passed, message = _run(path, "n", name="mirror_p1x4_ring")
     assert passed, message
     assert message.startswith("closed n+ ring on B with")
+
+
+@pytest.mark.parametrize("name, layer, band", [
+    ("mirror_1x4_ring", "met1", (-2.2, -1.8)),
+    ("bias_ref", "met2", (0.3, 0.7)),
+])
+def test_cell_with_its_ring_strap_cut_fails(tmp_path, name, layer, band):
+    drawn = TEST_CELLS[name][0]() if name in TEST_CELLS else reference(BIAS_REF)
+    layout, cell = drawn.layout, drawn.cell
+    assert check(layout, cell, "p")[0]
+
+    # cut the strap where it crosses the clearance between the cell and the ring
+    box = cell.dbbox()
+    _cut(layout, cell, layer, box.left, band[0], box.right, band[1])
+
+    # run the check
+    net = "B" if name.startswith("mirror") else "VSS"
+    passed, message = check(layout, cell, "p")
+    assert not passed
+    assert f"the ring's metal is not joined to the {net} label on" in message
 
 
 def test_bare_mirror_fails(tmp_path):
@@ -482,6 +503,51 @@ def test_ring_net_with_two_names_fails(tmp_path):
 
     # run the check
     _assert_fails(layout, tmp_path, "the ring's net carries more than one name (B/VSS), which shorts them")
+
+
+# join the ring in metal to every label of its net
+def _rail(layout, cell, layer, label, strap):
+    """A rail across the inside of the ring labelled with the given name, strapped to the ring's bottom side
+    in met1 where strap is set, through a via from met2 when the rail is met2."""
+    _add(layout, cell, layer, 0.3, 0.4, SIDE - 0.3, 0.7)
+    for text_layer in (f"{layer}_label", f"{layer}_pin"):
+        point = db.DTrans(SIDE / 2, 0.55).to_itype(layout.dbu)
+        cell.shapes(layout.layer(*tech.LAYERS[text_layer])).insert(db.Text(label, point))
+    if strap:
+        _add(layout, cell, "met1", 1.5, -0.1, 1.8, 0.7)
+        if layer == "met2":
+            _add(layout, cell, "via", 1.575, 0.475, 1.725, 0.625)
+
+
+@pytest.mark.parametrize("layer, strap, label, passes", [
+    ("met1", True, NET, True),
+    ("met2", True, NET, True),
+    ("met1", False, NET, False),
+    ("met2", False, NET, False),
+    ("met1", False, "VDD", True),
+])
+def test_ring_joined_to_its_labels(tmp_path, layer, strap, label, passes):
+    layout, cell = _ring_layout()
+
+    # draw a rail of the ring's net inside the ring, strapped or not
+    _rail(layout, cell, layer, label, strap)
+
+    # run the check
+    passed, message = _run(_save(layout, tmp_path))
+    assert passed == passes, message
+    if not passes:
+        assert message == (f"the ring's metal is not joined to the B label on {layer} at (1.495, 0.550) um "
+                           f"(1 labels of B apart from the ring)")
+
+
+def test_label_of_the_ring_net_off_metal_fails(tmp_path):
+    layout, cell = _ring_layout()
+
+    # write a label of B where no metal is
+    _label(layout, cell, NET, 1.5, 1.5)
+
+    # run the check
+    _assert_fails(layout, tmp_path, "not joined to the B label on met1 at (1.500, 1.500) um")
 
 
 def test_crash_is_an_error(tmp_path, capsys, monkeypatch):

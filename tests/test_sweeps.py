@@ -1,7 +1,6 @@
 """Generators over every legal parameter on the grid."""
 
-import multiprocessing
-import os
+import functools
 
 import klayout.db as db
 import pytest
@@ -9,123 +8,96 @@ import pytest
 from pecktap import tech
 from pecktap.layout import new_layout
 from pecktap.primitives import MirrorParams, PairParams, RingParams, guard_ring, mirror, pair
-from pecktap.primitives.device_row import LATCHUP_MARGIN, RowParams, device_row
+from pecktap.primitives.device_row import RowParams, device_row
 from pecktap.primitives.params import MAX_CLEARANCE, MAX_FINGERS, MAX_RING_WIDTH, MAX_STRIPE
 from pecktap.ring_check import check
 
-from geometry import grid_steps as _grid_steps, region as _region
-
-NM = 0.001
-
-# each case is drawn on its own, so the sweeps share out over up to four cores
-WORKERS = 4
+from geometry import (NM, Sheet, cut_faults, grid_steps as _grid_steps, latchup, region, report, sweep,
+                      units, wiring_faults)
 
 
-def _um(name):
-    return round(tech.rule(name) / NM)
+def _poly_faults(sheet):
+    poly = sheet.region("poly")
+    sheet.fault(poly.width_check(units("poly_width")), "poly narrower than poly.1a")
+    sheet.fault(poly.space_check(units("poly_space")), "poly space or notch below poly.2")
 
 
-def _cut_faults(cell):
-    """Cut spacing, and mcon enclosure in met1, of any cell, as text."""
-    faults = []
-    for layer, space in (("licon", "licon_space"), ("mcon", "mcon_space")):
-        if not _region(cell, layer).space_check(_um(space)).is_empty():
-            faults.append(f"{layer} closer than {tech.rule(space)} um")
-    if not (_region(cell, "mcon") - _region(cell, "met1").sized(-_um("met1_mcon_enclosure"))).is_empty():
-        faults.append("an mcon is less than met1.4 inside met1")
-    return faults
+def _latchup_faults(sheet):
+    for rule, beyond in latchup(sheet.region):
+        sheet.fault(beyond, f"diffusion out of a tap contact's reach ({rule})")
 
 
-def _mirror_faults(params):
-    """What is wrong with the dummy heads, poly and cuts of one mirror, as text."""
-    drawn = mirror(params)
-    cell = drawn.cell
-    poly, diff = _region(cell, "poly"), _region(cell, "diff")
-    gates = sorted((poly & diff).each(), key=lambda gate: gate.bbox().left)
-    faults = []
-
-    # count the gates and their sizes
-    if len(gates) != 2 * params.fingers + 2:
-        faults.append(f"{len(gates)} gates drawn")
-    if {(gate.bbox().width(), gate.bbox().height()) for gate in gates} != {
-            (round(params.l / NM), round(params.w / NM))}:
-        faults.append("a gate is not w by l")
-
-    # mirror each end dummy's poly about its own stripe
-    for gate in (gates[0], gates[-1]):
-        stripe = gate.bbox()
-        dummy = poly.interacting(db.Region(stripe))
-        flipped = dummy.transformed(db.Trans(db.Trans.M90, stripe.left + stripe.right, 0))
-        if not (dummy ^ flipped).is_empty():
-            faults.append(f"dummy head at x = {stripe.left * NM:.3f} um is not symmetric about its stripe")
-    return faults + _poly_and_contact_faults(cell)
+def _gates(sheet):
+    """Each case's gates, where poly crosses diffusion."""
+    return sheet.split(sheet.region("poly") & sheet.region("diff"))
 
 
-def _poly_and_contact_faults(cell):
-    """Poly width and spacing, and the spacing and enclosure of every contact, as text."""
-    poly, diff = _region(cell, "poly"), _region(cell, "diff")
-    faults = []
-    if not poly.width_check(_um("poly_width")).is_empty():
-        faults.append("poly narrower than poly.1a")
-    if not poly.space_check(_um("poly_space")).is_empty():
-        faults.append("poly space or notch below poly.2")
-
-    # space the cuts and enclose them in what they join
-    faults += _cut_faults(cell)
-    licon = _region(cell, "licon")
-    if not ((licon & diff) - diff.sized(-_um("licon_diff_enclosure"))).is_empty():
-        faults.append("a diffusion licon is less than licon.5a inside diffusion")
-    if not ((licon & poly) - poly.sized(-_um("licon_poly_enclosure"))).is_empty():
-        faults.append("a poly licon is less than licon.8 inside poly")
-    if not (licon - _region(cell, "li")).is_empty():
-        faults.append("a licon is not under li")
-    return faults
+def _count_gates(sheet, expected):
+    """Files a fault against each case whose gate count is not expected(params)."""
+    for index, gates in enumerate(_gates(sheet)):
+        want = expected(sheet.keys[index][1])
+        if len(gates) != want:
+            sheet.file(index, f"{len(gates)} gates drawn, not {want}")
 
 
-def _pair_faults(params):
-    """What is wrong with the poly, cuts, metal and vias of one pair, as text."""
-    drawn = pair(params)
-    cell = drawn.cell
-    faults = _poly_and_contact_faults(cell)
-    gates = _region(cell, "poly") & _region(cell, "diff")
-    if gates.count() != 2 * 2 * params.fingers + 2 * len(params.rows()):
-        faults.append(f"{gates.count()} gates drawn")
-
-    # width and spacing of each wiring layer
-    for layer, width, space in (("li", "li_width", "li_space"), ("met1", "met1_width", "met1_space"),
-                                ("met2", "met2_width", "met2_space")):
-        region = _region(cell, layer)
-        if not region.width_check(_um(width)).is_empty() or not region.space_check(_um(space)).is_empty():
-            faults.append(f"{layer} narrower or closer than {tech.RULES[width].kit_rule} or {tech.RULES[space].kit_rule}")
-
-    # space the vias and enclose them in both metals
-    via = _region(cell, "via")
-    if not via.space_check(_um("via_space")).is_empty():
-        faults.append("via closer than via.2")
-    for layer, side in (("met1", "met1_via_enclosure"), ("met2", "met2_via_enclosure")):
-        if not (via - _region(cell, layer).sized(-_um(side))).is_empty():
-            faults.append(f"a via is less than {tech.RULES[side].kit_rule} inside {layer}")
-    return faults
+def _drawn_sheet(cases, draw, gate_count, wiring, latch_up):
+    """Draws one chunk with draw(params, layout) and files what every row generator is checked for: poly,
+    cuts, the gate count, the wiring layers and, where asked, the tap reach."""
+    sheet = Sheet()
+    for key, params in cases:
+        sheet.add((key, params), lambda layout: draw(params, layout))
+    _poly_faults(sheet)
+    cut_faults(sheet)
+    _count_gates(sheet, gate_count)
+    wiring_faults(sheet, wiring)
+    if latch_up:
+        _latchup_faults(sheet)
+    return sheet
 
 
-def _row_faults(params):
-    """What is wrong with the poly, cuts, metal and body taps of one device row, as text."""
-    drawn = device_row(params)
-    cell = drawn.cell
-    faults = _poly_and_contact_faults(cell)
-    gates = _region(cell, "poly") & _region(cell, "diff")
-    if gates.count() != 2 * len(params.pattern) + 2:
-        faults.append(f"{gates.count()} gates drawn")
-    for layer, width, space in (("li", "li_width", "li_space"), ("met1", "met1_width", "met1_space")):
-        region = _region(cell, layer)
-        if not region.width_check(_um(width)).is_empty() or not region.space_check(_um(space)).is_empty():
-            faults.append(f"{layer} narrower or closer than {tech.RULES[width].kit_rule} or {tech.RULES[space].kit_rule}")
+def _mirror_sheet(cases, latch_up=True, draw=mirror):
+    """Draws one chunk of mirrors with draw(params, layout) and returns what is wrong with their dummy heads,
+    poly, cuts, metal and taps."""
+    sheet = _drawn_sheet(cases, draw, lambda params: 2 * params.fingers + 2, ("li", "met1"), latch_up)
 
-    # keep every diffusion point within the latch-up distance of a body tap
-    reach = _um("latchup_tap_distance") - round(LATCHUP_MARGIN / NM)
-    if not (_region(cell, "diff") - _region(cell, "tap").sized(reach)).is_empty():
-        faults.append("diffusion beyond the latch-up distance of a tap")
-    return faults
+    # size the gates, and mirror each end dummy's poly about its own stripe
+    poly = sheet.region("poly")
+    for index, gates in enumerate(_gates(sheet)):
+        params = sheet.keys[index][1]
+        if {(gate.bbox().width(), gate.bbox().height()) for gate in gates} != {
+                (round(params.l / NM), round(params.w / NM))}:
+            sheet.file(index, "a gate is not w by l")
+        gates.sort(key=lambda gate: gate.bbox().left)
+        for gate in gates[:1] + gates[-1:]:
+            stripe = gate.bbox()
+            dummy = poly.interacting(db.Region(stripe))
+            flipped = dummy.transformed(db.Trans(db.Trans.M90, stripe.left + stripe.right, 0))
+            if not (dummy ^ flipped).is_empty():
+                sheet.file(index, f"dummy head at x = {stripe.left * NM:.3f} um is not symmetric about its stripe")
+    return _faults(sheet)
+
+
+def _pair_sheet(cases, latch_up=True):
+    """Draws one chunk of pairs and returns what is wrong with their poly, cuts, metal, vias and taps."""
+    return _faults(_drawn_sheet(cases, pair, lambda params: 2 * 2 * params.fingers + 2 * len(params.rows()),
+                                ("li", "met1", "met2"), latch_up))
+
+
+def _row_sheet(cases, latch_up=True):
+    """Draws one chunk of device rows and returns what is wrong with their poly, cuts, metal and taps."""
+    return _faults(_drawn_sheet(cases, device_row, lambda params: 2 * len(params.pattern) + 2, ("li", "met1"),
+                                latch_up))
+
+
+def _faults(sheet):
+    """The sheet's faults keyed by each case's own key."""
+    return {key: found for (key, _), found in sheet.faults.items()}
+
+
+def _checks(sheet_check, field):
+    """The sheet check for a sweep over field. Only the width moves the diffusion's far edge away from
+    the body strip, which runs the whole row at every length, so only width sweeps check latch-up."""
+    return functools.partial(sheet_check, latch_up=field == "w")
 
 
 def _sizes(device, field):
@@ -135,36 +107,16 @@ def _sizes(device, field):
     return [(value, {**smallest, field: value}) for value in _grid_steps(smallest[field], MAX_STRIPE)]
 
 
-def _sweep(cases, faults_of=None):
-    """Draws every (key, params) case in a pool of workers and returns the faults, keyed by the case."""
-    cases = list(cases)
-    workers = min(WORKERS, os.cpu_count() or 1)
-    with multiprocessing.get_context("fork").Pool(workers) as pool:
-        found = pool.map(faults_of or _mirror_faults, [params for _, params in cases], chunksize=64)
-    return {key: faults for (key, _), faults in zip(cases, found) if faults}
-
-
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
-def test_mirror_holds_at_every_length(device):
-    lengths = _grid_steps(tech.device(device).min_l, MAX_STRIPE)
-    print(f"drawing {len(lengths)} lengths of {device}")
+@pytest.mark.parametrize("field", ["l", "w"])
+def test_mirror_holds_at_every_length_and_width(device, field):
+    sizes = _sizes(device, field)
+    print(f"drawing {len(sizes)} mirrors of {device} over {field}")
 
-    # draw the smallest mirror at each length
-    faults = _sweep((length, MirrorParams(name="m", n_in=1, n_out=1, w=0.42, l=length, device=device))
-                    for length in lengths)
-    assert not faults, f"{len(faults)} lengths fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
-
-
-@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
-def test_mirror_holds_at_every_width(device):
-    model = tech.device(device)
-    widths = _grid_steps(model.min_w, MAX_STRIPE)
-    print(f"drawing {len(widths)} widths of {device}")
-
-    # draw the smallest mirror at each width
-    faults = _sweep((width, MirrorParams(name="m", n_in=1, n_out=1, w=width, l=model.min_l, device=device))
-                    for width in widths)
-    assert not faults, f"{len(faults)} widths fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+    # draw the smallest mirror at each value, the other size at its minimum
+    faults = sweep(((value, MirrorParams(name="m", n_in=1, n_out=1, device=device, **size))
+                    for value, size in sizes), _checks(_mirror_sheet, field))
+    assert not faults, report(faults, f"values of {field}")
 
 
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
@@ -174,18 +126,18 @@ def test_pair_holds_at_every_length_and_width(device, field):
     print(f"drawing {len(sizes)} two-row pairs of {device} over {field}")
 
     # draw the smallest two-row pair at each value, the other size at its minimum
-    faults = _sweep(((value, PairParams(name="p", fingers=4, pattern="ABBA/BAAB", device=device, **size))
-                     for value, size in sizes), _pair_faults)
-    assert not faults, f"{len(faults)} values fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+    faults = sweep(((value, PairParams(name="p", fingers=4, pattern="ABBA/BAAB", device=device, **size))
+                    for value, size in sizes), _checks(_pair_sheet, field))
+    assert not faults, report(faults, f"values of {field}")
 
 
 def test_pair_holds_at_small_finger_counts():
     cases = [(pattern, fingers) for pattern, unit in (("ABBA", 2), ("ABBA/BAAB", 4))
              for fingers in range(unit, 17, unit)]
     print(f"drawing {len(cases)} pairs")
-    faults = _sweep(((case, PairParams(name="p", fingers=case[1], pattern=case[0], w=0.42, l=0.15))
-                     for case in cases), _pair_faults)
-    assert not faults, f"{len(faults)} pairs fail: {faults}"
+    faults = sweep(((case, PairParams(name="p", fingers=case[1], pattern=case[0], w=0.42, l=0.15))
+                    for case in cases), _pair_sheet)
+    assert not faults, report(faults, "pairs")
 
 
 def test_mirror_holds_at_small_finger_counts():
@@ -193,9 +145,9 @@ def test_mirror_holds_at_small_finger_counts():
     print(f"drawing {len(counts)} finger counts")
 
     # draw each count at the nfet minimum
-    faults = _sweep((count, MirrorParams(name="m", n_in=count[0], n_out=count[1], w=0.42, l=0.15))
-                    for count in counts)
-    assert not faults, f"{len(faults)} counts fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+    faults = sweep(((count, MirrorParams(name="m", n_in=count[0], n_out=count[1], w=0.42, l=0.15))
+                    for count in counts), _mirror_sheet)
+    assert not faults, report(faults, "counts")
 
 
 def test_patterns_hold_at_every_finger_count():
@@ -215,23 +167,22 @@ def test_patterns_hold_at_every_finger_count():
                 assert gap == total, (n_in, n_out, pattern)
 
 
-def _ring_faults(case):
-    """What is wrong with one guard ring around a small mirror, as text."""
-    ring, inner = case
-    drawn = guard_ring(mirror(inner, new_layout()), ring)
-    cell = drawn.cell
+def _ring_sheet(cases):
+    """Draws one chunk of guard rings around small mirrors and returns what is wrong with their cuts,
+    and what the project's ring check says of each."""
+    sheet = Sheet()
+    for key, (ring, inner) in cases:
+        sheet.add((key, ring), lambda layout: guard_ring(mirror(inner, layout), ring))
 
-    # space the cuts, and enclose the ring's licon in tap
-    faults = _cut_faults(cell)
-    tap = _region(cell, "tap")
-    if not ((_region(cell, "licon") & tap) - tap.sized(-_um("licon_diff_enclosure"))).is_empty():
-        faults.append("a ring licon is less than licon.5a inside its tap")
+    # space the cuts and enclose them
+    cut_faults(sheet)
 
-    # run the project's own ring check
-    passed, message = check(drawn.layout, cell, ring.kind)
-    if not passed:
-        faults.append(message)
-    return faults
+    # run the project's own ring check on each ringed cell
+    for index, drawn in enumerate(sheet.drawn):
+        passed, message = check(sheet.layout, drawn.cell, sheet.keys[index][1].kind)
+        if not passed:
+            sheet.file(index, message)
+    return _faults(sheet)
 
 
 def _ring_cases(values, field):
@@ -252,9 +203,9 @@ def test_guard_rings_hold_at_every_size(field, least, most):
     print(f"drawing {2 * len(values)} rings over {len(values)} values of {field}")
 
     # draw a p and an n ring at each value
-    faults = _sweep((((ring.kind, getattr(ring, field)), (ring, inner))
-                     for ring, inner in _ring_cases(values, field)), _ring_faults)
-    assert not faults, f"{len(faults)} rings fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+    faults = sweep((((ring.kind, getattr(ring, field)), (ring, inner)) for ring, inner in _ring_cases(values, field)),
+                   _ring_sheet)
+    assert not faults, report(faults, "rings")
 
 
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
@@ -264,7 +215,61 @@ def test_device_row_holds_at_every_length_and_width(device, field):
     print(f"drawing {len(sizes)} device rows of {device} over {field}")
 
     # draw a diode row with four drain rails at each value, the other size at its minimum
-    faults = _sweep(((value, RowParams(name="r", pattern="CABD", drains=("D1", "D2", "D3", "D4"), gate="D1",
-                                       source="S", body="B", device=device, **size))
-                     for value, size in sizes), _row_faults)
-    assert not faults, f"{len(faults)} values fail, first {sorted(faults)[:5]}: {faults[min(faults)]}"
+    faults = sweep(((value, RowParams(name="r", pattern="CABD", drains=("D1", "D2", "D3", "D4"), gate="D1",
+                                      source="S", body="B", device=device, **size))
+                    for value, size in sizes), _checks(_row_sheet, field))
+    assert not faults, report(faults, f"values of {field}")
+
+
+# the sheet and its checks
+def test_a_fault_is_filed_against_the_case_that_holds_it():
+    cases = [(width, MirrorParams(name="m", n_in=1, n_out=1, w=width, l=0.15)) for width in (0.42, 2.0, 0.5)]
+    sheet = Sheet()
+    for key, params in cases:
+        sheet.add((key, params), lambda layout: mirror(params, layout))
+
+    # plant a licon too close to the middle case's first licon, and a diffusion far from any tap in the last
+    middle = sheet.split(sheet.region("licon"))[1][0].bbox()
+    sheet.top.shapes(sheet.layout.layer(*tech.LAYERS["licon"])).insert(middle.moved(0, middle.height() + 100))
+    last = sheet.drawn[2].cell.bbox().moved(0, sheet.shifts[2])
+    far = db.Box(last.right + 16000, last.bottom, last.right + 16500, last.bottom + 500)
+    for layer in ("diff", "nsdm"):
+        sheet.top.shapes(sheet.layout.layer(*tech.LAYERS[layer])).insert(far)
+    cut_faults(sheet)
+    _latchup_faults(sheet)
+    assert _faults(sheet) == {2.0: ["licon closer than licon.2"], 0.5: ["diffusion out of a tap contact's reach (LU.2)"]}
+
+
+def test_a_dummy_head_off_its_stripe_is_found():
+    def damaged(params, layout):
+        drawn = mirror(params, layout)
+        if params.name == "off":
+            # widen the left dummy's head by one grid step on its left side only
+            poly = region(drawn.cell, "poly")
+            head = min(poly.each(), key=lambda polygon: polygon.bbox().left).bbox()
+            top = head.top
+            drawn.cell.shapes(layout.layer(*tech.LAYERS["poly"])).insert(
+                db.Box(head.left - 5, top - 170, head.left, top))
+        return drawn
+
+    cases = [(name, MirrorParams(name=name, n_in=1, n_out=1, w=0.42, l=0.155)) for name in ("clean", "off")]
+    faults = _mirror_sheet(cases, draw=damaged)
+    assert list(faults) == ["off"]
+    assert any("is not symmetric about its stripe" in text for text in faults["off"])
+
+
+@pytest.mark.parametrize("distance, passes", [(14.915, True), (14.92, False)])
+def test_latchup_reach_ends_at_magics_distance(distance, passes):
+    layout = new_layout()
+    cell = layout.create_cell("reach")
+
+    def draw(layer, box):
+        cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(db.DBox(*box).to_itype(NM))
+
+    # a contacted p+ tap, and n diffusion whose far edge lies at the distance from the contact
+    for layer, box in (("tap", (0, 0, 0.41, 0.41)), ("psdm", (-0.125, -0.125, 0.535, 0.535)),
+                       ("licon", (0.12, 0.12, 0.29, 0.29)),
+                       ("diff", (0.12, 1.0, 0.29, 0.29 + distance)), ("nsdm", (0, 0.875, 0.41, 0.415 + distance))):
+        draw(layer, box)
+    sheet_faults = [rule for rule, beyond in latchup(lambda name: region(cell, name)) if not beyond.is_empty()]
+    assert sheet_faults == ([] if passes else ["LU.2"])

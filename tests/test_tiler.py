@@ -1,8 +1,6 @@
 """Tiler and capacitor bank generators."""
 
 import dataclasses
-import multiprocessing
-import os
 import time
 
 import klayout.db as db
@@ -15,12 +13,7 @@ from pecktap.primitives.capacitor import (CAPBANK_4X4, SHORTEST_GATE, CapParams,
 from pecktap.primitives.params import MAX_STRIPE
 from pecktap.primitives.tiler import MAX_TILES, tiler
 
-from geometry import grid_steps as _grid_steps, region as _region
-
-NM = 0.001
-
-# each case is drawn on its own, so the sweeps share out over three workers
-WORKERS = 3
+from geometry import NM, Sheet, grid_steps as _grid_steps, region as _region, report, sweep
 
 SMALL = CapParams(name="cb", w=0.42, l=SHORTEST_GATE, rows=1, columns=1)
 
@@ -33,21 +26,12 @@ def _rule(name):
     return _nm(tech.rule(name))
 
 
-def _rim(outer, amount, directional=False):
-    """The band inside outer's edges where a cut is enclosed by less than amount.
-
-    A directional rim holds only what is short in both x and y, for the
-    rules that take amount on both sides in one direction. Selecting the cuts
-    that overlap a rim is much faster than subtracting from every cut.
-    """
+def _core(outer, amount, directional=False):
+    """Where a cut lies inside outer by at least amount on every side, or, directional, on both sides in x or
+    on both sides in y, for the rules that take amount in one direction only."""
     if directional:
-        return outer - (outer.sized(-amount, 0, 2) + outer.sized(0, -amount, 2))
-    return outer - outer.sized(-amount)
-
-
-def _outside(outer, cuts):
-    """Everything around outer within the reach of the cuts."""
-    return db.Region((outer + cuts).bbox()) - outer
+        return outer.sized(-amount, 0, 2) + outer.sized(0, -amount, 2)
+    return outer.sized(-amount)
 
 
 # drawing rules
@@ -60,52 +44,51 @@ def _layers(cell, names=("poly", "diff", "tap", "licon", "li", "mcon", "met1")):
 
 def _layout_faults(layers):
     """Spacing and enclosure faults of poly, diffusion, cuts, li and met1 anywhere in the layers, as text."""
+    return [text for found, text in _layout_markers(layers) if not found.is_empty()]
+
+
+def _layout_markers(layers):
+    """Each spacing and enclosure rule of poly, diffusion, cuts, li and met1, as (markers, text)."""
     poly, diff, tap = layers["poly"], layers["diff"], layers["tap"]
     li, met1 = layers["li"], layers["met1"]
     licon, mcon, gate = layers["licon"], layers["mcon"], layers["gate"]
-    poly_licon, diff_licon = licon.overlapping(poly), licon.overlapping(diff)
+    on_poly, on_diff, on_tap = licon & poly, licon & diff, licon & tap
     faults = []
 
     def fault(found, text):
-        if not found.is_empty():
-            faults.append(text)
+        faults.append((found, text))
 
     # check poly and its contacts
     fault(poly.width_check(_rule("poly_width")), "poly narrower than poly.1a")
     fault(poly.space_check(_rule("poly_space")), "poly closer than poly.2")
     fault((poly - gate).separation_check(tap, _rule("poly_tap_space")), "poly closer than poly.5 to tap")
-    fault(licon.overlapping(_rim(poly, _rule("licon_poly_enclosure"))),
-          "a poly licon is less than licon.8 inside poly")
-    fault(licon.overlapping(_rim(poly, _rule("licon_poly_enclosure_end"), True)),
-          "a poly licon misses licon.8a")
-    fault(poly_licon.separation_check(diff, _rule("poly_licon_diff_space")),
+    fault(on_poly - (_core(poly, _rule("licon_poly_enclosure")) & _core(poly, _rule("licon_poly_enclosure_end"), True)),
+          "a poly licon is less than licon.8 inside poly or misses licon.8a")
+    fault(on_poly.separation_check(diff, _rule("poly_licon_diff_space")),
           "a poly licon is closer than licon.14 to diffusion")
-    fault(poly_licon.separation_check(tap, _rule("poly_licon_pdiff_space")),
+    fault(on_poly.separation_check(tap, _rule("poly_licon_pdiff_space")),
           "a poly licon is closer than licon.9 to the p tap")
 
     # check diffusion, tap and their contacts
     fault((diff + tap).space_check(_rule("diff_space")), "diffusion or tap closer than diff/tap.3")
-    fault(licon.overlapping(_rim(diff, _rule("licon_diff_enclosure"))),
-          "a diffusion licon is less than licon.5a inside diffusion")
-    fault(licon.overlapping(_rim(diff, _rule("licon_diff_enclosure_end"), True)),
-          "a diffusion licon misses licon.5c")
-    fault(licon.overlapping(_rim(tap, _rule("licon_tap_enclosure_end"), True)), "a tap licon misses licon.7")
-    fault(diff_licon.separation_check(gate, _rule("licon_gate_space")),
+    fault(on_diff - (_core(diff, _rule("licon_diff_enclosure")) & _core(diff, _rule("licon_diff_enclosure_end"), True)),
+          "a diffusion licon is less than licon.5a inside diffusion or misses licon.5c")
+    fault(on_tap - _core(tap, _rule("licon_tap_enclosure_end"), True), "a tap licon misses licon.7")
+    fault(on_diff.separation_check(gate, _rule("licon_gate_space")),
           "a diffusion licon is closer than licon.11 to the gate")
 
     # check the cuts
-    fault(licon.space_check(_rule("licon_space")), "licon closer than licon.2")
-    fault(mcon.space_check(_rule("mcon_space")), "mcon closer than mcon.2")
-    fault(mcon.overlapping(_outside(li, mcon)), "an mcon is not under li")
-    fault(mcon.overlapping(_outside(met1, mcon) + _rim(met1, _rule("met1_mcon_enclosure"))),
-          "an mcon is less than met1.4 inside met1")
-    fault(mcon.overlapping(_rim(met1, _rule("met1_mcon_enclosure_end"), True)), "an mcon misses met1.5")
+    fault(licon.isolated_check(_rule("licon_space")), "licon closer than licon.2")
+    fault(mcon.isolated_check(_rule("mcon_space")), "mcon closer than mcon.2")
+    fault(mcon - li, "an mcon is not under li")
+    fault(mcon - (_core(met1, _rule("met1_mcon_enclosure")) & _core(met1, _rule("met1_mcon_enclosure_end"), True)),
+          "an mcon is less than met1.4 inside met1 or misses met1.5")
 
     # check li and met1
     fault(li.width_check(_rule("li_width")), "li narrower than li.1")
     fault(li.space_check(_rule("li_space")), "li closer than li.3")
     fault(li.with_area(0, round(tech.rule("li_area") / NM ** 2) + 1, False), "li at or below the li.6 area")
-    fault(licon.overlapping(_outside(li, licon) + _rim(li, _rule("li_licon_enclosure_end"), True)),
+    fault(licon - _core(li, _rule("li_licon_enclosure_end"), True),
           "a licon misses li.5")
     fault(met1.width_check(_rule("met1_width")), "met1 narrower than met1.1")
     fault(met1.space_check(_rule("met1_space")), "met1 closer than met1.2")
@@ -133,18 +116,17 @@ def _implant_faults(cell):
 
 
 # connectivity
-def _net_faults(drawn, params, layers):
-    """What is wrong with the bank's G and B nets, read by LayoutToNetlist, as text.
+def _net_faults(sheet, layers):
+    """Files what is wrong with each bank's G and B nets, read by one LayoutToNetlist over the sheet.
 
     Every shape of poly, licon, li, mcon and met1 must be on G or B, and
     each gate on the net of its unit's kind.
     """
-    layout, cell = drawn.layout, drawn.cell
-    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+    extractor = db.LayoutToNetlist("sheet", NM)
 
     # register the layers themselves, which the extractor takes over, so nothing else may read them after
     registered = {name: layers[name] for name in ("poly", "licon", "li", "mcon", "met1")}
-    gates = list(layers["gate"].each())
+    gates = sheet.split(layers["gate"])
     for name, region in registered.items():
         extractor.register(region, name)
 
@@ -155,61 +137,55 @@ def _net_faults(drawn, params, layers):
         extractor.connect(registered[name])
     extractor.extract_netlist()
 
-    def net(name, box):
-        found = extractor.probe_net(registered[name], box.center())
+    def net(name, point):
+        found = extractor.probe_net(registered[name], point)
         return None if found is None else found.cluster_id
 
-    def box_of(port):
-        return db.DBox(*port.box)
+    for index, drawn in enumerate(sheet.drawn):
+        params = sheet.keys[index][1]
+        g = {net("met1", sheet.box(index, port.box).center()) for port in drawn.ports if port.name == "G"}
+        b = {net("met1", sheet.box(index, port.box).center()) for port in drawn.ports if port.name == "B"}
+        if len(g) != 1 or None in g:
+            sheet.file(index, f"G labels sit on {len(g)} nets")
+        if len(b) != 1 or None in b:
+            sheet.file(index, f"B labels sit on {len(b)} nets")
+        if g == b:
+            sheet.file(index, "G and B are one net")
 
-    faults = []
-    g = {net("met1", box_of(port)) for port in drawn.ports if port.name == "G"}
-    b = {net("met1", box_of(port)) for port in drawn.ports if port.name == "B"}
-    if len(g) != 1 or None in g:
-        faults.append(f"G labels sit on {len(g)} nets")
-    if len(b) != 1 or None in b:
-        faults.append(f"B labels sit on {len(b)} nets")
-    if g == b:
-        faults.append("G and B are one net")
-
-    # find each gate's net, active units inside the ring
-    width = drawn.boundary[2] / (params.columns + 2)
-    height = drawn.boundary[3] / (params.rows + 2)
-    for gate in gates:
-        box = gate.bbox().to_dtype(layout.dbu)
-        column, row = int(box.center().x // width), int(box.center().y // height)
-        active = 1 <= row <= params.rows and 1 <= column <= params.columns
-        found = net("poly", box)
-        if active and {found} != g:
-            faults.append(f"active gate in row {row}, column {column} is not on G")
-        if not active and {found} != b:
-            faults.append(f"dummy gate in row {row}, column {column} is not on B")
+        # find each gate's net, active units inside the ring
+        width = _nm(drawn.boundary[2] / (params.columns + 2))
+        height = _nm(drawn.boundary[3] / (params.rows + 2))
+        for gate in gates[index]:
+            centre = gate.bbox().center()
+            column, row = int(centre.x // width), int((centre.y - sheet.shifts[index]) // height)
+            active = 1 <= row <= params.rows and 1 <= column <= params.columns
+            found = net("poly", centre)
+            if active and {found} != g:
+                sheet.file(index, f"active gate in row {row}, column {column} is not on G")
+            if not active and {found} != b:
+                sheet.file(index, f"dummy gate in row {row}, column {column} is not on B")
 
     # leave no shape on a net of its own
-    count = sum(1 for _ in extractor.netlist().top_circuit().each_net())
-    if count != 2:
-        faults.append(f"{count} nets where only G and B should be")
-    return faults
+    counts = [0] * len(sheet.keys)
+    for found in extractor.netlist().top_circuit().each_net():
+        shapes = next(shapes for shapes in (extractor.shapes_of_net(found, region) for region in registered.values())
+                      if not shapes.is_empty())
+        counts[sheet.case(shapes.bbox())] += 1
+    for index, count in enumerate(counts):
+        if count != 2:
+            sheet.file(index, f"{count} nets where only G and B should be")
 
 
-def _bank_faults(params):
-    drawn = capbank(params)
-    layers = _layers(drawn.cell)
-    return _layout_faults(layers) + _net_faults(drawn, params, layers)
-
-
-def _sweep(cases):
-    """Draws every (key, params) bank in a pool of workers and returns the faults, keyed by the case."""
-    cases = list(cases)
-    workers = min(WORKERS, os.cpu_count() or 1)
-    with multiprocessing.get_context("fork").Pool(workers) as pool:
-        found = pool.map(_bank_faults, [params for _, params in cases], chunksize=32)
-    return {key: faults for (key, _), faults in zip(cases, found) if faults}
-
-
-def _report(faults, what):
-    first = sorted(faults)[:5]
-    return f"{len(faults)} {what} fail, first {first}: {faults[first[0]]}" if faults else ""
+def _bank_sheet(cases):
+    """Draws one chunk of banks and returns what is wrong with each, keyed by the case's key."""
+    sheet = Sheet()
+    for key, params in cases:
+        sheet.add((key, params), lambda layout: capbank(params, layout))
+    layers = _layers(sheet.top)
+    for found, text in _layout_markers(layers):
+        sheet.fault(found, text)
+    _net_faults(sheet, layers)
+    return {key: found for (key, _), found in sheet.faults.items()}
 
 
 # sweeps
@@ -221,20 +197,21 @@ def test_bank_holds_at_every_length_and_width(field, least, other):
     values = _grid_steps(least, MAX_STRIPE)
     print(f"drawing {len(values)} values of {field} in a 1 x 1 bank at {other} = {getattr(SMALL, other)} um")
     start = time.monotonic()
-    faults = _sweep((value, dataclasses.replace(SMALL, **{field: value})) for value in values)
+    faults = sweep(((value, dataclasses.replace(SMALL, **{field: value})) for value in values), _bank_sheet)
     print(f"drew them in {time.monotonic() - start:.1f} s")
-    assert not faults, _report(faults, f"values of {field}")
+    assert not faults, report(faults, f"values of {field}")
 
 
 def test_bank_holds_at_small_array_sizes():
     sizes = [(rows, columns) for rows in range(1, 9) for columns in range(1, 9)]
     print(f"drawing {len(sizes)} array sizes at the smallest unit")
-    faults = _sweep((size, dataclasses.replace(SMALL, rows=size[0], columns=size[1])) for size in sizes)
-    assert not faults, _report(faults, "sizes")
+    faults = sweep(((size, dataclasses.replace(SMALL, rows=size[0], columns=size[1])) for size in sizes),
+                   _bank_sheet)
+    assert not faults, report(faults, "sizes")
 
 
 def test_capbank_4x4_is_clean_and_connected():
-    assert _bank_faults(CAPBANK_4X4) == []
+    assert _bank_sheet([(CAPBANK_4X4.name, CAPBANK_4X4)]) == {}
 
 
 @pytest.mark.parametrize("w, l", [(0.42, SHORTEST_GATE), (0.42, 0.405), (2.0, 1.005), (20.0, 20.0),
@@ -255,7 +232,10 @@ def test_checks_catch_a_short_and_a_crowded_cut():
     x0, _, _, rail_top = drawn.port("G").box
     canvas.rect("met1", x0, 0, x0 + 0.3, rail_top)
     canvas.rect("mcon", 0.06, 0.185, 0.23, 0.355)
-    assert "G and B are one net" in _net_faults(patched, SMALL, _layers(patched.cell))
+    sheet = Sheet()
+    sheet.add(("patched", SMALL), lambda layout: _copy(patched, layout))
+    _net_faults(sheet, _layers(sheet.top))
+    assert "G and B are one net" in sheet.faults[("patched", SMALL)]
     assert "mcon closer than mcon.2" in _layout_faults(_layers(patched.cell))
 
     # put a licon in li that reaches past it on two adjacent sides only
@@ -265,13 +245,21 @@ def test_checks_catch_a_short_and_a_crowded_cut():
 
     # put a licon across the left edge of a dummy's diffusion
     canvas.rect("licon", 0.1, 0.6, 0.27, 0.77)
-    assert "a diffusion licon is less than licon.5a inside diffusion" in _layout_faults(_layers(patched.cell))
+    assert "a diffusion licon is less than licon.5a inside diffusion or misses licon.5c" in _layout_faults(
+        _layers(patched.cell))
 
     # cover a diffusion corner with psdm
     assert _implant_faults(patched.cell) == []
     unit = drawn.boundary[2] / 3
     canvas.rect("psdm", unit, unit, unit + 0.5, unit + 1.0)
     assert "nsdm overlaps psdm" in _implant_faults(patched.cell)
+
+
+def _copy(drawn, layout):
+    """A Drawn cell copied with everything under it into another layout."""
+    cell = layout.create_cell(drawn.cell.name)
+    cell.copy_tree(drawn.cell)
+    return dataclasses.replace(drawn, cell=cell, layout=layout)
 
 
 # drawn order

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from pecktap import tech
-from pecktap.layout import Canvas, new_layout
+from pecktap.layout import Canvas, new_layout, relabel
 from pecktap.primitives.capacitor import CapParams, capbank, capbank_devices
 from pecktap.primitives.device_row import RowParams, device_row, row_devices
 from pecktap.primitives.row import RAIL
@@ -93,9 +93,9 @@ def _track_x(left, net):
     return snap(left - CHANNEL_GAP - TRACK_WIDTH / 2 - NETS.index(net) * TRACK_PITCH)
 
 
-def _exits(drawn, nets):
-    """Each port to route: (net, port box), with the cell's port names mapped to block nets."""
-    return [(nets.get(port.name, port.name), port.box) for port in drawn.ports if port.layer == "met1"]
+def _exits(drawn):
+    """Each port to route: (net, port box)."""
+    return [(port.name, port.box) for port in drawn.ports if port.layer == "met1"]
 
 
 def _met1(cell):
@@ -118,29 +118,29 @@ def reference(params, layout=None):
     layout = layout or new_layout()
     canvas = Canvas(layout, f"{params.name}_core")
     dbu = layout.dbu
-    parts = [(device_row(row, layout), {}) for row in params.rows()]
-    parts.append((resistor(params.resistor, layout), RESISTOR_NETS))
-    parts.append((capbank(params.decap, layout), DECAP_NETS))
+    parts = [device_row(row, layout) for row in params.rows()]
+    parts.append(relabel(resistor(params.resistor, layout), RESISTOR_NETS))
+    parts.append(relabel(capbank(params.decap, layout), DECAP_NETS))
 
     # stack the parts downwards, left-aligned on x = 0
     top = 0.0
     placed = []
     left = 0.0
-    for drawn, nets in parts:
+    for drawn in parts:
         box = drawn.cell.bbox()
         x0, y0, y1 = box.left * dbu, box.bottom * dbu, box.top * dbu
         dy = snap(top - y1)
         canvas.cell.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(0, round(dy / dbu))))
-        placed.append((drawn, nets, dy))
+        placed.append((drawn, dy))
         left = min(left, x0)
         top = snap(dy + y0 - PART_GAP)
 
     # run each port left to its net's track and drop a via there
     via, m1_end = rule("via_size"), rule("met1_via_enclosure_end")
     reach = {}
-    for drawn, nets, dy in placed:
+    for drawn, dy in placed:
         met1 = _met1(drawn.cell)
-        for net, (x0, y0, x1, y1) in _exits(drawn, nets):
+        for net, (x0, y0, x1, y1) in _exits(drawn):
             if net not in NETS:
                 raise ValueError(f"port net {net} of {drawn.cell.name} has no track")
             centre = snap((y0 + y1) / 2 + dy)

@@ -13,9 +13,6 @@ from pecktap.tech import rule, snap
 # most drain nets that one row carries, each on its own rail
 MAX_DRAINS = 4
 
-# distance kept inside the latch-up limit from the diffusion's far edge to a body tap, in um
-LATCHUP_MARGIN = 1.0
-
 
 def _net(what, value):
     if not isinstance(value, str) or not value.isidentifier():
@@ -122,14 +119,7 @@ def device_row(params, layout=None):
     row.body_strip(canvas, left_edge, right_edge, body_rail, polarity, w)
 
     # a tall row takes a second body strip above its drain rails, for the latch-up tap distance
-    top_rail = None
-    if w - body_rail[1] > rule("latchup_tap_distance") - LATCHUP_MARGIN:
-        bottom = snap(drain_rails[-1][1] + space)
-        top_rail = (bottom, snap(bottom + RAIL))
-        row.body_strip(canvas, left_edge, right_edge, top_rail, polarity, w)
-        if polarity == "p":
-            well = rule("pdiff_nwell_enclosure")
-            canvas.rect("nwell", left_edge - well, w, right_edge + well, top_rail[1] + well)
+    top_rail = row.second_strip(canvas, left_edge, right_edge, body_rail, drain_rails[-1][1], polarity, w)
 
     # label the rails
     for net, rail in zip(params.drains, drain_rails):

@@ -6,6 +6,9 @@ from pecktap.layout import Canvas, Drawn, contact_count, contact_row
 from pecktap.primitives.params import RingParams
 from pecktap.tech import rule, snap
 
+# widest metal strap from a port of the ring's net to the ring, in um
+STRAP = 0.41
+
 
 def _frame(canvas, layer, inner, width):
     """Draws four sides of a closed frame outside the inner box."""
@@ -35,13 +38,73 @@ def _cuts(canvas, layer, inner, width, size, space, end):
             contact_row(canvas, layer, low, high, snap(x), size, space, 0.0, vertical=True)
 
 
+def _metal(canvas, layer):
+    """One metal layer of the canvas, flat and merged, in database units."""
+    found = db.Region(canvas.cell.begin_shapes_rec(canvas.layer(layer)))
+    found.merge()
+    return found
+
+
+def _strap_box(port, opening, width, side):
+    """The strap from a port's box across the clearance and the ring's width on one side, in um."""
+    x0, y0, x1, y1 = port.box
+    cx, cy = port.centre
+    half_x, half_y = snap(min(STRAP, x1 - x0) / 2), snap(min(STRAP, y1 - y0) / 2)
+    if side == "bottom":
+        return snap(cx - half_x), opening[1] - width, snap(cx + half_x), y0
+    if side == "top":
+        return snap(cx - half_x), y1, snap(cx + half_x), opening[3] + width
+    if side == "left":
+        return opening[0] - width, snap(cy - half_y), x0, snap(cy + half_y)
+    return x1, snap(cy - half_y), opening[2] + width, snap(cy + half_y)
+
+
+def _gap(port, opening, side):
+    """Distance from a port's box to the ring's inner edge on one side, in um."""
+    x0, y0, x1, y1 = port.box
+    return {"bottom": y0 - opening[1], "top": opening[3] - y1, "left": x0 - opening[0],
+            "right": opening[2] - x1}[side]
+
+
+def _strap(canvas, port, metal, opening, width):
+    """Joins one port to the ring by the shortest straight strap on the port's layer that crosses no other
+    shape of that layer; a met2 strap drops a via onto the ring's met1."""
+    dbu = canvas.dbu
+    own = metal.interacting(db.Region(canvas.box(*port.box)))
+    others = metal - own
+    space = round(rule(f"{port.layer}_space") / dbu)
+    least = rule(f"{port.layer}_width")
+    if port.layer == "met2":
+        least = rule("via_size") + 2 * rule("met2_via_enclosure")
+    for side in sorted(("bottom", "top", "left", "right"), key=lambda side: _gap(port, opening, side)):
+        box = _strap_box(port, opening, width, side)
+        across = box[2] - box[0] if side in ("bottom", "top") else box[3] - box[1]
+        if across < least - 1e-9:
+            continue
+        if not others.interacting(db.Region(canvas.box(*box)).sized(space - 1)).is_empty():
+            continue
+        canvas.rect(port.layer, *box)
+        if port.layer == "met2":
+            # drop a via in the middle of the ring's width, under the middle of the strap
+            half = rule("via_size") / 2
+            ring = {"bottom": opening[1] - width / 2, "top": opening[3] + width / 2,
+                    "left": opening[0] - width / 2, "right": opening[2] + width / 2}[side]
+            x, y = ((box[0] + box[2]) / 2, ring) if side in ("bottom", "top") else (ring, (box[1] + box[3]) / 2)
+            canvas.rect("via", snap(x - half), snap(y - half), snap(x + half), snap(y + half))
+        return side
+    raise ValueError(f"port {port.name} on {port.layer} at {port.box} cannot be strapped to the ring: other "
+                     f"{port.layer} lies between it and every side")
+
+
 def guard_ring(inner, params, name=None):
     """Draws a new cell holding the inner Drawn cell, flattened, inside a closed tap ring.
 
     The inner cell's ports are kept, and the ring's met1 is a port named
     params.net. A p ring taps the substrate, and an n ring around a cell that
     has its own n-well shares that well, so params.net must be the net that
-    the cell gives them, or a new port where the cell has none.
+    the cell gives them, or a new port where the cell has none. Every port of
+    the cell on that net is strapped to the ring in its own metal, so the ring
+    and the cell's rail are one net without the substrate.
     """
     if not isinstance(inner, Drawn):
         raise TypeError("guard_ring() takes the Drawn result of a generator")
@@ -59,6 +122,8 @@ def guard_ring(inner, params, name=None):
     x0, y0, x1, y1 = (snap(value) for value in canvas.bbox_um())
     clearance, width = params.clearance, params.width
     opening = (snap(x0 - clearance), snap(y0 - clearance), snap(x1 + clearance), snap(y1 + clearance))
+    shared = [port for port in inner.ports if port.name == params.net]
+    metal = {layer: _metal(canvas, layer) for layer in {port.layer for port in shared}}
 
     # draw tap, implant and well
     _frame(canvas, "tap", opening, width)
@@ -87,6 +152,10 @@ def guard_ring(inner, params, name=None):
     _cuts(canvas, "mcon", opening, width, rule("mcon_size"), rule("mcon_space"),
           rule("met1_mcon_enclosure_end"))
     _frame(canvas, "met1", opening, width)
+
+    # strap each of the cell's ports on the ring's net to the ring
+    for port in shared:
+        _strap(canvas, port, metal[port.layer], opening, width)
 
     # label the port on the bottom side
     canvas.port(params.net, opening[0], opening[1] - width, opening[2], opening[1])

@@ -42,6 +42,7 @@ def mirror(params, layout=None):
     canvas.rect("met1", left_edge, gate_rail[0], side, in_rail[1])
     canvas.rect("met1", snap(width - side), gate_rail[0], right_edge, in_rail[1])
     row.body_strip(canvas, left_edge, right_edge, body_rail, polarity, w)
+    top_rail = row.second_strip(canvas, left_edge, right_edge, body_rail, out_rail[1], polarity, w)
 
     # label the ports
     canvas.port("IN", left_edge, in_rail[0], right_edge, in_rail[1])
@@ -49,6 +50,8 @@ def mirror(params, layout=None):
     canvas.port("S", snap(sources[0] - half - m1_end), source_rail[0],
                 snap(sources[-1] + half + m1_end), source_rail[1])
     canvas.port("B", left_edge, body_rail[0], right_edge, body_rail[1])
+    if top_rail:
+        canvas.port("B", left_edge, top_rail[0], right_edge, top_rail[1])
     if polarity == "n":
         return canvas.finish(substrate="B")
     return canvas.finish(well="B")

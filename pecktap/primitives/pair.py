@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from pecktap.layout import Canvas, contact_row, licon_column, new_layout
+from pecktap.layout import Canvas, new_layout
 from pecktap.primitives import row
 from pecktap.primitives.params import PairParams
 from pecktap.primitives.row import DRAIN_GAP, RAIL, ROW_GAP, TRACK
@@ -29,23 +29,6 @@ def _rails(w):
     }
 
 
-def _source_strap(canvas, x, w, rail, top):
-    """Contacts a source column and straps it in met1, over an mcon at every contact, down to the rail.
-
-    An li strap would drop the most across the columns that two fingers share,
-    and the end fingers' outer columns carry half as much, which gave 174 uV
-    of offset in one row.
-    """
-    licon_column(canvas, x, 0, w)
-    half, mcon = rule("li_width") / 2, rule("mcon_size")
-    bottom, covered = row.column_li(w)
-    canvas.rect("li", snap(x - half), bottom, snap(x + half), top)
-    contact_row(canvas, "mcon", bottom, covered, snap(x - mcon / 2), mcon, rule("mcon_space"), 0.0, vertical=True)
-    side = rule("met1_mcon_enclosure")
-    canvas.rect("met1", snap(x - mcon / 2 - side), rail[1], snap(x + mcon / 2 + side),
-                snap(covered + rule("met1_mcon_enclosure_end")))
-
-
 def _row(layout, name, pattern, params):
     """Draws one row of fingers in letter roles, with no labels; returns its rails and extent."""
     canvas = Canvas(layout, name)
@@ -60,7 +43,7 @@ def _row(layout, name, pattern, params):
     link = row.tie_dummies(canvas, gates, cols, l, w)
     for role, _, x in cols:
         if role in ("S", "outer"):
-            _source_strap(canvas, x, w, rails["S"], link[1] if role == "outer" else row.column_li(w)[1])
+            row.source_strap(canvas, x, w, rails["S"], link[1] if role == "outer" else row.column_li(w)[1])
         else:
             row.strap(canvas, x, w, rails[role], up=role == "DB")
 
@@ -79,10 +62,12 @@ def _row(layout, name, pattern, params):
                     canvas.rect("poly", x, high, x + l, w + endcap)
         row.gate_pads(canvas, [x for role, _, x in cols if role == "D" + letter], rail)
 
-    # draw the rails and the body strip
+    # draw the rails, and the far body strip of a tall row; the pair draws the strip that rows share
     for role in ("S", "DA", "DB", "GA", "GB"):
         canvas.rect("met1", left_edge, rails[role][0], right_edge, rails[role][1])
-    row.body_strip(canvas, left_edge, right_edge, rails["body"], polarity, w)
+    top = row.second_strip(canvas, left_edge, right_edge, rails["body"], rails["GA"][1], polarity, w)
+    if top:
+        rails["top_body"] = top
     return canvas.cell, rails, (left_edge, right_edge), width
 
 
@@ -117,6 +102,9 @@ def pair(params, layout=None):
     canvas.cell.insert(db.CellInstArray(row_cell.cell_index(), db.Trans()))
     nets = {"GA": "G1", "DB": "D2", "S": "S", "DA": "D1", "GB": "G2"}
     ports = {net: rails[role] for role, net in nets.items()}
+    bodies = [rails[role] for role in ("body", "top_body") if role in rails]
+    polarity = params.model.polarity
+    row.body_strip(canvas, left, right, rails["body"], polarity, params.w)
 
     if len(rows) == 2:
         # turn the same row about the body strip's centre for the second row, whose sides swap
@@ -124,6 +112,10 @@ def pair(params, layout=None):
         turn = db.Trans(db.Trans.R180, db.Vector(round(width / layout.dbu), round(centre / layout.dbu)))
         canvas.cell.insert(db.CellInstArray(row_cell.cell_index(), turn))
         turned = {role: (snap(centre - top), snap(centre - bottom)) for role, (bottom, top) in rails.items()}
+        if polarity == "p":
+            well = rule("pdiff_nwell_enclosure")
+            canvas.rect("nwell", left - well, snap(centre - params.w - well), right + well,
+                        snap(rails["body"][1] + well))
         swapped = {"GA": "G2", "DB": "D1", "S": "S", "DA": "D2", "GB": "G1"}
         lower = {net: turned[role] for role, net in swapped.items()}
 
@@ -136,12 +128,14 @@ def pair(params, layout=None):
             x = snap(right + index * pitch)
             _join(canvas, x, lower[net], ports[net], left, right)
         ports["D2"], ports["G2"] = lower["D2"], lower["G2"]
+        if "top_body" in turned:
+            bodies.append(turned["top_body"])
     canvas.cell.flatten(False)
     row_cell.delete()
 
     # label the ports
     for net in ("D1", "D2", "G1", "G2", "S"):
         canvas.port(net, left, ports[net][0], right, ports[net][1])
-    canvas.port("B", left, rails["body"][0], right, rails["body"][1])
-    polarity = params.model.polarity
+    for bottom, top in bodies:
+        canvas.port("B", left, bottom, right, top)
     return canvas.finish(substrate="B" if polarity == "n" else None, well="B" if polarity == "p" else None)

@@ -40,9 +40,11 @@ def _slots(canvas, x, w, bottom):
     """A row of contact slots across the stripe at x, from bottom up."""
     size, space = rule("res_contact_width"), rule("res_contact_space")
     left = snap(x + slot_margin(w))
+    slots = []
     for index in range(slot_count(w)):
         x0 = snap(left + index * (size + space))
-        canvas.rect("licon", x0, bottom, snap(x0 + size), snap(bottom + rule("res_contact_length")))
+        slots.append(canvas.box(x0, bottom, snap(x0 + size), snap(bottom + rule("res_contact_length"))))
+    canvas.insert("licon", slots)
 
 
 def _pad(canvas, x, w, y0, y1):

@@ -14,6 +14,9 @@ DRAIN_GAP = 0.65
 # bottom of the li link that ties each end dummy to its outer source column
 LINK = 0.30
 
+# distance kept inside the latch-up limit from the diffusion's far edge to a body strip, in um
+LATCHUP_MARGIN = 1.0
+
 
 def columns(pattern, l):
     """Diffusion columns and gate stripes along a row of fingers, left to right, in um.
@@ -87,6 +90,25 @@ def strap(canvas, x, w, rail, up):
     canvas.rect("mcon", left, low, right, low + mcon)
 
 
+def source_strap(canvas, x, w, rail, top):
+    """Contacts a source column and straps it in met1, over an mcon at every contact, down to the rail;
+    the column's li reaches up to top.
+
+    An li strap would drop the most across the columns that two fingers share,
+    and the end fingers' outer columns carry half as much. That gave 174 uV of
+    offset in one row of the pair, and 2.3% of ratio error in a 1:4 mirror of
+    20 um stripes at 100 uA a finger.
+    """
+    licon_column(canvas, x, 0, w)
+    half, mcon = rule("li_width") / 2, rule("mcon_size")
+    bottom, covered = column_li(w)
+    canvas.rect("li", snap(x - half), bottom, snap(x + half), top)
+    contact_row(canvas, "mcon", bottom, covered, snap(x - mcon / 2), mcon, rule("mcon_space"), 0.0, vertical=True)
+    side = rule("met1_mcon_enclosure")
+    canvas.rect("met1", snap(x - mcon / 2 - side), rail[1], snap(x + mcon / 2 + side),
+                snap(covered + rule("met1_mcon_enclosure_end")))
+
+
 def gate_pads(canvas, xs, rail):
     """Poly contacts on a gate bar under each x, each with li and an mcon to the rail, in one npc."""
     licon, mcon = rule("licon_size"), rule("mcon_size")
@@ -135,8 +157,8 @@ def tie_dummies(canvas, gates, cols, l, w):
 
 
 def body_strip(canvas, left, right, rail, polarity, w):
-    """A contacted tap strip on a rail under a row w tall: p+ substrate taps for nfets, or for pfets
-    n+ well taps in one n-well with the row."""
+    """A contacted tap strip on a rail under or over a row w tall: p+ substrate taps for nfets, or for
+    pfets n+ well taps in one n-well with the row."""
     enclosure, licon = rule("implant_enclosure"), rule("licon_size")
     m1_end = rule("met1_mcon_enclosure_end")
     tap_type = "psdm" if polarity == "n" else "nsdm"
@@ -149,21 +171,29 @@ def body_strip(canvas, left, right, rail, polarity, w):
     canvas.rect("met1", left, rail[0], right, rail[1])
     if polarity == "p":
         well = rule("pdiff_nwell_enclosure")
-        canvas.rect("nwell", left - well, rail[0] - well, right + well, w + well)
+        canvas.rect("nwell", left - well, min(rail[0], 0.0) - well, right + well, max(rail[1], w) + well)
+
+
+def second_strip(canvas, left, right, body_rail, above, polarity, w):
+    """A second body strip one met1 spacing above y = above, where the row's far edge lies beyond the
+    latch-up distance of the strip on body_rail under it; returns its rail, or None where none is needed."""
+    if w - body_rail[1] <= rule("latchup_tap_distance") - LATCHUP_MARGIN:
+        return None
+    bottom = snap(above + rule("met1_space"))
+    rail = (bottom, snap(bottom + RAIL))
+    body_strip(canvas, left, right, rail, polarity, w)
+    return rail
 
 
 def strap_columns(canvas, cols, gates, l, w, source_rail, drain_rail):
-    """Straps every source column down to the source rail and each drain up to drain_rail(role),
-    and ties the end dummies to their outer columns."""
-    half = rule("li_width") / 2
+    """Straps every source column down to the source rail in met1 and each drain up to drain_rail(role)
+    in li, and ties the end dummies to their outer columns."""
     link = tie_dummies(canvas, gates, cols, l, w)
     for role, _, x in cols:
         if role in ("S", "outer"):
-            strap(canvas, x, w, source_rail, up=False)
+            source_strap(canvas, x, w, source_rail, link[1] if role == "outer" else column_li(w)[1])
         else:
             strap(canvas, x, w, drain_rail(role), up=True)
-        if role == "outer":
-            canvas.rect("li", snap(x - half), column_li(w)[1], snap(x + half), link[1])
 
 
 def gate_bar(canvas, cols, gates, l, w, gate_rail):
