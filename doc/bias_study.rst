@@ -414,10 +414,15 @@ resistor and the decoupling bank are stacked with 1.4 um between them, the
 pfet rows on top in their own n-wells. A channel of met2 tracks on the left
 holds one track per net, and each rail runs left in met1 to a via on its net's
 track. The generator refuses a port whose way to the channel crosses other
-metal of its cell. Rows with 14 um stripes take a second body strip above
-their drain rails, to keep every diffusion point within the 15 um latch-up
-distance of a tap. A p+ guard ring on VSS, 1 um clear of the core, closes the
-block, and the block's ports are labelled on the met2 tracks.
+metal of its cell. Every source column is strapped down to its rail in met1.
+Rows with 14 um stripes take a second body strip above their drain rails, to
+keep every diffusion point within the 15 um latch-up distance of a tap. The
+resistor's and the bank's port labels are renamed to the block nets they sit
+on (``R0`` to ``S2``, ``G`` to ``VBN``, ``R1`` and ``B`` to ``VSS``), so that
+every label in the flattened block names its block net. A p+ guard ring on
+VSS, 1 um clear of the core, closes the block, and the VSS track runs up in
+met2 to a via on the ring's top side, so the ring and the VSS port are one net
+in metal. The block's ports are labelled on the met2 tracks.
 
 .. figure:: images/bias_ref.png
 
@@ -434,30 +439,32 @@ block, and the block's ports are labelled on the met2 tracks.
      - Start-up settling (us), at most 2
    * - tt_27
      - 0.57
-     - 1.14
+     - 1.12
    * - tt_cold
-     - 0.69
-     - 1.03
+     - 0.71
+     - 1.02
    * - tt_hot
-     - 0.69
-     - 1.24
+     - 0.65
+     - 1.22
    * - ss_cold
-     - 0.83
-     - 1.24
+     - 0.84
+     - 1.22
    * - ss_hot
-     - 0.59
-     - 1.42
-   * - ff_cold
-     - 0.60
-     - 0.90
-   * - ff_hot
+     - 0.57
      - 1.40
-     - 1.13
+   * - ff_cold
+     - 0.62
+     - 0.88
+   * - ff_hot
+     - 1.18
+     - 1.11
 
 The block is 14689 um2 and clean in KLayout and Magic DRC, and LVS matches
-with sizes. Extraction raises IREF by about 2.5% (14.64 uA at tt_27, 8.91 uA
-at ss_cold and 23.71 uA at ff_hot, from the start-up bench's final current)
-and the worst span from 0.99% to 1.40%, still inside the 2% budget. Both faults of the configuration are caught in the same
+with sizes. Extracted, IREF is 14.31 uA at tt_27, 8.75 uA at ss_cold and
+23.02 uA at ff_hot (the start-up bench's final current), within 0.4% of the
+schematic, and the worst span rises from 0.99% to 1.18%, inside the 2% budget.
+With the source columns strapped in li, as first drawn, extraction raised IREF
+by about 2.5% and the worst span to 1.40%. Both faults of the configuration are caught in the same
 run. ``startup_disabled`` ties the injectors' gates to VSS, and the row reads
 5 us at all seven corners. ``guard_ring_removed`` draws the block without its
 ring, and the ring check exits 1 with "no closed tap ring".

@@ -4,7 +4,7 @@ Design review findings
 A review of the fine counter's plan, made before any layout was drawn, gave the
 findings R1 to R13 below, and each of them changed the plan. A review of the
 first primitives on main gave P1 to P6, and the ring sweep written for P5 found
-P7. Each row gives the case, its severity, the fix (or the reason for none), the
+P7. A review of the reference and the primitives under it gave B1 to B6. Each row gives the case, its severity, the fix (or the reason for none), the
 test or run that covers it, and where it stands. A finding stays open until the
 part that it concerns is built and the named test or run shows it. The open
 items are also rows of ``signoff/pending``, which CI prints on every run.
@@ -50,7 +50,7 @@ Plan review
      - Short mirrors let the reference current move 10% between 1.1 V and 1.3 V, against the 3% row.
      - The reference mirrors are at least 8 um long, or cascoded where the headroom study shows that the cascode works at ss_cold and 1.1 V. The schematic study showed that 8 um alone leaves 3.17% at ss_cold and 16 um no better, so the pfet mirror is low-voltage cascoded and the resistor-side nfet (8 um long) is cascoded too.
      - ``python3 scripts/bias_study.py`` sweeps the supply at all seven corners on the schematic, with the saturation margin of every mirror and cascode device at 1.1 V, and benches/supply.sp runs in ``signoff run signoff/bias.toml`` on the extracted reference.
-     - Covered. On the schematic the span is 0.52% to 0.99% and every device is saturated at 1.1 V at every corner (least margin 0.013 V, P4C at ff_hot). Extracted, it is 0.57% to 1.40% (ff_hot) against the 3% row.
+     - Covered. On the schematic the span is 0.52% to 0.99% and every device is saturated at 1.1 V at every corner (least margin 0.013 V, P4C at ff_hot). Extracted, it is 0.57% to 1.18% (ff_hot) against the 3% row.
    * - R5
      - high
      - With a DNL sigma of 0.15 LSB the worst of 63 bins over 30 seeds breaks 0.6 LSB.
@@ -61,8 +61,8 @@ Plan review
      - high
      - Mirror ratio and pair offset are DC figures that capacitance-only extraction cannot move, so both rows would pass by construction.
      - Every primitive test cell is extracted with resistance, and a lengthened source strap must fail the ratio row.
-     - ``parasitics = "rc"`` in ``signoff/primitives.toml``, the fault ``mirror_strap_long``, which reroutes one source strap of each mirror about 12 um along a track that the faulted copy makes for it, and the fault ``pair_strap_long``, which reroutes one B-side source strap of each pair's top row about 12 um in li.
-     - Covered. In ``signoff run signoff/primitives.toml``, clean ratio error is 0.149% to 0.236% over the six mirrors and clean offset 1.5 uV to 52.0 uV over the two pairs, at tt_27, ss_cold and ff_hot. ``mirror_strap_long`` reads 0.961% to 2.855%, 17 of 18 values past the 1% limit, and ``pair_strap_long`` reads 511 uV to 2667 uV, all 6 values past the 200 uV limit.
+     - ``parasitics = "rc"`` in ``signoff/primitives.toml``, the fault ``mirror_strap_long``, which takes the met1 strap off one source column of each mirror and reroutes its li about 12 um along a track that the faulted copy makes for it, and the fault ``pair_strap_long``, which does the same to one B-side source column of each pair's top row.
+     - Covered. In ``signoff run signoff/primitives.toml``, clean ratio error is 0.044% to 0.177% over the seven mirrors and clean offset 1.5 uV to 52.0 uV over the two pairs, at tt_27, ss_cold and ff_hot. ``mirror_strap_long`` reads 0.98% to 14.3%, 19 of 20 values past the 1% limit, and ``pair_strap_long`` reads 511 uV to 2667 uV, all 6 values past the 200 uV limit.
    * - R7
      - high
      - Under a layout fault signoff can probe only nets labelled in the top cell, and with resistance extraction only the labelled piece keeps the net's name, so every layout fault of the line would be void.
@@ -72,15 +72,15 @@ Plan review
    * - R8
      - high
      - A missing guard ring passes DRC and LVS, because the shared taps keep the substrate one node.
-     - The project's own ring check on the built GDS passes only when the named cell holds a closed tap ring around all of its device diffusion, with every contact wired through li and mcon to one labelled met1 net.
-     - ``python3 -m pecktap.ring_check`` with ``tests/test_ring_check.py``, the faults ``guard_ring_gap`` (one side of the ring opened) and ``guard_ring_floating`` (the ring's mcon, met1 and port deleted), and the bias fault ``guard_ring_removed``, whose command is the ring check on ``bias_ref``.
-     - Covered. The ring check passes the three ringed test cells and ``bias_ref`` ("closed p+ ring on VSS with 1448 contacts around 46 diffusion shapes") and catches both primitive faults. In ``signoff run signoff/bias.toml`` the fault ``guard_ring_removed``, which draws the reference without its ring, is caught: the check exits 1 with "no closed tap ring".
+     - The project's own ring check on the built GDS passes only when the named cell holds a closed tap ring around all of its device diffusion, with every contact wired through li and mcon to one labelled met1 net, and that net joined in metal to every other label of its name (B6).
+     - ``python3 -m pecktap.ring_check`` with ``tests/test_ring_check.py``, the faults ``guard_ring_gap`` (one side of the ring opened), ``guard_ring_floating`` (the ring's mcon, met1, straps and port deleted) and ``guard_ring_unstrapped`` (the straps deleted), and the bias fault ``guard_ring_removed``, whose command is the ring check on ``bias_ref``.
+     - Covered. The ring check passes the three ringed test cells and ``bias_ref`` ("closed p+ ring on VSS with 1448 contacts around 46 diffusion shapes") and catches all three primitive faults. In ``signoff run signoff/bias.toml`` the fault ``guard_ring_removed``, which draws the reference without its ring, is caught: the check exits 1 with "no closed tap ring".
    * - R9
      - high
      - The literal start-up figure fails a good reference and passes a dead one.
      - The figure is floored at zero, and a reference whose final current is below half the lowest running current over the corners reads the window length.
      - benches/startup.sp at all seven corners, ``tests/test_bias_benches.py`` on stand-in currents (settling after the ramp, an overshoot, settled before the ramp's end, dead, and just either side of the dead threshold), and the fault ``startup_disabled``.
-     - Covered. In ``signoff run signoff/bias.toml`` the extracted reference settles in 0.90 us to 1.42 us (1.24 us at ss_cold, 1.13 us at ff_hot). ``startup_disabled`` reads 5 us at all seven corners and fails ``spec:startup_settle``.
+     - Covered. In ``signoff run signoff/bias.toml`` the extracted reference settles in 0.88 us to 1.40 us (1.22 us at ss_cold, 1.11 us at ff_hot). ``startup_disabled`` reads 5 us at all seven corners and fails ``spec:startup_settle``.
    * - R10
      - high
      - Halving the output-to-input ratio slows the line, so the full scale row cannot fail under the halved-ratio fault.
@@ -92,7 +92,7 @@ Plan review
      - The line bench runs 59 times in CI, so its run time sets the CI budget on a machine of 2 cores.
      - The bench uses a 10 ps print step, starts from the operating point and stops once the last latch has resolved. The budget is written from the measured run time of an rc-extracted 8-slice line.
      - Per-check seconds in ``report.json`` of a full tdc run against the written budget.
-     - Open. On a clean clone limited to 2 cores, ``.ci/run`` took about 1016 s. The tests took 457 s, most of them the sweeps of the mirror, pair, device row, guard ring and capacitor bank over every size on the grid. ``signoff run signoff/bias.toml`` spent 262 s on the benches at seven corners and 254 s on its two faults, and the primitives configuration about 60 s.
+     - Open. On a clean clone of commit 6516184 limited to 2 cores, with an empty HOME, ``.ci/run`` took 914 s (15 min 14 s, before it 18 min 40 s). The tests took 290 s, against the 4 minutes asked of them and the 490 s they took before, although the resistor sweep now draws every length on the grid (39,495 resistors, ten times as many). ``signoff run signoff/bias.toml`` spent 371 s on the benches at seven corners and 210 s on its two faults, and the primitives configuration about 70 s. The 4 minutes are missed by 50 s, listed below.
    * - R12
      - high
      - Odd taps fall and even taps rise, so a latch that decides away from VDD/2 makes the real bins alternate while VDD/2 crossings show none of it. A 90 mV trip offset on taps slewing at 9 mV/ps hides 0.31 LSB.
@@ -142,7 +142,7 @@ Review of the primitives
      - The clean mirror was enlarged for the planted fault. A free li track, used only by ``mirror_strap_long``, cost 0.2 um of height and of every stripe's poly.
      - The track is removed from the product. The patch lowers the gate rail in the faulted copy to make its own room, then reroutes the strap as before.
      - ``tests/test_primitives.py`` checks that the gate rail sits one met1 spacing under the source rail, and the fault ``mirror_strap_long`` must still fail ``spec:mirror_ratio``.
-     - Fixed. The gap was 0.34 um before and is 0.14 um now, and ``mirror_1x4`` shrank from 94.3 to 90.9 um2. The fault reads 0.961% to 2.855% over the six cells, 17 of 18 values past 1%.
+     - Fixed. The gap was 0.34 um before and is 0.14 um now, and ``mirror_1x4`` shrank from 94.3 to 90.9 um2. The fault reads 0.98% to 14.3% over the seven cells, 19 of 20 values past 1%.
    * - P5
      - medium
      - Rings wider than about 1.17 um failed the project's own ring check, because they were drawn with one centred row of contacts.
@@ -154,13 +154,63 @@ Review of the primitives
      - A p ring around the pfet mirror had to carry the body net's name, so the substrate and the n-well were both B and LVS reported that port B was open. The netlist writer had no port for a ring on a net of its own.
      - A ring's net is a port of the ringed cell wherever the cell does not already tie what the ring taps. A net that would short two of the cell's nets is refused by ``guard_ring`` and ``mirror_subckt`` alike.
      - ``tests/test_primitives.py`` checks the ports of four ring and device pairs and five refused nets, and the signed-off cell ``mirror_p1x4_vsub`` puts a p ring on ``VSUB`` around the pfet mirror.
-     - Fixed. ``mirror_p1x4_vsub`` is clean in DRC and LVS and reads 0.162% to 0.227% of ratio error.
+     - Fixed. ``mirror_p1x4_vsub`` is clean in DRC and LVS and reads 0.084% to 0.120% of ratio error.
    * - P7
      - high
      - Found by the ring sweep written for P5: the side columns of mcon were centred between the corner rows with only the met1 end enclosure, so at some clearances they came 0.18 um from a corner row, under mcon.2's 0.19 um.
      - The side columns keep one cut spacing from the innermost corner row.
      - ``tests/test_sweeps.py`` checks licon and mcon spacing and enclosure for a p and an n ring at every clearance from 0.505 to 2.0 um.
      - Fixed. The sweep found 32 rings with mcon too close before the fix, and none now.
+
+Review of the reference
+-----------------------
+
+B1 to B4 concern the reference's design and are taken up with its redesign.
+B5 and B6 concern the primitives under it.
+
+.. list-table:: Findings of the review of the reference and its primitives
+   :header-rows: 1
+   :widths: 5 7 22 22 22 22
+
+   * - Finding
+     - Severity
+     - Case
+     - Fix
+     - Test or run
+     - Status
+   * - B5
+     - medium
+     - The mirror and the pair drew one body strip and accepted stripes to 20 um, so a legal width broke the latch-up rules in Magic's full deck (LU.2 for nfets, LU.3 for pfets).
+     - The strip rule of the device row is shared by all three generators: a row whose diffusion reaches more than 14 um above its body strip takes a second strip beyond its far rail. The pair draws the strip that its two rows share once. Every mirror source column is strapped in met1, because with li straps the widest mirror read 2.3% of ratio error at the 1:4 test mirror's current density.
+     - The width sweeps in ``tests/test_sweeps.py`` grow each contacted tap's reach as Magic's deck does (17 steps of 0.84 um and one of 0.635 um outside n-well, 11 of 1.27 um and one of 0.945 um inside it) and require all diffusion inside it. ``tests/test_pair.py`` checks one-row and two-row pairs of both devices at the widths around the strip threshold and at 20 um. The signed-off cell ``mirror_1x4_w20`` has 20 um stripes.
+     - Fixed. Before the fix the check failed 1281 of 3917 mirror widths (13.6 um and up) and 1391 of 3917 pair widths (13.05 um and up, one row and two), for each device, matching Magic on cells drawn at 13.55 and 13.6 um (mirror) and 13.0 and 13.05 um (pair). Now no width fails, and ``mirror_1x4_w20`` is clean in both DRC decks and reads 0.073% to 0.090% of ratio error at 100 uA a finger in ``signoff run signoff/primitives.toml``.
+   * - B6
+     - medium
+     - A guard ring's met1 was a net of its own that met the cell's rail of its net only through the substrate (VSS in ``bias_ref``, B around the mirrors), and the ring check accepted the ring's own label.
+     - ``guard_ring`` straps every port of the ring's net to the ring in that port's metal, the mirrors' body rails in met1 and the reference's VSS track in met2 with a via onto the ring. The ring check follows the ring's metal through via to met2 and fails when any label of the ring's name lies on other metal. The reference's resistor and bank labels are renamed to the block nets they sit on, so the ring's net carries one name.
+     - ``tests/test_ring_check.py`` cuts the strap of ``mirror_1x4_ring`` and of ``bias_ref`` and expects "not joined", and checks rails of the ring's net on met1 and met2 with and without a strap. ``tests/test_reference.py`` reads every block net, VSS included, as one piece of metal. The fault ``guard_ring_unstrapped`` draws the rings without their straps.
+     - Fixed. The new check failed ``mirror_1x4_ring``, ``mirror_p1x4_ring`` and ``bias_ref`` as drawn before the fix, and passed ``mirror_p1x4_vsub``, whose ring is on a net of its own. Now all four pass, and ``signoff run signoff/primitives.toml`` catches ``guard_ring_unstrapped`` ("not joined to the B label"). ``signoff run signoff/bias.toml`` passes with the strapped ring.
+
+The same review found two gaps in the tests. The resistor's length sweep drew
+every tenth grid step, and now draws every step from 0.51 um to 40 um at each
+of the five widths (39,495 resistors), all of which pass.
+
+The test suite took 490 s of an 18 min 40 s CI run on 2 cores, and 4 minutes
+were asked. The sweeps now draw a hundred cases to a sheet, stacked, and run
+each rule once over the sheet, filing a fault against the case whose slot
+holds it. Three versions were timed with ``python3 -m pytest tests`` pinned to
+2 cores. Sheets laid side by side with the old rule sets took 419 s for
+``tests/test_sweeps.py`` alone, no faster than before, because every region
+operation costs 1 to 3 us a shape however the shapes are grouped. Stacked
+sheets with one spacing check (``isolated_check``) and one landing subtraction
+for each cut layer, the tap reach only in the width sweeps and the cases dealt
+out evenly over the workers brought that file to 206 s. Inserting each contact
+row in one call, drawing the pair's shared body strip once and replacing the
+bank's rim selections with subtractions brought the whole suite to 288 s on an
+idle machine and 290 s in CI. Every legal value is still drawn, and most of
+the time goes into drawing and checking the sweeps' contact cuts, some 50
+million of them by a count over every 25th case. The 4 minute target is missed
+by 50 s and stays open under R11.
 
 Rules for parts not yet built
 -----------------------------

@@ -93,19 +93,34 @@ the counts allow (a third of a pitch for 3:3).
    * - ``S``
      - sources and dummies (rail under the row)
    * - ``B``
-     - body tap strip (bottom rail)
+     - body tap strip (bottom rail), and a second strip above ``OUT`` on tall rows
 
-The source straps are local interconnect from each source column to the source
-rail, all of one length. The gate rail sits one met1 spacing under the source
-rail. The pfet mirror is drawn in one n-well that holds its n+ body strip. A
-dummy stripe shorter than 0.27 um gets a wider head for its poly contact, grown
-by the same whole number of grid steps on both sides, so the head stays
-centred on its stripe at every length on the grid.
+Each source column is strapped in met1, over an mcon at every licon, down to
+the source rail. A strap in local interconnect would drop the most in the
+columns that two fingers share, and the outer columns carry half as much, so
+the end fingers would conduct more. With li straps a 1:4 mirror of 20 um
+stripes at 100 uA a finger read 2.3% of ratio error, and with met1 straps it
+reads 0.09%. The drains are strapped up in li, all of one length. The gate
+rail sits one met1 spacing under the source rail. The pfet mirror is drawn in
+one n-well that holds its n+ body strips. A dummy stripe shorter than 0.27 um
+gets a wider head for its poly contact, grown by the same whole number of grid
+steps on both sides, so the head stays centred on its stripe at every length on
+the grid.
+
+A row whose diffusion reaches farther than 14 um above the top of its body
+strip (the 15 um latch-up distance less 1 um) takes a second body strip one
+met1 spacing above ``OUT``, also labelled ``B``. Magic's full deck grows the
+reach of a tap from its contacts, 14.915 um in all, and without the second
+strip an nfet mirror failed LU.2 from w = 13.6 um (a pfet mirror LU.3). With it
+every width up to 20 um is legal. The two strips meet through the substrate or
+the well, and a guard ring, or the block above, joins them in metal.
 
 The tests draw the mirror of each device at every length and every width on
 the grid, and at every finger count up to 8 of each kind, and check the gates,
 the dummy heads, poly width and spacing, and the spacing and enclosure of every
-contact. They also check the finger order of every count up to 32.
+contact. The width sweep also grows each tap's reach as Magic's full deck does
+and requires every piece of diffusion inside it. They also check the finger
+order of every count up to 32.
 
 .. figure:: images/mirror_1x4.png
 
@@ -129,7 +144,11 @@ column is strapped in met1 over an mcon at every licon, down to the source
 rail under the row. In the two-row pair the rails of the two rows are joined
 by met2 straps beyond the row ends, three at each end, and each join is the
 other end's image through the centre, so side A's wiring is side B's turned
-through 180 degrees.
+through 180 degrees. The body strip that both rows share is drawn once. A row
+taller than the mirror's limit takes a second body strip beyond its gate rail,
+at the top of the upper row and at the bottom of the lower one, so that a
+one-row pair from w = 13.05 um and a two-row pair no longer fail LU.2 (LU.3 for
+pfets).
 
 .. code-block:: python
 
@@ -192,7 +211,10 @@ and met2 to the labels, stripe by stripe, and compare it with the pattern.
 They check that the drain straps and contact counts are equal on both sides,
 that the one-row pair is mirror-symmetric and the two-row pair is its own
 image through the centre, and they draw the two-row pair at every length and
-every width on the grid for both devices.
+every width on the grid for both devices, with the tap reach checked in the
+width sweep. One-row and two-row pairs of both devices are checked for tap
+reach at the last width with one strip, the first with two, 13.05 um and
+20 um.
 
 .. figure:: images/pair_abba_baab.png
 
@@ -213,9 +235,8 @@ net, in the order of ``drains``.
 
 Every rail runs from the row's left edge, so a block can stack rows and run
 each rail left to a track of its net, as the reference does. The rails are
-labelled with their nets. A row whose diffusion would reach farther than
-14 um from its body strip (the 15 um latch-up distance less 1 um) takes a
-second body strip above its drain rails.
+labelled with their nets. A row takes a second body strip above its drain
+rails by the mirror's rule.
 
 .. list-table:: ``RowParams``
    :header-rows: 1
@@ -244,8 +265,8 @@ finger and the two dummies, for a block's netlist. The tests read every
 stripe's gate, source and drain nets back through li, mcon and met1 to the
 labels of four rows, check the second body strip against the latch-up
 distance, and draw a four-net diode row of each device at every length and
-every width on the grid, checking poly, contacts, li, met1 and the tap
-distance.
+every width on the grid, checking poly, contacts, li and met1, and the tap
+reach in the width sweep.
 
 Tiler
 -----
@@ -429,9 +450,8 @@ heads of ``188.2 / (w - 0.056 + 1.41)`` Ohm, from the kit's model. For
 ngspice gives 17893.2 Ohm for its schematic netlist at tt_27. The extracted
 li joins add about 60 Ohm each.
 
-The tests draw every width at every tenth length on the grid from 0.51 um to
-40 um, at both ends and at odd grid multiples, and every stripe count from 1
-to 16 with and without dummies. They check the stripes, body markers, slots,
+The tests draw every width at every length on the grid from 0.51 um to 40 um,
+and every stripe count from 1 to 16 with and without dummies. They check the stripes, body markers, slots,
 implants, tap, li, mcon and met1 against the rules in ``pecktap/tech.py``,
 read the wiring back to confirm that ``R0`` and ``R1`` meet every stripe once
 in series and the dummies reach only ``B``, and compare the simulated
@@ -451,6 +471,15 @@ closed ring of contacted taps: p+ substrate taps for ``kind="p"``, or n+ taps
 in an n-well for ``kind="n"``. The ring carries licon, local interconnect, mcon
 and met1 all round, with as many rows of contacts as its width holds, and its
 met1 is a port named ``net``. The inner cell's ports are kept.
+
+Every port of the inner cell on the ring's net is strapped to the ring in its
+own metal, by the shortest straight strap, at most 0.41 um wide, that crosses
+no other shape of that layer. A met2 port gets a met2 strap and a via onto the
+ring. So the ring and the cell's rail of that net are one net in metal, and a
+user who wires the cell's port also wires the ring. The mirror's body rails
+are strapped down (and up, for a tall mirror's second strip), and the
+reference's VSS track is run up to the top of its ring. A port that no strap
+can reach is refused with a ``ValueError`` that names it.
 
 The ring's net follows from what it taps:
 
@@ -498,7 +527,8 @@ the net to use.
 
 The tests draw a p ring and an n ring at every width and every clearance on
 the grid, check the contact spacing and enclosures, and run the ring check on
-each.
+each. They also check that a 20 um mirror's two body rails and its ring are
+one metal net, and that a port boxed in by other metal is refused.
 
 .. figure:: images/mirror_1x4_ring.png
 
@@ -517,13 +547,16 @@ of the ring must lie within 0.5 um, in x and in y, of a licon that sits wholly
 on the ring under local interconnect. Tap shapes that touch only at a corner do
 not close a ring.
 
-Every contact of the ring must also reach one labelled met1 net. The check
-follows the connection from licon through local interconnect and mcon to met1
-and a label on met1's label layer (68/5). The tap itself does not count as a
-connection, so a ring whose local interconnect is split into islands fails
-unless every island reaches the net through its own mcon. Two met1 pieces that
-carry the same label are two nets, and the check fails when the contacts reach
-more than one of them, or when the ring's net carries two different labels.
+Every contact of the ring must also reach one labelled net. The check follows
+the connection from licon through local interconnect, mcon, met1, via and met2
+to a label on the label layer of met1 (68/5) or met2 (69/5). The tap itself
+does not count as a connection, so a ring whose local interconnect is split
+into islands fails unless every island reaches the net through its own mcon.
+Two met1 pieces that carry the same label are two nets, and the check fails
+when the contacts reach more than one of them, or when the ring's net carries
+two different labels. Every other label of the ring's name in the cell must
+sit on the ring's net too, so a ring that meets its port only through the
+substrate fails ("the ring's metal is not joined to the VSS label on met2").
 
 .. code-block:: console
 
@@ -568,6 +601,10 @@ prints ``gate_cap_ff`` from a 1 MHz AC run.
    * - ``mirror_p2x6_l355``
      - 2:6 pfet mirror (``BABBBBAB``) at odd grid multiples, w = 1.005 um and
        l = 0.355 um, the pfet minimum plus one grid step, 10 uA a diode finger
+   * - ``mirror_1x4_w20``
+     - 1:4 nfet mirror at the widest stripe, w = 20 um and l = 1 um, with its
+       second body strip, 100 uA a finger for the current density of
+       ``mirror_1x4``
    * - ``pair_abba``
      - nfet differential pair in one row (ABBA), two 2 um stripes a finger,
        l = 0.5 um, 10 uA a side
@@ -597,35 +634,40 @@ The specification allows 1% of ratio error at every corner.
      - ff_hot (%)
      - Area (um2)
    * - ``mirror_1x4``
-     - 0.204
-     - 0.236
-     - 0.186
+     - 0.048
+     - 0.056
+     - 0.044
      - 90.9
    * - ``mirror_1x4_ring``
-     - 0.204
-     - 0.236
-     - 0.186
+     - 0.048
+     - 0.056
+     - 0.044
      - 146.7
    * - ``mirror_p1x4``
-     - 0.189
-     - 0.227
-     - 0.162
+     - 0.099
+     - 0.120
+     - 0.084
      - 92.4
    * - ``mirror_p1x4_ring``
-     - 0.189
-     - 0.227
-     - 0.162
+     - 0.099
+     - 0.120
+     - 0.084
      - 151.6
    * - ``mirror_p1x4_vsub``
-     - 0.189
-     - 0.227
-     - 0.162
+     - 0.099
+     - 0.120
+     - 0.084
      - 148.6
    * - ``mirror_p2x6_l355``
-     - 0.189
-     - 0.230
-     - 0.149
+     - 0.144
+     - 0.177
+     - 0.110
      - 58.1
+   * - ``mirror_1x4_w20``
+     - 0.078
+     - 0.090
+     - 0.073
+     - 408.3
 
 .. list-table:: Pair offset and area
    :header-rows: 1
@@ -652,7 +694,11 @@ wiring.
 
 The fault ``pair_strap_long`` reroutes the source strap between the first two
 B fingers of the top row in li, about 12 um the long way round to the source
-rail. It reads 511 uV to 2667 uV over both pairs and the three corners.
+rail. It reads 511 uV to 2667 uV over both pairs and the three corners. The
+fault ``mirror_strap_long`` takes the met1 strap off the source column shared
+by the first two output fingers of every mirror and runs its li about 12 um to
+the far end of the source rail. It reads 0.98% to 14.3% over the seven mirrors
+and the three corners, 19 of 20 values past the 1% limit.
 
 The capacitor bank reads 261.8 fF at tt_27, 262.3 fF at ss_cold and 261.6 fF
 at ff_hot (``signoff sim signoff/primitives.toml capbank --corner tt_27``).
