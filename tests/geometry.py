@@ -62,13 +62,10 @@ def latchup(layer):
 
 
 class Sheet:
-    """Cases drawn side by side in one layout, so that one region operation checks them all.
+    """Cases stacked in one layout, so that one region operation checks them all.
 
     Each case takes a slot of its own up the sheet, GAP apart, and a fault
-    found anywhere on the sheet is filed against the case whose slot holds
-    it. The cases are stacked and not laid side by side, because KLayout's
-    region operations sweep a scan line up the layout, which then meets one
-    case at a time.
+    found anywhere on the sheet is filed against the case whose slot holds it.
     """
 
     def __init__(self):
@@ -94,8 +91,8 @@ class Sheet:
     def region(self, name):
         """One drawn layer of the whole sheet, flat and merged; the caller must not change it.
 
-        Cut layers are left as drawn, without merging, because overlapping cuts are a fault of their
-        own that merging would hide, and merging thousands of cuts costs as much as checking them.
+        Cut layers are left as drawn, because merging thousands of cuts costs about as much as
+        checking them. The checks on them then find no cut that overlaps or repeats another.
         """
         if name not in self._regions:
             if name in CUTS:
