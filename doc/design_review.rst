@@ -49,8 +49,8 @@ Plan review
      - high
      - Short mirrors let the reference current move 10% between 1.1 V and 1.3 V, against the 3% row.
      - The reference mirrors are at least 8 um long, or cascoded where the headroom study shows that the cascode works at ss_cold and 1.1 V. The schematic study showed that 8 um alone leaves 3.17% at ss_cold and 16 um no better, so the pfet mirror is low-voltage cascoded and the resistor-side nfet (8 um long) is cascoded too.
-     - ``python3 scripts/bias_study.py`` sweeps the supply at all seven corners on the schematic, with the saturation margin of every mirror and cascode device at 1.1 V, and benches/supply.sp runs in ``signoff run signoff/bias.toml`` on the extracted reference.
-     - Covered. On the schematic the span is 0.52% to 0.99% and every device is saturated at 1.1 V at every corner (least margin 0.013 V, P4C at ff_hot). Extracted, it is 0.57% to 1.18% (ff_hot) against the 3% row.
+     - ``python3 scripts/bias_study.py`` sweeps the supply at 45 crossed corners on the schematic and extracted, in both views of the resistor, with the saturation margin of every mirror and cascode device at 1.1 V, and benches/supply.sp runs in ``signoff run signoff/bias.toml`` on the extracted reference.
+     - Covered. After the redesign of B1 the nfets are 4 um long and cascoded, and the pfet mirror's output side is cascoded. Extracted, the span is 0.43% to 1.07% at the locked corners (1.17% at the worst crossing, with the coefficient applied) against the 3% row, and every device keeps at least 0.071 V of margin.
    * - R5
      - high
      - With a DNL sigma of 0.15 LSB the worst of 63 bins over 30 seeds breaks 0.6 LSB.
@@ -165,8 +165,8 @@ Review of the primitives
 Review of the reference
 -----------------------
 
-B1 to B4 concern the reference's design and are taken up with its redesign.
-B5 and B6 concern the primitives under it.
+B1 to B4 concern the reference's design and were fixed by its redesign. B5
+and B6 concern the primitives under it.
 
 .. list-table:: Findings of the review of the reference and its primitives
    :header-rows: 1
@@ -178,6 +178,30 @@ B5 and B6 concern the primitives under it.
      - Fix
      - Test or run
      - Status
+   * - B1
+     - high
+     - The kit's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 x rsheet per kelvin, tc2 = 2.7e-6 and tnom = 25 C, which ngspice does not apply to a resistor whose value is an expression. With the coefficient applied, the landed reference ran at 28.7 uA at ff_hot and its span reached 3.10% after extraction, against the 3% row.
+     - ``pecktap.coefficient`` runs a bench with each res_xhigh_po body scaled by (1 + tc1 dT + tc2 dT^2), and ``signoff/bias.toml`` runs both benches that way at every corner on the extracted netlist (``supply_tc``, ``startup_tc``), judged by the project's rows ``line_regulation_tc`` and ``startup_settle_tc`` and by goals at the 2% and 1 us budgets. The reference was redesigned to hold both views: nfets 4 um and pfets 2 um long at higher W/L, no cascode on the pfet mirror's diode side, a 3.6 um resistor and 10.6 uA at tt_27.
+     - ``tests/test_coefficient.py`` compares one scaled stripe at 85 C and -40 C with the hand formula (5141 and 6954 Ohm), refuses garbled model files and headers, and checks the command's failures. The fault ``coefficient_ignored`` leaves the body unscaled and that test fails. ``python3 scripts/bias_study.py`` runs every bench in both views.
+     - Fixed. On the landed design the coefficient-applied row failed at ff_hot (3.10%, ``signoff run --only spec`` with this page's benches). Now it reads 0.44% to 1.11% and the flat view 0.43% to 1.07% in ``signoff run signoff/bias.toml``.
+   * - B2
+     - medium
+     - Extracted at ff_hot and 1.1 V, P4C and the VCN-source pfet of the landed reference were in triode with the coefficient applied (-0.063 V and -0.049 V of margin) and close to it without (0.005 V for P4C).
+     - The redesign above. The study finds every mirror and cascode device by its nets and prints its margin at 1.1 V from the schematic and from the extracted netlist, in both views.
+     - ``python3 scripts/bias_study.py``, margins at all 45 crossings. ``tests/test_bias_study.py`` checks how devices are placed and that the least margin is taken in either order.
+     - Fixed. The least margin at any crossing, extracted, is 0.079 V in the flat view and 0.071 V with the coefficient applied (VCN source, fs, low resistor, 85 C), against the 50 mV budget.
+   * - B3
+     - medium
+     - The 2% budget was checked only at the seven locked corners. In the review, other combinations of transistor, resistor and temperature corner read up to 2.7% after extraction.
+     - The study runs all 45 crossings of five transistor corners, three resistor corners and three temperatures in both views, on the schematic and extracted, and 30 mismatch seeds at tt_27 and ff_hot.
+     - ``python3 scripts/bias_study.py``, whose budget lines report every miss. The supply bench starts from the unpowered state and ramps in ten pieces, because at some crossings it had started in a false state.
+     - Fixed. The study's supply deck on the landed design's extracted netlist read up to 2.72% (fs, low resistor, 85 C) in the flat view and 6.78% (sf, low, 85 C) with the coefficient applied, with 3 and 7 of 45 crossings over 2% (a run that is not kept). Now the worst span over the crossings is 1.14% in the flat view and 1.17% with the coefficient applied (sf, high resistor, -40 C). Over 30 seeds the span stays within 0.38% to 0.66%, and IREF's sigma is 3.3% to 4.4%.
+   * - B4
+     - medium
+     - The landed reference settled in 0.88 us to 1.41 us after a 1 us ramp and in 1.80 us after a 10 ns step to 1.1 V at ss_hot, against the plan's 1 us.
+     - The start-up bench runs the ramp to the nominal supply and 10 ns steps to 1.1 V and 1.3 V, and reads the current across a sense resistor with a 2 ns step bound, because the source's own current rang after a step. The redesign halves the gate area on VBN.
+     - The three cases of benches/startup.sp in ``signoff run signoff/bias.toml``, judged by row 6 in both views. The study adds ramps to 1.1 V and 1.3 V and a step to 1.2 V. ``tests/test_bias_benches.py`` runs the bench on stand-ins of known current.
+     - Fixed. Extracted, the worst of the six cases is 0.85 us in the flat view and 0.89 us with the coefficient applied (ss_cold, step to 1.1 V).
    * - B5
      - medium
      - The mirror and the pair drew one body strip and accepted stripes to 20 um, so a legal width broke the latch-up rules in Magic's full deck (LU.2 for nfets, LU.3 for pfets).

@@ -1,10 +1,11 @@
-"""Schematic study of the constant-gm reference."""
+"""Study of the constant-gm reference."""
 
 import argparse
 import math
 import os
 import pathlib
 import re
+import statistics
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,31 +13,74 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from pecktap import coefficient  # noqa: E402
 from pecktap.blocks import BIAS_REF, reference_subckt  # noqa: E402
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+EXTRACTED = ROOT / "build/signoff/bias/netlists/bias_ref.spice"
 
-# the locked corners of the bias block: process, temperature, resistor and capacitor corner
+# the locked corners of the bias block: process, temperature and resistor corner
 CORNERS = {
     "tt_27": ("tt", 27, "typical"), "tt_cold": ("tt", -40, "typical"), "tt_hot": ("tt", 85, "typical"),
     "ss_cold": ("ss", -40, "high"), "ss_hot": ("ss", 85, "high"),
     "ff_cold": ("ff", -40, "low"), "ff_hot": ("ff", 85, "low"),
 }
 
-NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
+# every combination of transistor corner, resistor corner and temperature
+CROSSINGS = {f"{process}_{res}_{temp}": (process, temp, res)
+             for process in ("tt", "ss", "ff", "sf", "fs")
+             for res in ("typical", "high", "low")
+             for temp in (-40, 27, 85)}
 
-# devices whose saturation margin the headroom table shows, one stripe of each
-WATCHED = {
-    "P3": "xp_x3_1a", "P3C": "xp3c_vbp_1a", "P4": "xp_x4_1a", "P4C": "xp4c_vbn_1a",
-    "M2": "xm2_x2_1a", "N2C": "xn2c_vbp_1a", "copy": "xn_ibias_test_1a",
+# the crossing that each locked corner is
+CROSSING_OF = {corner: f"{process}_{res}_{temp}" for corner, (process, temp, res) in CORNERS.items()}
+
+# the resistor as signoff simulates it, and with its body's temperature coefficient applied
+VIEWS = ("flat", "tc")
+
+MC_CORNERS = ("tt_27", "ff_hot")
+MC_SEEDS = tuple(range(1, 31))
+
+BUDGET_SPAN = 2.0
+BUDGET_MARGIN = 0.050
+BUDGET_SETTLE = 1.0
+BUDGET_INJECTED = 0.1
+
+NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
+POLARITY = {NFET: "n", PFET: "p"}
+
+# every mirror and cascode device, by polarity, drain, gate and source net
+ROLES = {
+    ("p", "VBP", "VBP", "VDD"): "P3",
+    ("p", "X4", "VBP", "VDD"): "P4",
+    ("p", "VCN", "VBP", "VDD"): "VCN source",
+    ("p", "VCP", "VCP", "VDD"): "VCP diode",
+    ("p", "VBN", "VCP", "X4"): "P4C",
+    ("n", "VBP", "VCN", "X2"): "N2C",
+    ("n", "X2", "VBN", "S2"): "M2",
+    ("n", "VBN", "VBN", "VSS"): "N1",
+    ("n", "IBIAS_TEST", "VBN", "VSS"): "copy",
+    ("n", "VCP", "VBN", "VSS"): "VCP source",
+    ("n", "VCN", "VCN", "VSS"): "VCN diode",
 }
 
+# the start-up's switches, which are meant to sit in triode or off
+STARTUP = {
+    ("p", "SU", "VSS", "VDD"), ("n", "SU", "VBN", "VSS"), ("n", "VBP", "SU", "VSS"), ("n", "VCP", "SU", "VSS"),
+}
 
-def header(corner):
-    """Model lines of a corner, as signoff writes them."""
-    process, temp, res = CORNERS[corner]
+# the bench's reading of IREF at 1.1 V against the margin run's
+AGREEMENT = 0.01
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def header(process, temp, res, vdd=1.2, seed=None):
+    """Model lines of a corner, as signoff writes them, with mismatch on when a seed is given."""
     short = {"typical": "nom"}.get(res, res)
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    lines = [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{short}.spice",
              f"continuous/parameters_cap_{short}.spice"]
@@ -45,27 +89,117 @@ def header(corner):
     files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
               f"rescap/res_{res}__cap_{res}.spice", f"rescap/res_{res}__cap_{res}__lin.spice"]
     lines += [f".include {KIT / name}" for name in files]
-    return "\n".join(lines + [f".temp {temp}", ".param vdd=1.2", ""])
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}", ""])
 
 
-def run(folder, deck):
-    """Runs one deck in its own folder on one thread and returns its 'name = value' lines."""
+def devices(cells):
+    """Each transistor of a netlist: instance, polarity, model and its drain, gate and source block nets.
+
+    Extracted nets carry a suffix after a double underscore. Devices whose drain and source are one
+    net (dummies and the decoupling bank) are left out.
+    """
+    found = []
+    for line in cells.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0][0] in "Xx" or words[5] not in POLARITY:
+            continue
+        drain, gate, source = (word.split("__")[0].upper() for word in words[1:4])
+        if drain != source:
+            found.append((words[0].lower(), POLARITY[words[5]], words[5], drain, gate, source))
+    return found
+
+
+def role(polarity, drain, gate, source):
+    """The device's name in the circuit, or None for a start-up switch."""
+    for key in ((polarity, drain, gate, source), (polarity, source, gate, drain)):
+        if key in ROLES:
+            return ROLES[key]
+        if key in STARTUP:
+            return None
+    raise StudyError(f"no role for a {polarity}fet with drain {drain}, gate {gate}, source {source}")
+
+
+def ramp(level):
+    """A 1 us supply ramp in ten pieces, as in the supply bench."""
+    return "pwl(0 0 " + " ".join(f"{step / 10:g}u {level * step / 10:.6g}" for step in range(1, 11)) + ")"
+
+
+def margin_body(cells, vdd=1.1):
+    """Starts the reference on a ramp to vdd and prints |vds| - |vdsat| of every mirror and cascode device."""
+    probes = []
+    for index, (instance, polarity, model, drain, gate, source) in enumerate(devices(cells)):
+        path = f"@m.x1.{instance}.m{model}"
+        if role(polarity, drain, gate, source) is not None:
+            probes += [f"let margin_{index} = abs({path}[vds]) - abs({path}[vdsat])", f"print margin_{index}"]
+        elif gate == "SU":
+            probes += [f"let injector_{index} = 1e9 * abs({path}[id])", f"print injector_{index}"]
+    return (f".options klu\nVdd vdd 0 {ramp(vdd)}\nX1 vdd 0 ibias vbn vbp bias_ref\nVout ibias 0 0.6\n"
+            ".control\noption method=gear\ntran 10n 20u 0 1u uic\n"
+            "let iref_ua = -1e6 * i(Vout)[length(time) - 1]\nprint iref_ua\n" + "\n".join(probes) + "\n.endc\n.end\n")
+
+
+def bench_body(name):
+    return (ROOT / "benches" / name).read_text().split("\n", 1)[1]
+
+
+# the start-up bench's three cases, and the study's six: ramps and steps to 1.1, 1.2 and 1.3 V
+BENCH_CASES = ("set rises = ( 1u 10n 10n )", "set offsets = ( 0 -0.1 0.1 )", "foreach case 1 2 3")
+STUDY_CASES = ("set rises = ( 1u 1u 1u 10n 10n 10n )", "set offsets = ( -0.1 0 0.1 -0.1 0 0.1 )",
+               "foreach case 1 2 3 4 5 6")
+
+
+def startup_body():
+    body = bench_body("startup.sp")
+    for bench, study in zip(BENCH_CASES, STUDY_CASES):
+        if body.count(bench) != 1:
+            raise StudyError(f"benches/startup.sp has no line '{bench}'")
+        body = body.replace(bench, study)
+    return body
+
+
+def run(folder, title, head, cells, body, view):
+    """Runs one deck in its own folder on one thread; returns each printed name's values in order."""
+    folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=600)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if view == "tc":
+        head = coefficient.scale_header(head, folder)
+    stdout = coefficient.run(f"* {title}\n{head}{cells}\n{body}", folder, timeout=3600)
     values = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
-        values[name] = float(value)
-    if result.returncode or not values:
-        raise RuntimeError(f"ngspice failed in {folder}; see run.log there")
+    for name, value in coefficient.figures(stdout):
+        values.setdefault(name, []).append(value)
+    if not values:
+        raise StudyError(f"no figures in {folder}")
     return values
 
 
+def margins(cells, values):
+    """The least margin of each role."""
+    least = {}
+    for index, (instance, polarity, model, drain, gate, source) in enumerate(devices(cells)):
+        name = role(polarity, drain, gate, source)
+        if name is None:
+            continue
+        if f"margin_{index}" not in values:
+            raise StudyError(f"no margin printed for {instance}")
+        least[name] = min(least.get(name, math.inf), values[f"margin_{index}"][0])
+    missing = sorted(set(ROLES.values()) - set(least))
+    if missing:
+        raise StudyError(f"no device found for {', '.join(missing)}")
+    return least
+
+
+def injected(values):
+    """What the start-up's injectors still carry, as a share of IREF (%)."""
+    currents = [value[0] for name, value in values.items() if name.startswith("injector_")]
+    if not currents:
+        raise StudyError("no injector current printed")
+    return 100 * sum(currents) * 1e-3 / values["iref_ua"][0]
+
+
 def plain(length):
-    """An uncascoded beta multiplier with mirrors of the given length, at the final design's W/L.
+    """An uncascoded beta multiplier with mirrors of the given length, at fixed W/L.
 
     It has no start-up, so it is swept in DC from a hint of the running state.
     """
@@ -82,64 +216,32 @@ def plain(length):
     return "\n".join(lines)
 
 
-def supply_deck(corner, cells, extra=""):
-    bench = (ROOT / "benches/supply.sp").read_text().split("\n", 1)[1]
-    return f"* study at {corner}\n{header(corner)}{cells}\n{extra}\n{bench}"
-
-
-def dc_deck(corner, cells, hint=""):
-    """The supply span by a DC sweep, the second method against the bench's slow ramp."""
-    return (f"* dc sweep at {corner}\n{header(corner)}{cells}\n.option reltol=1e-4\n{hint}\n"
-            "Vdd vdd 0 1.2\nX1 vdd 0 ibias vbn vbp bias_ref\nVout ibias 0 0.6\n"
-            ".control\ndc Vdd 1.1 1.3 0.01\nlet iref = -i(Vout)\nmeas dc iref_nom find iref at=1.2\n"
-            "meas dc iref_max max iref\nmeas dc iref_min min iref\n"
-            "let iref_change_pct = 100 * (iref_max - iref_min) / iref_nom\nprint iref_change_pct\n"
-            "print iref_nom\n"
-            ".endc\n.end\n")
-
-
-def headroom_deck(corner, cells):
-    """The final design at 1.1 V: each watched device's drain-source voltage over its saturation voltage."""
-    probes = []
-    for name, instance in WATCHED.items():
-        model = "msky130_fd_pr__pfet_01v8_lvt" if name.startswith("P") else "msky130_fd_pr__nfet_01v8_lvt"
-        path = f"@m.x1.{instance}.{model}"
-        probes.append(f"let margin_{name.lower()} = abs({path}[vds]) - abs({path}[vdsat])")
-        probes.append(f"print margin_{name.lower()}")
-    probes += ["let injector_na = 1e9 * (@m.x1.xinj_vbp_1a.msky130_fd_pr__nfet_01v8_lvt[id] + "
-               "@m.x1.xinj_vbp_1b.msky130_fd_pr__nfet_01v8_lvt[id] + "
-               "@m.x1.xinj_vcp_1a.msky130_fd_pr__nfet_01v8_lvt[id] + "
-               "@m.x1.xinj_vcp_1b.msky130_fd_pr__nfet_01v8_lvt[id])",
-               "print injector_na", "let iref_ua = -1e6 * i(Vout)", "print iref_ua",
-               "let su_mv = 1000 * v(x1.su)", "print su_mv"]
-    return (f"* headroom at {corner}\n{header(corner)}{cells}\n.option reltol=1e-4\n"
-            "Vdd vdd 0 1.1\nX1 vdd 0 ibias vbn vbp bias_ref\nVout ibias 0 0.6\n"
-            ".control\nop\n" + "\n".join(probes) + "\n.endc\n.end\n")
-
-
-def without_startup(cells):
-    """The final design with its injectors taken out, to see what they leave in the reference."""
-    return "\n".join(line for line in cells.splitlines() if not line.startswith("XINJ_"))
+DC_BODY = (".option reltol=1e-4\n.nodeset v(vbn)=0.6 v(vbp)=0.45\n"
+           "Vdd vdd 0 1.2\nX1 vdd 0 ibias vbn vbp bias_ref\nVout ibias 0 0.6\n"
+           ".control\ndc Vdd 1.1 1.3 0.01\nlet iref = -i(Vout)\nmeas dc iref_nom find iref at=1.2\n"
+           "meas dc iref_max max iref\nmeas dc iref_min min iref\n"
+           "let iref_change_pct = 100 * (iref_max - iref_min) / iref_nom\nprint iref_change_pct\n"
+           ".endc\n.end\n")
 
 
 def hand_iref():
     """IREF of the beta multiplier by the square law, from the kit's tt nfet model and resistor equations."""
+    diode = next(row for row in BIAS_REF.rows() if row.name.endswith("_n"))
     models = (KIT / "continuous/models_fet.spice").read_text()
     block = None
     for match in re.finditer(r"\.model nlowvt_model\.\d+ nmos(.*?)(?=\.model|\.ends)", models, re.S):
         text = match.group(1)
         get = lambda key: float(re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)", text).group(1))
-        if get("lmin") <= 8e-6 <= get("lmax") and get("wmin") <= 14e-6 <= get("wmax"):
+        if get("lmin") <= diode.l * 1e-6 <= get("lmax") and get("wmin") <= diode.w * 1e-6 <= get("wmax"):
             block = (get("u0"), get("toxe"))
     if block is None:
-        raise RuntimeError("no nlowvt bin holds l = 8 um, w = 14 um")
+        raise RuntimeError(f"no nlowvt bin holds l = {diode.l} um, w = {diode.w} um")
     u0, toxe = block
     mu_cox = u0 * 3.9 * 8.854e-12 / toxe
-    w_over_l = 2 * 14.0 / 8.0
-    k = 4.0
+    w_over_l = 2 * diode.w / diode.l * diode.fingers("VBN")
+    k = next(row for row in BIAS_REF.rows() if row.name.endswith("_m2")).fingers("X2") / diode.fingers("VBN")
 
-    # the resistor's body and two heads; the simulator applies no temperature coefficient to this
-    # model's expression-valued resistors, so the nominal figure holds at 27 C too
+    # the resistor's body and two heads, at tt and 27 C
     w, l = BIAS_REF.resistor.w, BIAS_REF.resistor.l
     weff, leff = w - 0.056, l - 0.0592
     resistance = 2000.0 * leff / weff + 2 * 188.2 / (weff + 1.41)
@@ -155,61 +257,196 @@ def table(title, columns, rows):
     return "\n".join(out + [rule, ""])
 
 
+def verdict(name, worst, where, limit, least=False):
+    met = worst >= limit if least else worst <= limit
+    sense = "at least" if least else "at most"
+    return f"budget {name}: {'met' if met else 'MISSED'}, worst {worst:.4g} at {where} ({sense} {limit:g})"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build/study")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--extracted", type=pathlib.Path, default=EXTRACTED,
+                        help="the extracted netlist, as `signoff run signoff/bias.toml` leaves it")
     args = parser.parse_args(argv)
-    cells = reference_subckt(BIAS_REF)
+    if not args.extracted.is_file():
+        parser.error(f"no extracted netlist {args.extracted}: run `signoff run signoff/bias.toml` first")
+    netlists = {"schematic": reference_subckt(BIAS_REF), "extracted": args.extracted.read_text()}
+    for name, cells in netlists.items():
+        if ".subckt bias_ref " not in cells:
+            parser.error(f"the {name} netlist has no bias_ref subcircuit")
+        margins(cells, {f"margin_{i}": [0.0] for i in range(len(devices(cells)))})
+
+    # every deck of the study, each in its own folder
     jobs = {}
     for length in (1, 2, 4, 8, 16):
-        for corner in CORNERS:
-            jobs[("plain", length, corner)] = (args.out / f"plain_l{length}" / corner,
-                                               dc_deck(corner, plain(length), ".nodeset v(vbn)=0.6 v(vbp)=0.45"))
-    for corner in CORNERS:
-        jobs[("final", corner)] = (args.out / "final" / corner, supply_deck(corner, cells))
-        jobs[("headroom", corner)] = (args.out / "headroom" / corner, headroom_deck(corner, cells))
-        jobs[("dc", corner)] = (args.out / "dc" / corner, dc_deck(corner, cells))
-        # without its start-up the reference needs a hint to leave the zero-current state
-        jobs[("bare", corner)] = (args.out / "bare" / corner,
-                                  dc_deck(corner, without_startup(cells), ".nodeset v(vbn)=0.6 v(vbp)=0.45"))
-    print(f"bias study: {len(jobs)} ngspice runs on {args.workers} workers")
+        for corner, (process, temp, res) in CORNERS.items():
+            jobs[("plain", length, corner)] = (args.out / f"plain_l{length}" / corner, f"plain L = {length} um",
+                                               header(process, temp, res), plain(length), DC_BODY, "flat")
+    for netlist, cells in netlists.items():
+        for view in VIEWS:
+            for corner, (process, temp, res) in CROSSINGS.items():
+                folder = args.out / netlist / view / corner
+                jobs[("supply", netlist, view, corner)] = (folder / "supply", "supply", header(process, temp, res),
+                                                          cells, bench_body("supply.sp"), view)
+                jobs[("margin", netlist, view, corner)] = (folder / "margin", "margins at 1.1 V",
+                                                          header(process, temp, res), cells, margin_body(cells), view)
+            for corner, (process, temp, res) in CORNERS.items():
+                jobs[("startup", netlist, view, corner)] = (args.out / netlist / view / corner / "startup", "startup",
+                                                           header(process, temp, res), cells,
+                                                           startup_body(), view)
+                if corner in MC_CORNERS:
+                    for seed in MC_SEEDS:
+                        jobs[("mc", netlist, view, corner, seed)] = (
+                            args.out / netlist / view / corner / f"seed{seed}", f"supply, seed {seed}",
+                            header(process, temp, res, seed=seed), cells, bench_body("supply.sp"), view)
+    print(f"bias study: {len(jobs)} ngspice runs on {args.workers} workers", flush=True)
+
+    # a run that fails is kept as its error, and reported
+    def attempt(job):
+        try:
+            return run(*job)
+        except (coefficient.CoefficientError, StudyError, subprocess.TimeoutExpired) as error:
+            return error
+
     with ThreadPoolExecutor(args.workers) as pool:
-        futures = {key: pool.submit(run, *job) for key, job in jobs.items()}
-        results = {key: future.result() for key, future in futures.items()}
+        futures = {key: pool.submit(attempt, job) for key, job in jobs.items()}
+        results = {}
+        for done, (key, future) in enumerate(futures.items(), 1):
+            results[key] = future.result()
+            if done % 100 == 0:
+                print(f"  {done} of {len(jobs)} runs done", flush=True)
+    failed = {key: value for key, value in results.items() if isinstance(value, Exception)}
+
+    def good(key):
+        return key in results and key not in failed
+
+    # a bench whose IREF at 1.1 V disagrees with the margin run's has left the running state
+    for netlist in netlists:
+        for view in VIEWS:
+            for corner in CROSSINGS:
+                supply, margin = ("supply", netlist, view, corner), ("margin", netlist, view, corner)
+                if good(supply) and good(margin):
+                    bench = results[supply]["iref_low"][0] * 1e6
+                    held = results[margin]["iref_ua"][0]
+                    if abs(bench - held) > AGREEMENT * held:
+                        failed[supply] = StudyError(f"IREF at 1.1 V reads {bench:.3f} uA in the bench and "
+                                                    f"{held:.3f} uA in the margin run")
 
     # span of the plain reference over 1.1 V to 1.3 V against its mirror length
     rows = []
     for length in (1, 2, 4, 8, 16):
-        rows.append([f"{length} um"] + [f"{results[('plain', length, c)]['iref_change_pct']:.2f}"
-                                         for c in CORNERS])
+        rows.append([f"{length} um"] + [f"{results[('plain', length, c)]['iref_change_pct'][0]:.2f}"
+                                         if good(("plain", length, c)) else "failed" for c in CORNERS])
     print(table("Span of IREF over 1.1 V to 1.3 V (%), uncascoded, by mirror length", ["L"] + list(CORNERS),
                 rows))
 
-    # the final design: current, span and what the start-up leaves in it
-    rows = []
-    for corner in CORNERS:
-        final, bare, room = results[("final", corner)], results[("bare", corner)], results[("headroom", corner)]
-        started = results[("dc", corner)]["iref_nom"]
-        left = 100 * (started - bare["iref_nom"]) / bare["iref_nom"]
-        rows.append([corner, f"{final['iref_ua']:.2f}", f"{final['iref_change_pct']:.2f}",
-                     f"{results[('dc', corner)]['iref_change_pct']:.2f}", f"{room['su_mv']:.1f}",
-                     f"{room['injector_na']:.4f}", f"{left:+.4f}"])
-    print(table("Final design on the schematic", ["corner", "IREF (uA)", "span (%)", "span by DC sweep (%)",
-                                                  "SU at 1.1 V (mV)", "injector at 1.1 V (nA)",
-                                                  "IREF with start-up vs without (%)"], rows))
+    # the locked corners: current, span, start-up and the least margin, for each netlist and view
+    budgets = []
+    for netlist in netlists:
+        for view in VIEWS:
+            rows = []
+            for corner in CORNERS:
+                crossing = CROSSING_OF[corner]
+                keys = [("supply", netlist, view, crossing), ("startup", netlist, view, corner),
+                        ("margin", netlist, view, crossing)]
+                if not all(good(key) for key in keys):
+                    rows.append([corner, "failed"] + [""] * 5)
+                    continue
+                supply, startup, margin = (results[key] for key in keys)
+                least = margins(netlists[netlist], margin)
+                weakest = min(least, key=least.get)
+                rows.append([corner, f"{supply['iref_ua'][0]:.2f}", f"{supply['iref_change_pct'][0]:.2f}",
+                             " ".join(f"{value:.2f}" for value in startup["settle_us"]),
+                             f"{least[weakest]:.3f}", weakest, f"{injected(margin):.1e}"])
+            print(table(f"Locked corners, {netlist}, {view} resistor",
+                        ["corner", "IREF (uA)", "span (%)",
+                         "settling (us): ramp to 1.1 1.2 1.3 V, step to 1.1 1.2 1.3 V",
+                         "least margin at 1.1 V (V)", "device", "injected at 1.1 V (% of IREF)"], rows))
+            settles = [(max(results[("startup", netlist, view, c)]["settle_us"]), c) for c in CORNERS
+                       if good(("startup", netlist, view, c))]
+            if settles:
+                budgets.append(verdict(f"start-up, {netlist}, {view}", *max(settles), BUDGET_SETTLE))
+            left = [(injected(results[("margin", netlist, view, CROSSING_OF[c])]), c) for c in CORNERS
+                    if good(("margin", netlist, view, CROSSING_OF[c]))]
+            if left:
+                budgets.append(verdict(f"injected share of IREF (%), {netlist}, {view}", *max(left), BUDGET_INJECTED))
 
+    # margins of each device over the locked corners and over every crossing
+    for netlist in netlists:
+        rows = []
+        for name in dict.fromkeys(ROLES.values()):
+            row = [name]
+            for view in VIEWS:
+                for corners in (CROSSING_OF.values(), CROSSINGS):
+                    found = [(margins(netlists[netlist], results[("margin", netlist, view, c)])[name], c)
+                             for c in corners if good(("margin", netlist, view, c))]
+                    row.append(f"{min(found)[0]:.3f} {min(found)[1]}" if found else "failed")
+            rows.append(row)
+        print(table(f"Least saturation margin |vds| - |vdsat| at 1.1 V (V), {netlist}",
+                    ["device", "flat, locked", "flat, crossings", "tc, locked", "tc, crossings"], rows))
+        for view in VIEWS:
+            for corners, label in ((CROSSING_OF.values(), "locked corners"), (CROSSINGS, "crossings")):
+                found = []
+                for corner in corners:
+                    if good(("margin", netlist, view, corner)):
+                        least = margins(netlists[netlist], results[("margin", netlist, view, corner)])
+                        weakest = min(least, key=least.get)
+                        found.append((least[weakest], f"{corner} ({weakest})"))
+                if found:
+                    budgets.append(verdict(f"margin, {netlist}, {view}, {label}", *min(found), BUDGET_MARGIN,
+                                           least=True))
+
+    # span at every crossing
+    for netlist in netlists:
+        rows = []
+        for corner in CROSSINGS:
+            row = [corner]
+            for view in VIEWS:
+                key = ("supply", netlist, view, corner)
+                row += ([f"{results[key]['iref_ua'][0]:.2f}", f"{results[key]['iref_change_pct'][0]:.2f}"]
+                        if good(key) else ["failed", ""])
+            rows.append(row)
+        print(table(f"Crossings, {netlist}", ["corner", "IREF flat (uA)", "span flat (%)", "IREF tc (uA)",
+                                              "span tc (%)"], rows))
+        for view in VIEWS:
+            found = [(results[("supply", netlist, view, c)]["iref_change_pct"][0], c) for c in CROSSINGS
+                     if good(("supply", netlist, view, c))]
+            if found:
+                budgets.append(verdict(f"line regulation, {netlist}, {view}, crossings", *max(found), BUDGET_SPAN))
+
+    # mismatch: 30 fixed seeds at two corners
     rows = []
-    for corner in CORNERS:
-        room = results[("headroom", corner)]
-        rows.append([corner] + [f"{room['margin_' + name.lower()]:.3f}" for name in WATCHED])
-    print(table("Saturation margin |vds| - |vdsat| at 1.1 V (V)", ["corner"] + list(WATCHED), rows))
+    for netlist in netlists:
+        for view in VIEWS:
+            for corner in MC_CORNERS:
+                keys = [("mc", netlist, view, corner, seed) for seed in MC_SEEDS]
+                irefs = [results[key]["iref_ua"][0] for key in keys if good(key)]
+                spans = [results[key]["iref_change_pct"][0] for key in keys if good(key)]
+                lost = [key[-1] for key in keys if not good(key)]
+                if len(irefs) < 2:
+                    rows.append([netlist, view, corner, f"{len(irefs)} of {len(keys)}"] + [""] * 4)
+                    continue
+                mean = statistics.mean(irefs)
+                rows.append([netlist, view, corner, f"{len(irefs)} of {len(keys)}"
+                             + (f" (seeds {', '.join(map(str, lost))} failed)" if lost else ""),
+                             f"{mean:.2f}", f"{100 * statistics.stdev(irefs) / mean:.2f}",
+                             f"{statistics.mean(spans):.2f}", f"{min(spans):.2f} to {max(spans):.2f}"])
+    print(table("Mismatch, 30 fixed seeds", ["netlist", "view", "corner", "seeds run", "IREF mean (uA)",
+                                             "IREF sigma (%)", "span mean (%)", "span range (%)"], rows))
 
     iref, mu_cox, resistance = hand_iref()
-    simulated = results[("final", "tt_27")]["iref_nom"]
-    print(f"hand formula at tt_27: mu_n Cox = {mu_cox * 1e6:.1f} uA/V2, R = {resistance:.0f} Ohm, "
-          f"IREF = {iref * 1e6:.2f} uA; simulated {simulated * 1e6:.2f} uA, ratio {simulated / iref:.3f}")
-    return 0
+    if good(("supply", "schematic", "flat", "tt_typical_27")):
+        simulated = results[("supply", "schematic", "flat", "tt_typical_27")]["iref_nom"][0]
+        print(f"hand formula at tt_27: mu_n Cox = {mu_cox * 1e6:.1f} uA/V2, R = {resistance:.0f} Ohm, "
+              f"IREF = {iref * 1e6:.2f} uA; simulated {simulated * 1e6:.2f} uA, ratio {simulated / iref:.3f}\n")
+
+    print("\n".join(budgets))
+    for key, error in sorted(failed.items(), key=lambda item: str(item[0])):
+        print(f"failed: {' '.join(map(str, key))}: {str(error).splitlines()[0]}")
+    print(f"bias study: {len(jobs) - len(failed)} of {len(jobs)} runs gave figures")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

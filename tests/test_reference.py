@@ -91,9 +91,12 @@ def test_schematic_matches_the_sizing():
 
     # k = 4: four fingers of M2 for the diode's one, two stripes each
     assert count("XM2_X2_") == 4 * count("XN_VBN_") == 8
-    assert count("XP_X3_") == count("XP_X4_") == 8
+    # the pfet mirror is 1:1, its resistor side a diode and only its other side cascoded
+    assert count("XP_VBP_") == count("XP_X4_") == count("XP4C_VBN_") // 2 == 8
+    assert all(line.split()[1:4] == ["VBP", "VBP", "VDD"] for line in lines if line.startswith("XP_VBP_"))
+    assert not any(line.startswith("XP3C_") for line in lines)
     assert count("XR_R1 ") == 1 and count("XR_DUMMY") == 2
-    assert "XR_R1 S2 VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=4" in lines
+    assert "XR_R1 S2 VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=3.6" in lines
     assert count("XC_") == 16 + 20
     assert all(" m=" not in line for line in lines)
 

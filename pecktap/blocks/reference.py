@@ -18,7 +18,7 @@ from pecktap.tech import rule, snap
 PORTS = ("VDD", "VSS", "IBIAS_TEST", "VBN", "VBP")
 
 # nets in the order of their tracks, outermost first
-NETS = ("VDD", "VSS", "VBP", "VBN", "VCP", "VCN", "X3", "X4", "X2", "S2", "SU", "IBIAS_TEST")
+NETS = ("VDD", "VSS", "VBP", "VBN", "VCP", "VCN", "X4", "X2", "S2", "SU", "IBIAS_TEST")
 
 # gap between stacked parts, and the met2 tracks of the channel left of them
 PART_GAP = 1.4
@@ -39,22 +39,21 @@ def _rows(name):
         # start-up pull-up, always on and weak
         RowParams(f"{name}_pu", "A", ("SU",), "VSS", "VDD", "VDD", w=0.42, l=8.0, device=PFET),
         # cascode bias: pfet diode fed by the nfet row's C fingers
-        RowParams(f"{name}_pb", "A", ("VCP",), "VCP", "VDD", "VDD", w=10.0, l=4.0, device=PFET),
-        # pfet mirror: X3 feeds the resistor side, X4 the nfet diode, C the nfet cascode bias
-        RowParams(f"{name}_p", "CABBAABBA", ("X3", "X4", "VCN"), "VBP", "VDD", "VDD", w=7.0, l=4.0,
+        RowParams(f"{name}_pb", "A", ("VCP",), "VCP", "VDD", "VDD", w=7.0, l=2.0, device=PFET),
+        # pfet mirror: the VBP diode on the resistor side, X4 for the nfet diode, C for the nfet cascode bias
+        RowParams(f"{name}_p", "CABBAABBA", ("VBP", "X4", "VCN"), "VBP", "VDD", "VDD", w=20.0, l=2.0,
                   device=PFET),
-        # low-voltage cascodes of the pfet mirror
-        RowParams(f"{name}_p3c", "AAAAAAAA", ("VBP",), "VCP", "X3", "VDD", w=7.0, l=1.0, device=PFET),
+        # low-voltage cascode of the X4 side
         RowParams(f"{name}_p4c", "AAAAAAAA", ("VBN",), "VCP", "X4", "VDD", w=7.0, l=1.0, device=PFET),
         # cascode of the resistor-side nfet
         RowParams(f"{name}_n2c", "AAAAAAAA", ("VBP",), "VCN", "X2", "VSS", w=7.0, l=1.0, device=NFET),
         # resistor-side nfet, k = 4 times the diode
-        RowParams(f"{name}_m2", "AAAA", ("X2",), "VBN", "S2", "VSS", w=14.0, l=8.0, device=NFET),
+        RowParams(f"{name}_m2", "AAAA", ("X2",), "VBN", "S2", "VSS", w=14.0, l=4.0, device=NFET),
         # nfet diode with the IBIAS_TEST copy, the pfet cascode bias and the start-up sense
         RowParams(f"{name}_n", "CABD", ("VBN", "IBIAS_TEST", "VCP", "SU"), "VBN", "VSS", "VSS", w=14.0,
-                  l=8.0, device=NFET),
+                  l=4.0, device=NFET),
         # nfet cascode bias diode
-        RowParams(f"{name}_nb", "A", ("VCN",), "VCN", "VSS", "VSS", w=1.4, l=8.0, device=NFET),
+        RowParams(f"{name}_nb", "A", ("VCN",), "VCN", "VSS", "VSS", w=1.2, l=8.0, device=NFET),
         # start-up injectors on the pfet gates and the cascode bias
         RowParams(f"{name}_inj", "AB", ("VBP", "VCP"), "SU", "VSS", "VSS", w=0.42, l=2.0, device=NFET),
     )
@@ -72,7 +71,7 @@ class ReferenceParams:
     def __post_init__(self):
         _name(self.name)
         if self.resistor is None:
-            object.__setattr__(self, "resistor", ResistorParams(f"{self.name}_r", w=1.41, l=4.0))
+            object.__setattr__(self, "resistor", ResistorParams(f"{self.name}_r", w=1.41, l=3.6))
         if self.decap is None:
             object.__setattr__(self, "decap", CapParams(f"{self.name}_decap", w=2.0, l=1.005, rows=4, columns=4))
         if not isinstance(self.resistor, ResistorParams):
@@ -194,7 +193,7 @@ def reference_devices(params):
 
 
 def reference_subckt(params):
-    about = ("constant-gm reference, res_xhigh_po, low-voltage cascoded pfet mirror, cascoded resistor-side "
-             "nfet, start-up, VBN decoupling and an IBIAS_TEST copy, in a p guard ring on VSS")
+    about = ("constant-gm reference, res_xhigh_po, pfet mirror with a low-voltage cascode on its output side, "
+             "cascoded resistor-side nfet, start-up, VBN decoupling and an IBIAS_TEST copy, in a p guard ring on VSS")
     return subckt(params.name, list(PORTS), about, reference_devices(params),
                   source="pecktap/blocks/reference.py")

@@ -26,9 +26,9 @@ The specification is locked: `signoff/*.limits.toml` are copies of the locked fi
 | configuration | cells | rows |
 |---|---|---|
 | signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4, mirror_p1x4_ring, mirror_p1x4_vsub, mirror_p2x6_l355, mirror_1x4_w20, pair_abba, pair_abba_baab, capbank_4x4, res_1p41x3, res_0p35_l051 | mirror ratio, pair offset |
-| signoff/bias.toml | bias_ref | line regulation, start-up settling |
+| signoff/bias.toml | bias_ref | line regulation, start-up settling, and both again with the resistor's temperature coefficient applied |
 
-The reference's design, its schematic study and its signed-off figures are in `doc/bias_study.rst`. `python3 scripts/bias_study.py` reruns the study's tables on the schematic at the seven corners in about 20 seconds.
+The reference's design, its study and its signed-off figures are in `doc/bias_study.rst`. After `signoff run signoff/bias.toml` has left the extracted netlist, `python3 scripts/bias_study.py --workers 8` reruns the study's tables on the schematic and on that netlist, at every crossing of transistor corner, resistor corner and temperature, with and without the resistor's temperature coefficient, and with 30 mismatch seeds at two corners, in about 10 minutes on 8 cores.
 
 ## Drawing a primitive
 
