@@ -17,7 +17,6 @@ Rsense ibias sense 1k
 * the resistor
 let window = 5u
 let dead = 2.4u
-* start from the unpowered state, as in the supply bench
 option method=gear
 
 * the 1 us ramp to the nominal supply, then 10 ns steps to the low and the high supply
@@ -27,6 +26,8 @@ foreach case 1 2 3
     alterparam trise = $rises[$case]
     alterparam offset = $offsets[$case]
     reset
+    * start from the unpowered state, as in the supply bench, and bound the step to 2 ns: at 5 ns
+    * and 10 ns the settling after a step read up to 0.24 us and 4.6 us long
     tran 2n 6u 0 2n uic
     let iref = (v(sense) - v(ibias)) / 1k
     let final = iref[length(iref) - 1]

@@ -149,11 +149,11 @@ because single DC points at ff_cold converged to a bogus state with the
 resistor's node at hundreds of megavolts. The ramp from 0 V is given in ten
 pieces and the transient starts from the unpowered state (``uic``), because
 with one piece and an operating point at 0 V some crossed corners started in a
-false state with S2 near -1.3 V and IREF in the milliamperes. The slow ramp
+false state with S2 below -1 V and IREF at 0.3 mA to 1.4 mA. The slow ramp
 agrees with a DC sweep to 0.05 points at tt_27 (``tests/test_bias_benches.py``).
 
 Every table of this section comes from ``python3 scripts/bias_study.py
---workers 7``, run on the schematic and on the extracted netlist that
+--workers 8``, run on the schematic and on the extracted netlist that
 ``signoff run signoff/bias.toml`` left for the design drawn, with the model
 lines that ``signoff`` writes. It made 663 ngspice runs in 10 minutes on an
 8-core machine, and every run gave figures. Its locked-corner spans agree with
@@ -225,7 +225,7 @@ The first cascoded design (8 um nfets, 4 um pfets, both pfet sides cascoded,
 a 1.41 by 4 um resistor and 14.3 uA at tt_27) held the 3% row as ``signoff``
 simulates it, but not in the tc view. At 85 C the body loses about 14% of its
 resistance and IREF rises as its inverse square, so at ff_hot the extracted
-reference ran at 28.7 uA, its P4C and VCN-source pfets left saturation at
+reference ran at 29.4 uA, its P4C and VCN-source pfets left saturation at
 1.1 V (margins of -0.063 V and -0.049 V), and the span reached 3.10%. Its
 step start-up took 1.80 us at ss_hot. These figures come from
 ``signoff run signoff/bias.toml --only spec`` with the benches and the
@@ -236,9 +236,9 @@ The redesign was chosen on the schematic with exploratory decks that are not
 in the repository, at the seven locked corners and twelve of the hardest
 crossings in both views. Its steps were these.
 
-* The nfets are 4 um long and the pfets 2 um, at twice and four times the
-  former W/L. The overdrive of every device falls, which gives headroom at
-  1.1 V, and the gate charge on VBN and VBP falls, which speeds up start-up.
+* The nfets are 4 um long and the pfets 2 um, at twice and nearly six times
+  the former W/L. The overdrive of every device falls, which gives headroom at
+  1.1 V, and the gate area on VBN halves.
   IREF of a beta multiplier goes as the inverse of N1's W/L and of R squared.
   Resistors from 2.85 um (16.4 uA at tt_27) to 3.6 um were tried, and the
   longest left the most headroom at the hot corners. It gives 10.6 uA at
@@ -254,7 +254,7 @@ crossings in both views. Its steps were these.
   VCP diode squeezes P4 at the cold corners, a narrower one squeezes P4C and
   the VCP source at the hot ones, and the VCN diode trades M2 at cold against
   the VCN-source pfet at hot. Regular-threshold diodes for either bias were
-  tried and put P4C or M2 in triode.
+  tried, and they left P4C or M2 in triode or within 15 mV of it.
 * With the pfets 1.5 um long the span rose to as much as 2.5%, and at 1 um to
   5.7%, over the locked corners and those twelve crossings. The pfets stay at
   2 um.
@@ -527,7 +527,7 @@ the row with a number. The bench reads the current across a 1 kOhm sense
 resistor in series with the 0.6 V source, because after a fast step the
 source's own current rang from point to point by up to 2% while every node had
 settled. It integrates with gear and a 2 ns step bound. At 5 ns and 10 ns the
-steps read up to 0.24 us and 4.5 us too long, and at 1 ns the figures move by
+steps read up to 0.24 us and 4.6 us too long, and at 1 ns the figures move by
 0.012 us at most at four corners (exploratory runs, not kept).
 
 The study runs the same bench with six cases, ramps and steps to 1.1 V,

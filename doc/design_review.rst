@@ -180,7 +180,7 @@ and B6 concern the primitives under it.
      - Status
    * - B1
      - high
-     - The kit's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 x rsheet per kelvin, tc2 = 2.7e-6 and tnom = 25 C, which ngspice does not apply to a resistor whose value is an expression. With the coefficient applied, the landed reference ran at 28.7 uA at ff_hot and its span reached 3.10% after extraction, against the 3% row.
+     - The kit's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 x rsheet per kelvin, tc2 = 2.7e-6 and tnom = 25 C, which ngspice does not apply to a resistor whose value is an expression. With the coefficient applied, the landed reference ran at 29.4 uA at ff_hot and its span reached 3.10% after extraction, against the 3% row.
      - ``pecktap.coefficient`` runs a bench with each res_xhigh_po body scaled by (1 + tc1 dT + tc2 dT^2), and ``signoff/bias.toml`` runs both benches that way at every corner on the extracted netlist (``supply_tc``, ``startup_tc``), judged by the project's rows ``line_regulation_tc`` and ``startup_settle_tc`` and by goals at the 2% and 1 us budgets. The reference was redesigned to hold both views: nfets 4 um and pfets 2 um long at higher W/L, no cascode on the pfet mirror's diode side, a 3.6 um resistor and 10.6 uA at tt_27.
      - ``tests/test_coefficient.py`` compares one scaled stripe at 85 C and -40 C with the hand formula (5141 and 6954 Ohm), refuses garbled model files and headers, and checks the command's failures. The fault ``coefficient_ignored`` leaves the body unscaled and that test fails. ``python3 scripts/bias_study.py`` runs every bench in both views.
      - Fixed. On the landed design the coefficient-applied row failed at ff_hot (3.10%, ``signoff run --only spec`` with this page's benches). Now it reads 0.44% to 1.11% and the flat view 0.43% to 1.07% in ``signoff run signoff/bias.toml``.
