@@ -33,10 +33,15 @@ def _value(text):
     return f"({text})"
 
 
+def _subckt(models):
+    """The res_xhigh_po subcircuit of the kit's resistor models, as a match."""
+    return _one(rf"^\.subckt\s+{SUBCKT}\s.*?^\.ends\s+{SUBCKT}\s*$", models, f"{SUBCKT} subcircuit",
+                re.M | re.S)
+
+
 def body_coefficients(models):
     """tc1, tc2 and tnom of the res_xhigh_po body, as written in the kit's resistor models."""
-    block = _one(rf"^\.subckt\s+{SUBCKT}\s.*?^\.ends\s+{SUBCKT}\s*$", models, f"{SUBCKT} subcircuit",
-                 re.M | re.S).group(0)
+    block = _subckt(models).group(0)
     model = _one(r"^\.model\s+resbody\s+r\s+(.*)$", block, "resbody model line").group(1)
     fields = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", model))
     missing = [key for key in ("tc1", "tc2", "tnom") if key not in fields]
@@ -54,8 +59,7 @@ def scale_models(models, temp):
     tc1, tc2, tnom = body_coefficients(models)
     delta = float(temp) - tnom
     factor = f"(1 + {tc1}*({delta:g}) + {tc2}*({delta:g})**2)"
-    block = _one(rf"^\.subckt\s+{SUBCKT}\s.*?^\.ends\s+{SUBCKT}\s*$", models, f"{SUBCKT} subcircuit",
-                 re.M | re.S)
+    block = _subckt(models)
     text = block.group(0)
     body = _one(r"^(rbody\s+t1\s+t2\s+resbody\s+r\s*=\s*\{)", text, "rbody line")
     text = text[:body.end()] + factor + "*" + text[body.end():]

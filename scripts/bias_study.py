@@ -279,6 +279,7 @@ def main(argv=None):
         margins(cells, {f"margin_{i}": [0.0] for i in range(len(devices(cells)))})
 
     # every deck of the study, each in its own folder
+    margin_bodies = {netlist: margin_body(cells) for netlist, cells in netlists.items()}
     jobs = {}
     for length in (1, 2, 4, 8, 16):
         for corner, (process, temp, res) in CORNERS.items():
@@ -291,7 +292,8 @@ def main(argv=None):
                 jobs[("supply", netlist, view, corner)] = (folder / "supply", "supply", header(process, temp, res),
                                                           cells, bench_body("supply.sp"), view)
                 jobs[("margin", netlist, view, corner)] = (folder / "margin", "margins at 1.1 V",
-                                                          header(process, temp, res), cells, margin_body(cells), view)
+                                                          header(process, temp, res), cells, margin_bodies[netlist],
+                                                          view)
             for corner, (process, temp, res) in CORNERS.items():
                 jobs[("startup", netlist, view, corner)] = (args.out / netlist / view / corner / "startup", "startup",
                                                            header(process, temp, res), cells,
@@ -334,6 +336,10 @@ def main(argv=None):
                         failed[supply] = StudyError(f"IREF at 1.1 V reads {bench:.3f} uA in the bench and "
                                                     f"{held:.3f} uA in the margin run")
 
+    # the least margin of each device, for every margin run that gave figures
+    least = {key: margins(netlists[key[1]], value) for key, value in results.items()
+             if key[0] == "margin" and good(key)}
+
     # span of the plain reference over 1.1 V to 1.3 V against its mirror length
     rows = []
     for length in (1, 2, 4, 8, 16):
@@ -355,11 +361,11 @@ def main(argv=None):
                     rows.append([corner, "failed"] + [""] * 5)
                     continue
                 supply, startup, margin = (results[key] for key in keys)
-                least = margins(netlists[netlist], margin)
-                weakest = min(least, key=least.get)
+                devices_least = least[keys[2]]
+                weakest = min(devices_least, key=devices_least.get)
                 rows.append([corner, f"{supply['iref_ua'][0]:.2f}", f"{supply['iref_change_pct'][0]:.2f}",
                              " ".join(f"{value:.2f}" for value in startup["settle_us"]),
-                             f"{least[weakest]:.3f}", weakest, f"{injected(margin):.1e}"])
+                             f"{devices_least[weakest]:.3f}", weakest, f"{injected(margin):.1e}"])
             print(table(f"Locked corners, {netlist}, {view} resistor",
                         ["corner", "IREF (uA)", "span (%)",
                          "settling (us): ramp to 1.1 1.2 1.3 V, step to 1.1 1.2 1.3 V",
@@ -380,8 +386,8 @@ def main(argv=None):
             row = [name]
             for view in VIEWS:
                 for corners in (CROSSING_OF.values(), CROSSINGS):
-                    found = [(margins(netlists[netlist], results[("margin", netlist, view, c)])[name], c)
-                             for c in corners if good(("margin", netlist, view, c))]
+                    found = [(least[("margin", netlist, view, c)][name], c)
+                             for c in corners if ("margin", netlist, view, c) in least]
                     row.append(f"{min(found)[0]:.3f} {min(found)[1]}" if found else "failed")
             rows.append(row)
         print(table(f"Least saturation margin |vds| - |vdsat| at 1.1 V (V), {netlist}",
@@ -390,10 +396,10 @@ def main(argv=None):
             for corners, label in ((CROSSING_OF.values(), "locked corners"), (CROSSINGS, "crossings")):
                 found = []
                 for corner in corners:
-                    if good(("margin", netlist, view, corner)):
-                        least = margins(netlists[netlist], results[("margin", netlist, view, corner)])
-                        weakest = min(least, key=least.get)
-                        found.append((least[weakest], f"{corner} ({weakest})"))
+                    devices_least = least.get(("margin", netlist, view, corner))
+                    if devices_least:
+                        weakest = min(devices_least, key=devices_least.get)
+                        found.append((devices_least[weakest], f"{corner} ({weakest})"))
                 if found:
                     budgets.append(verdict(f"margin, {netlist}, {view}, {label}", *min(found), BUDGET_MARGIN,
                                            least=True))
