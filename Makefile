@@ -21,7 +21,7 @@ cells: netlists
 # render pictures for the user guide
 images: gds
 	$(PYTHON) scripts/render.py build/gds doc/images mirror_1x4 mirror_1x4_ring mirror_p2x6_l355 \
-		pair_abba pair_abba_baab capbank_4x4 res_1p41x3 bias_ref
+		pair_abba pair_abba_baab capbank_4x4 res_1p41x3 bias_ref bias bias_decap
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +30,8 @@ ring: gds
 	$(PYTHON) -m pecktap.ring_check build/gds/mirror_1x4_ring.gds mirror_1x4_ring
 	$(PYTHON) -m pecktap.ring_check build/gds/mirror_p1x4_ring.gds mirror_p1x4_ring --kind n
 	$(PYTHON) -m pecktap.ring_check build/gds/mirror_p1x4_vsub.gds mirror_p1x4_vsub
+	$(PYTHON) -m pecktap.ring_check build/gds/bias_ref.gds bias_ref
+	$(PYTHON) -m pecktap.ring_check build/gds/bias.gds bias
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

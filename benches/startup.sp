@@ -5,7 +5,7 @@
 .param offset = 0
 .param vend = {vdd + offset}
 Vdd vdd 0 pwl(0 0 {trise} {vend})
-X1 vdd 0 ibias vbn vbp bias_ref
+X1 vdd 0 ibias vbn1 vbn2 vbn3 vbn4 vbn5 vbn6 vbn7 vbn8 vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbp7 vbp8 bias
 
 * hold IBIAS_TEST near 0.6 V and read its current across a 1 kOhm sense resistor: the source's own
 * current rings from point to point after a fast supply step while every node has settled
@@ -15,7 +15,7 @@ Rsense ibias sense 1k
 .control
 * window after the ramp, and half the lowest running current over the corners and both views of
 * the resistor
-let window = 5u
+let window = 3u
 let dead = 2.4u
 option method=gear
 
@@ -28,7 +28,7 @@ foreach case 1 2 3
     reset
     * start from the unpowered state, as in the supply bench, and bound the step to 2 ns: at 5 ns
     * and 10 ns the settling after a step read up to 0.24 us and 4.6 us long
-    tran 2n 6u 0 2n uic
+    tran 2n 4u 0 2n uic
     let iref = (v(sense) - v(ibias)) / 1k
     let final = iref[length(iref) - 1]
     let outside = (abs(iref - final) gt (0.01 * abs(final)))

@@ -151,6 +151,9 @@ pieces and the transient starts from the unpowered state (``uic``), because
 with one piece and an operating point at 0 V some crossed corners started in a
 false state with S2 below -1 V and IREF at 0.3 mA to 1.4 mA. The slow ramp
 agrees with a DC sweep to 0.05 points at tt_27 (``tests/test_bias_benches.py``).
+The bench instantiates the whole bias block. The study runs it, and the
+start-up bench, on the reference alone, inside a stand-in of the block whose
+branch nodes are held by ideal sources (``block_shim`` in the study script).
 
 Every table of this section comes from ``python3 scripts/bias_study.py
 --workers 8``, run on the schematic and on the extracted netlist that
@@ -518,11 +521,11 @@ injectors turn off.
 
 benches/startup.sp runs three cases from 0 V. The first is the specification's
 1 us ramp to the nominal supply, and the others are 10 ns steps to 1.1 V and
-to 1.3 V. For each it records IREF for 5 us after the supply is up. The figure
+to 1.3 V. For each it records IREF for 3 us after the supply is up. The figure
 is the time from the end of the ramp or step until the current last enters
 the band of 1% around its final value, floored at zero. A final current below
 2.4 uA, half the lowest running IREF in either view (4.96 uA at ss_cold in the
-tc view), reads the window of 5 us, so a reference that never starts fails
+tc view), reads the window of 3 us, so a reference that never starts fails
 the row with a number. The bench reads the current across a 1 kOhm sense
 resistor in series with the 0.6 V source, because after a fast step the
 source's own current rang from point to point by up to 2% while every node had
@@ -587,7 +590,11 @@ in metal. The block's ports are labelled on the met2 tracks.
    the VCN bias diode and the injectors, with the resistor and the decoupling
    bank at the bottom and the met2 channel on the left.
 
-.. list-table:: Rows of ``signoff run signoff/bias.toml``, extracted with resistance and capacitance
+The rows below were signed off on the reference alone, before the mirror tree
+was added (``signoff run signoff/bias.toml`` on commit 8591f81). The rows of the
+whole block are given in the bias block's page.
+
+.. list-table:: Rows of ``signoff run signoff/bias.toml`` on the reference alone, extracted with resistance and capacitance
    :header-rows: 1
 
    * - Corner
@@ -627,11 +634,10 @@ The block is 8564 um2 (it was 14689 um2) and clean in KLayout and Magic DRC,
 and LVS matches with sizes. The configuration also bounds the worst of each
 row by the plan's budgets, 2% and 1 us in both views, as goals. Three faults
 are caught in the same run. ``startup_disabled`` ties the injectors' gates to
-VSS, and the start-up row reads 5 us. ``guard_ring_removed`` draws the block
+VSS, and the start-up row read 5 us, the window at the time. ``guard_ring_removed`` draws the block
 without its ring, and the ring check exits 1 with "no closed tap ring".
 ``coefficient_ignored`` leaves the body unscaled in the tc view, and the hand
 check of ``tests/test_coefficient.py`` fails.
 
 The decoupling bank adds about 0.26 pF to VBN, whose own nfet gate is larger,
-so it changes little in this block. It is drawn as the pattern for the local
-VBN and VBP nodes of the mirror tree, where the gate load is small.
+so it changes little in this block.

@@ -85,8 +85,8 @@ Plan review
      - high
      - Halving the output-to-input ratio slows the line, so the full scale row cannot fail under the halved-ratio fault.
      - The tree's ratio is input to output, and halving it doubles every branch current. The current-lowering case stays as the extra fault ``mirror_ratio_output_halved``.
-     - The fault ``mirror_ratio_halved`` fails ``spec:full_scale``. The mirror generator already takes the diode fingers (``n_in``) and the output fingers (``n_out``) apart.
-     - Open, release 1 bias (``open:fault:mirror_ratio_halved``).
+     - The fault ``mirror_ratio_halved`` fails ``spec:full_scale``. The tree's generator takes the diode fingers (``TreeParams.n_in``) and each branch output's fingers (``n_out``) apart, and ``tests/test_bias_block.py`` checks that halving either moves only its own fingers.
+     - Open, release 2 (``open:fault:mirror_ratio_halved``): the tree is drawn, and the fault is planted once the line and its full scale row exist.
    * - R11
      - medium
      - The line bench runs 59 times in CI, so its run time sets the CI budget on a machine of 2 cores.

@@ -88,6 +88,20 @@ def relabel(drawn, names):
                                well=names.get(drawn.well, drawn.well))
 
 
+def unlabel(drawn):
+    """Deletes every port label in a Drawn cell and the cells under it, for a part placed more than once
+    whose nets the block above names itself. The Drawn object keeps its ports."""
+    layout = drawn.layout
+    layers = [layout.layer(*tech.LAYERS[layer]) for pair in PIN_LAYERS.values() for layer in pair]
+    for index in [drawn.cell.cell_index(), *drawn.cell.called_cells()]:
+        cell = layout.cell(index)
+        for layer in layers:
+            texts = [shape for shape in cell.shapes(layer).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(layer).erase(shape)
+    return drawn
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001

@@ -38,6 +38,9 @@ CROSSING_OF = {corner: f"{process}_{res}_{temp}" for corner, (process, temp, res
 # the resistor as signoff simulates it, and with its body's temperature coefficient applied
 VIEWS = ("flat", "tc")
 
+# branches of the block, which the benches load
+BRANCHES = 8
+
 MC_CORNERS = ("tt_27", "ff_hot")
 MC_SEEDS = tuple(range(1, 31))
 
@@ -135,13 +138,28 @@ def margin_body(cells, vdd=1.1):
             probes += [f"let margin_{index} = abs({path}[vds]) - abs({path}[vdsat])", f"print margin_{index}"]
         elif gate == "SU":
             probes += [f"let injector_{index} = 1e9 * abs({path}[id])", f"print injector_{index}"]
-    return (f".options klu\nVdd vdd 0 {ramp(vdd)}\nX1 vdd 0 ibias vbn vbp bias_ref\nVout ibias 0 0.6\n"
+    return (f".options klu\nVdd vdd 0 {ramp(vdd)}\nX1 vdd 0 ibias vbn vbp vcn bias_ref\nVout ibias 0 0.6\n"
             ".control\noption method=gear\ntran 10n 20u 0 1u uic\n"
             "let iref_ua = -1e6 * i(Vout)[length(time) - 1]\nprint iref_ua\n" + "\n".join(probes) + "\n.endc\n.end\n")
 
 
 def bench_body(name):
     return (ROOT / "benches" / name).read_text().split("\n", 1)[1]
+
+
+def block_shim(vbn=(0.68,) * BRANCHES, vbp=(0.6,) * BRANCHES):
+    """A stand-in of the bias block around the reference, for the benches that instantiate the block.
+
+    Each branch's VBN is held at vbn[k] above VSS and its VBP at vbp[k] below
+    VDD by ideal sources, so that the benches' branch loads and cells run. A
+    value may be a source's whole specification, such as a pwl.
+    """
+    nets = [f"VBN{k}" for k in range(1, BRANCHES + 1)] + [f"VBP{k}" for k in range(1, BRANCHES + 1)]
+    lines = [f".subckt bias VDD VSS IBIAS_TEST {' '.join(nets)}", "X1 VDD VSS IBIAS_TEST VBN VBP VCN bias_ref"]
+    for k in range(1, BRANCHES + 1):
+        lines.append(f"VN{k} VBN{k} VSS {vbn[k - 1]}")
+        lines.append(f"VP{k} VDD VBP{k} {vbp[k - 1]}")
+    return "\n".join(lines + [".ends", ""])
 
 
 # the start-up bench's three cases, and the study's six: ramps and steps to 1.1, 1.2 and 1.3 V
@@ -205,7 +223,7 @@ def plain(length):
     """
     def device(name, model, drain, gate, source, body, w_over_l):
         return f"X{name} {drain} {gate} {source} {body} {model} w={w_over_l * length:g} l={length:g}"
-    lines = [".subckt bias_ref VDD VSS IBIAS_TEST VBN VBP",
+    lines = [".subckt bias_ref VDD VSS IBIAS_TEST VBN VBP VCN", "RVCN VCN VSS 1meg",
              device("N1", NFET, "VBN", "VBN", "VSS", "VSS", 3.5),
              device("N5", NFET, "IBIAS_TEST", "VBN", "VSS", "VSS", 3.5),
              device("M2", NFET, "VBP", "VBN", "S2", "VSS", 14.0),
@@ -217,7 +235,7 @@ def plain(length):
 
 
 DC_BODY = (".option reltol=1e-4\n.nodeset v(vbn)=0.6 v(vbp)=0.45\n"
-           "Vdd vdd 0 1.2\nX1 vdd 0 ibias vbn vbp bias_ref\nVout ibias 0 0.6\n"
+           "Vdd vdd 0 1.2\nX1 vdd 0 ibias vbn vbp vcn bias_ref\nVout ibias 0 0.6\n"
            ".control\ndc Vdd 1.1 1.3 0.01\nlet iref = -i(Vout)\nmeas dc iref_nom find iref at=1.2\n"
            "meas dc iref_max max iref\nmeas dc iref_min min iref\n"
            "let iref_change_pct = 100 * (iref_max - iref_min) / iref_nom\nprint iref_change_pct\n"
@@ -278,6 +296,9 @@ def main(argv=None):
             parser.error(f"the {name} netlist has no bias_ref subcircuit")
         margins(cells, {f"margin_{i}": [0.0] for i in range(len(devices(cells)))})
 
+    # the benches run the block; the study runs them on the reference alone, in a stand-in of the block
+    blocks = {netlist: cells + "\n" + block_shim() for netlist, cells in netlists.items()}
+
     # every deck of the study, each in its own folder
     margin_bodies = {netlist: margin_body(cells) for netlist, cells in netlists.items()}
     jobs = {}
@@ -290,19 +311,20 @@ def main(argv=None):
             for corner, (process, temp, res) in CROSSINGS.items():
                 folder = args.out / netlist / view / corner
                 jobs[("supply", netlist, view, corner)] = (folder / "supply", "supply", header(process, temp, res),
-                                                          cells, bench_body("supply.sp"), view)
+                                                          blocks[netlist], bench_body("supply.sp"), view)
                 jobs[("margin", netlist, view, corner)] = (folder / "margin", "margins at 1.1 V",
                                                           header(process, temp, res), cells, margin_bodies[netlist],
                                                           view)
             for corner, (process, temp, res) in CORNERS.items():
                 jobs[("startup", netlist, view, corner)] = (args.out / netlist / view / corner / "startup", "startup",
-                                                           header(process, temp, res), cells,
+                                                           header(process, temp, res), blocks[netlist],
                                                            startup_body(), view)
                 if corner in MC_CORNERS:
                     for seed in MC_SEEDS:
                         jobs[("mc", netlist, view, corner, seed)] = (
                             args.out / netlist / view / corner / f"seed{seed}", f"supply, seed {seed}",
-                            header(process, temp, res, seed=seed), cells, bench_body("supply.sp"), view)
+                            header(process, temp, res, seed=seed), blocks[netlist], bench_body("supply.sp"),
+                            view)
     print(f"bias study: {len(jobs)} ngspice runs on {args.workers} workers", flush=True)
 
     # a run that fails is kept as its error, and reported

@@ -191,3 +191,65 @@ def report(faults, what):
     """One line for a failed sweep: how many cases failed, the first few, and the first one's faults."""
     first = sorted(faults)[:5]
     return f"{len(faults)} {what} fail, first {first}: {faults[first[0]]}" if faults else ""
+
+
+# layers that carry port labels
+LABELLED = ("met1", "met2")
+
+
+def label_nets(drawn):
+    """Label names on each net of the drawn wiring, from diffusion and poly up to met2."""
+    # work on a flat copy, so that every net is a net of the one cell
+    layout = db.Layout()
+    layout.dbu = drawn.layout.dbu
+    cell = layout.create_cell(drawn.cell.name)
+    cell.copy_tree(drawn.cell)
+    cell.flatten(True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layer = lambda name: layout.layer(*tech.LAYERS[name])
+    layers = {name: l2n.make_polygon_layer(layer(name), name)
+              for name in ("diff", "tap", "poly", "poly_res", "licon", "li", "mcon", "met1", "via", "met2")}
+
+    # a resistor's body is no wire
+    layers["poly"] = layers["poly"] - layers["poly_res"]
+    l2n.register(layers["poly"], "wire_poly")
+    sd = layers["diff"] - layers["poly"]
+    l2n.register(sd, "sd")
+    labels = {name: l2n.make_text_layer(layer(name + "_label"), name + "_label") for name in LABELLED}
+    for name in ("poly", "licon", "li", "mcon", "met1", "via", "met2", "tap"):
+        l2n.connect(layers[name])
+    l2n.connect(sd)
+    for lower, upper in (("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"),
+                         ("via", "met2"), ("tap", "licon")):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(sd, layers["licon"])
+    for name in LABELLED:
+        l2n.connect(layers[name], labels[name])
+    l2n.extract_netlist()
+
+    # collect the label texts that land on each net
+    found = {}
+    for name in LABELLED:
+        shapes = db.Shapes()
+        shapes.insert(db.Texts(cell.begin_shapes_rec(layer(name + "_label"))))
+        for text in shapes.each():
+            point = text.text.trans.disp
+            net = l2n.probe_net(layers[name], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
+            assert net is not None, f"label {text.text.string} on {name} lies on no {name}"
+            found.setdefault(net.cluster_id, set()).add(text.text.string)
+    return found
+
+
+def one_net_each(drawn):
+    """The label names of a drawn cell, once it is shown that no two names share a net and that no name
+    labels two nets."""
+    nets = label_nets(drawn)
+    shorted = [names for names in nets.values() if len(names) > 1]
+    assert not shorted, f"labels shorted together: {shorted}"
+    pieces = {}
+    for names in nets.values():
+        for name in names:
+            pieces[name] = pieces.get(name, 0) + 1
+    opens = {name: count for name, count in pieces.items() if count > 1}
+    assert not opens, f"nets in more than one piece: {opens}"
+    return set(pieces)

@@ -12,17 +12,20 @@ CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import bias_study  # noqa: E402
+from pecktap.blocks import BIAS  # noqa: E402
 
 # a factor of two either way falls well outside this band
 HAND_BAND = (0.75, 1.33)
 
 
-def _bench(bench, stub, folder):
-    """Runs a bench deck on a stand-in of bias_ref and returns its printed figures."""
-    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
-    deck = f"* {bench} on {stub}\n.param vdd=1.2\n.include {CASES / stub}\n{body}"
+def _bench(bench, stub, folder, shim=None, body=None, models=False):
+    """Runs a bench deck on a stand-in of bias_ref inside a stand-in of the block, and returns its printed
+    figures; models includes the kit's tt models for the bench's own devices."""
+    body = body or (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
+    head = bias_study.header("tt", 27, "typical") if models else ".param vdd=1.2\n"
+    deck = f"* {bench} on {stub}\n{head}.include {CASES / stub}\n{shim or bias_study.block_shim()}\n{body}"
     (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     figures = {}
     for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
         figures.setdefault(name, []).append(float(value))
@@ -38,7 +41,7 @@ def _bench(bench, stub, folder):
 ])
 def test_supply_span_of_known_currents(tmp_path, stub, span):
     print(f"supply bench on {stub}")
-    figures = _bench("supply.sp", stub, tmp_path)
+    figures = _bench("supply.sp", stub, tmp_path, models=True)
     # the ramp is sampled every 1 us, 0.2 mV of supply, which rounds off the peak a little
     assert figures["iref_change_pct"] == [pytest.approx(span, rel=5e-3)]
 
@@ -67,7 +70,7 @@ def test_startup_settling_of_known_currents(tmp_path, stub, entered):
 
 def test_the_study_runs_ramps_and_steps_to_each_supply(tmp_path):
     body = bias_study.startup_body()
-    deck = f"* six cases\n.param vdd=1.2\n.include {CASES / 'reference_stub_late.sp'}\n{body}"
+    deck = f"* six cases\n.param vdd=1.2\n.include {CASES / 'reference_stub_late.sp'}\n{bias_study.block_shim()}\n{body}"
     settles = bias_study.run(tmp_path, "six cases", "", deck.split("\n", 1)[1], "", "flat")["settle_us"]
     assert settles == [pytest.approx(value, abs=0.02) for value in [1.45] * 3 + [2.44] * 3]
 
@@ -80,13 +83,148 @@ def test_the_study_runs_ramps_and_steps_to_each_supply(tmp_path):
 ])
 def test_a_dead_reference_reads_the_whole_window(tmp_path, stub):
     print(f"start-up bench on {stub}")
-    assert _bench("startup.sp", stub, tmp_path)["settle_us"] == [pytest.approx(5.0)] * 3
+    assert _bench("startup.sp", stub, tmp_path)["settle_us"] == [pytest.approx(3.0)] * 3
 
 
 def test_a_missing_reference_fails(tmp_path):
     (tmp_path / "empty.sp").write_text("* no bias_ref here\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
         _bench("startup.sp", tmp_path / "empty.sp", tmp_path)
+
+
+# each replica of the supply bench becomes a current of 10 uA times its gate voltage over the nominal one
+LINEAR = """.subckt linear_n d g s b w=1 l=1
+B1 d s I = 10u * V(g, s) / 0.68
+.ends
+.subckt linear_p d g s b w=1 l=1
+B1 s d I = 10u * V(s, g) / 0.6
+.ends
+"""
+
+
+def _linear_supply():
+    body = (ROOT / "benches/supply.sp").read_text().split("\n", 1)[1]
+    lines = []
+    for line in body.splitlines():
+        if line.startswith("XRN"):
+            line = line.replace("sky130_fd_pr__nfet_01v8_lvt", "linear_n")
+        elif line.startswith("XRP"):
+            line = line.replace("sky130_fd_pr__pfet_01v8_lvt", "linear_p")
+        lines.append(line)
+    return LINEAR + "\n".join(lines) + "\n"
+
+
+def _branches(folder, vbn, vbp):
+    shim = bias_study.block_shim(vbn, vbp)
+    return _bench("supply.sp", "reference_stub_rising.sp", folder, shim=shim, body=_linear_supply(), models=True)
+
+
+def _spread(values):
+    mean = sum(values) / len(values)
+    return 100 * max(abs(value - mean) for value in values) / mean
+
+
+@pytest.mark.parametrize("vbn, vbp", [
+    # one branch's VBN high by enough that its current stands just past 1% from the mean
+    ([0.68] * 2 + [0.68 * 1.0116] + [0.68] * 5, [0.6] * 8),
+    # the worst in the VBP copies, the VBN side a little spread
+    ([0.68, 0.681] + [0.68] * 6, [0.6] * 4 + [0.6 * 0.988] + [0.6] * 3),
+    # the worst on the VBN side, the VBP side a little spread
+    ([0.68] * 7 + [0.68 * 0.985], [0.6, 0.6006] + [0.6] * 6),
+])
+def test_branch_spread_is_the_worst_side(tmp_path, vbn, vbp):
+    print(f"branch spread of VBN {vbn} and VBP {vbp}")
+    figures = _branches(tmp_path, vbn, vbp)
+    expected_n, expected_p = _spread(vbn), _spread(vbp)
+    assert figures["spread_n_pct"] == [pytest.approx(expected_n, rel=1e-3, abs=1e-6)]
+    assert figures["spread_p_pct"] == [pytest.approx(expected_p, rel=1e-3, abs=1e-6)]
+    assert figures["branch_spread_pct"] == [pytest.approx(max(expected_n, expected_p), rel=1e-3)]
+    assert figures["branch_ua"] == [pytest.approx(20 * sum(vbn) / 8 / 0.68, rel=1e-3)]
+
+
+def test_equal_branches_read_no_spread(tmp_path):
+    figures = _branches(tmp_path, [0.68] * 8, [0.6] * 8)
+    assert figures["branch_spread_pct"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+def test_branch_change_follows_the_sweep(tmp_path):
+    # VBN of branch 4 climbs by 1.5% over the sweep, and the VBP copies by less
+    vbn = [0.68] * 8
+    vbn[3] = "pwl(0 0 25u 0.68 1025u 0.6902)"
+    vbp = [0.6] * 8
+    vbp[0] = "pwl(0 0 25u 0.6 1025u 0.603)"
+    figures = _branches(tmp_path, vbn, vbp)
+    assert figures["branch_change_pct"] == [pytest.approx(100 * 0.0102 / 0.6851, rel=2e-3)]
+
+
+def _end(vbn_bump, vbp_bump, vbn=0.68):
+    """A stand-in of the branch end whose VBN and VBP take a bump 0.8 ns after the cells switch, the VBN
+    bump growing with the bench's branch current from its height at 10.6 uA."""
+    return f""".subckt bias_local VDD VSS VBN VBP
+B1 VBN VSS V = {vbn} + V(bn, VSS) * ibranch / 10.6u
+VBN_BUMP bn VSS pwl(0 0 1.002n 0 1.005n {vbn_bump} 1.008n 0)
+B2 VDD VBP V = 0.6 + V(bp, VSS)
+VBP_BUMP bp VSS pwl(0 0 1.002n 0 1.005n {vbp_bump} 1.008n 0)
+.ends
+.subckt bias_decap VSS VBN VBP
+R1 VBN VSS 1g
+R2 VBP VSS 1g
+.ends
+"""
+
+
+def _kick(folder, stub):
+    (folder / "end.sp").write_text(stub)
+    return _bench("kick.sp", folder / "end.sp", folder, shim="* no block\n", models=True)
+
+
+@pytest.mark.parametrize("vbn_bump, vbp_bump, worst", [
+    # the VBN side at the largest branch current, just past the 1 mV limit
+    (1.01e-3 * 10.6 / 21, 0.8e-3, 1.01e-3),
+    # the VBP side, just past the limit, the VBN side smaller at every current
+    (0.3e-3, 1.01e-3, 1.01e-3),
+    # a bump on one side only, just inside the limit
+    (0.0, 0.99e-3, 0.99e-3),
+])
+def test_kick_is_the_largest_move_of_either_node_at_any_current(tmp_path, vbn_bump, vbp_bump, worst):
+    print(f"bumps of {vbn_bump * 1e3} mV on VBN and {vbp_bump * 1e3} mV on VBP at 10.6 uA")
+    figures = _kick(tmp_path, _end(vbn_bump, vbp_bump))
+    assert figures["kick_mv"] == [pytest.approx(1e3 * worst, rel=3e-3)]
+    assert len(figures["falling_ps"]) == 2
+
+
+def test_cells_that_never_switch_void_the_kick(tmp_path):
+    # VBN at VSS starves the falling cell off, so its edge and the kick it makes never come
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        _kick(tmp_path, _end(0.0, 0.0, vbn=0.0))
+
+
+# the two stripes of each branch end's VBN diode in the block's schematic
+DIODE = "@m.x1.xend{branch}.xn_vbn_1{stripe}.msky130_fd_pr__nfet_01v8_lvt[id]"
+
+
+def test_replicas_read_the_diode_currents_and_the_tree_ratio(tmp_path):
+    # save the diodes' own currents, read them where the bench reads its replicas, and print them
+    body = (ROOT / "benches/supply.sp").read_text().split("\n", 1)[1]
+    probes = [DIODE.format(branch=branch, stripe=stripe) for branch in (1, 8) for stripe in "ab"]
+    saves = "save all " + " ".join(probes) + "\n"
+    reads = "".join(f"meas tran diode{index} find {probe} at=525u\n" for index, probe in enumerate(probes))
+    reads += "let diode1_ua = 1e6 * (diode0 + diode1)\nlet diode8_ua = 1e6 * (diode2 + diode3)\n"
+    reads += "print diode1_ua\nprint diode8_ua\nprint in_1\nprint in_8\n"
+    body = body.replace("option method=gear\n", "option method=gear\n" + saves, 1).replace(".endc", reads + ".endc")
+    cells = (ROOT / "cells/bias.spice").read_text()
+    figures = bias_study.run(tmp_path, "supply on the schematic", bias_study.header("tt", 27, "typical"), cells,
+                             body, "flat")
+    for branch in (1, 8):
+        diode, replica = figures[f"diode{branch}_ua"][0], -2e6 * figures[f"in_{branch}"][0]
+        print(f"branch {branch}: diode {diode:.4f} uA, twice its replica stripe {replica:.4f} uA")
+        assert replica == pytest.approx(diode, rel=2e-3)
+
+    # one copy of IREF into a 2:2 tree gives every branch IREF, less 4% at tt_27 in the schematic, which a
+    # halved or doubled ratio would leave far behind
+    ratio = figures["branch_ua"][0] / figures["iref_ua"][0]
+    print(f"branch current over IREF {ratio:.4f}")
+    assert ratio == pytest.approx(BIAS.tree.copy_fingers * BIAS.tree.n_out / BIAS.tree.n_in, rel=0.1)
 
 
 def test_iref_matches_the_hand_formula(tmp_path):
@@ -100,7 +238,7 @@ def test_iref_matches_the_hand_formula(tmp_path):
 
 def _study_supply(folder, corner, view, cells=None):
     process, temp, res = bias_study.CORNERS[corner]
-    cells = cells or (ROOT / "cells/bias_ref.spice").read_text()
+    cells = (cells or (ROOT / "cells/bias_ref.spice").read_text()) + "\n" + bias_study.block_shim()
     return bias_study.run(folder, "supply", bias_study.header(process, temp, res), cells,
                           bias_study.bench_body("supply.sp"), view)
 

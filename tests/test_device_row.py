@@ -3,7 +3,7 @@
 import pytest
 
 from pecktap import tech
-from pecktap.primitives.device_row import RowParams, device_row, row_devices, row_subckt
+from pecktap.primitives.device_row import LETTERS, RowParams, device_row, row_devices, row_subckt
 from pecktap.primitives.row import LATCHUP_MARGIN
 from pecktap.primitives.params import MAX_FINGERS, MAX_STRIPE
 
@@ -25,7 +25,7 @@ def _expected(params):
     source = params.source
     stripes = [(source, source, source)]
     for letter in params.pattern:
-        drain = params.drains["ABCD".index(letter)]
+        drain = params.drains[LETTERS.index(letter)]
         stripes += [(params.gate, source, drain), (params.gate, drain, source)]
     return [stripes + [(source, source, source)]]
 
@@ -36,6 +36,8 @@ def _expected(params):
          device=PFET),
     _row(pattern="AAAA", drains=("VBP",), gate="VCN", source="X2", body="VSS", w=0.42, l=0.15),
     _row(pattern="AB", drains=("VBP", "VCP"), gate="SU", w=14.0, l=8.0),
+    _row(pattern="BCDEAFGHIIHGFAEDCB", drains=("VT",) + tuple(f"VBN{k}" for k in range(1, 9)), gate="VT",
+         source="VDD", body="VDD", w=20.0, l=4.0, device=PFET),
 ])
 def test_drawn_wiring_reads_back_as_the_pattern(params):
     print(f"reading back {params.pattern} on {params.drains}")
@@ -76,12 +78,13 @@ def test_devices_follow_the_pattern():
 
 @pytest.mark.parametrize("changes, message", [
     ({"pattern": "ABE"}, "only ABCD name drain nets"),
+    ({"drains": tuple("ABCDEFGHI"), "pattern": "ABCDEFGHJ"}, "only ABCDEFGHI name drain nets"),
     ({"pattern": "AB"}, "drain net VCP has no finger"),
     ({"pattern": ""}, "pattern must give"),
     ({"pattern": "A" * (MAX_FINGERS + 1), "drains": ("VBN",)}, "pattern must give"),
     ({"drains": ()}, "drains must be a tuple"),
     ({"drains": ["VBN", "OUT", "VCP", "SU"]}, "drains must be a tuple"),
-    ({"drains": ("A", "B", "C", "D", "E"), "pattern": "ABCDE"}, "drains must be a tuple"),
+    ({"drains": tuple("ABCDEFGHIJ"), "pattern": "ABCDEFGHIJ"}, "drains must be a tuple"),
     ({"drains": ("VBN", "VBN", "VCP", "SU")}, "repeat a net"),
     ({"source": "OUT"}, "also a drain net"),
     ({"gate": "OUT"}, "may only be the first drain net"),

@@ -335,6 +335,8 @@ def test_mirror_draws_at_the_kit_minimum(values):
     ({"clearance": 0.5}, "below the kit's minimum of 0.505"),
     ({"width": 2.005}, "ring width = 2.005 um is above the largest of 2.0 um"),
     ({"clearance": 2.005}, "clearance = 2.005 um is above the largest of 2.0 um"),
+    ({"contact_pitch": 0.355}, "contact_pitch = 0.355 um is below the kit's minimum of 0.36 um"),
+    ({"contact_pitch": 0.765}, "contact_pitch = 0.765 um is above the largest of 0.76 um"),
     ({"kit": "nokit"}, "unknown kit 'nokit'"),
 ])
 def test_guard_ring_refuses_bad_parameters(changes, message):

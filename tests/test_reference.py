@@ -1,16 +1,13 @@
 """Constant-gm reference block."""
 
-import klayout.db as db
 import pytest
 
-from pecktap import tech
 from pecktap.blocks import BIAS_REF, ReferenceParams, reference, reference_subckt
 from pecktap.blocks.reference import NETS, PORTS, reference_devices
 from pecktap.primitives.params import ResistorParams, RingParams
 from pecktap.ring_check import check
 
-LABELLED = ("met1", "met2")
-
+from geometry import one_net_each
 
 @pytest.fixture(scope="module")
 def drawn():
@@ -18,57 +15,9 @@ def drawn():
     return reference(BIAS_REF)
 
 
-def _nets(drawn):
-    """Label names on each net of the drawn wiring, from diffusion and poly up to met2."""
-    layout, cell = drawn.layout, drawn.cell
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layer = lambda name: layout.layer(*tech.LAYERS[name])
-    layers = {name: l2n.make_polygon_layer(layer(name), name)
-              for name in ("diff", "tap", "poly", "poly_res", "licon", "li", "mcon", "met1", "via", "met2")}
-
-    # a resistor's body is no wire
-    layers["poly"] = layers["poly"] - layers["poly_res"]
-    l2n.register(layers["poly"], "wire_poly")
-    sd = layers["diff"] - layers["poly"]
-    l2n.register(sd, "sd")
-    labels = {name: l2n.make_text_layer(layer(name + "_label"), name + "_label") for name in LABELLED}
-    for name in ("poly", "licon", "li", "mcon", "met1", "via", "met2", "tap"):
-        l2n.connect(layers[name])
-    l2n.connect(sd)
-    for lower, upper in (("poly", "licon"), ("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via"),
-                         ("via", "met2"), ("tap", "licon")):
-        l2n.connect(layers[lower], layers[upper])
-    l2n.connect(sd, layers["licon"])
-    for name in LABELLED:
-        l2n.connect(layers[name], labels[name])
-    l2n.extract_netlist()
-
-    # collect the label texts that land on each net
-    found = {}
-    for name in LABELLED:
-        shapes = db.Shapes()
-        shapes.insert(db.Texts(cell.begin_shapes_rec(layer(name + "_label"))))
-        for text in shapes.each():
-            point = text.text.trans.disp
-            net = l2n.probe_net(layers[name], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
-            assert net is not None, f"label {text.text.string} on {name} lies on no {name}"
-            found.setdefault(net.cluster_id, set()).add(text.text.string)
-    return found
-
-
 def test_every_name_is_one_net_and_every_net_one_name(drawn):
-    nets = _nets(drawn)
-    shorted = [names for names in nets.values() if len(names) > 1]
-    assert not shorted, f"labels shorted together: {shorted}"
-    pieces = {}
-    for names in nets.values():
-        for name in names:
-            pieces[name] = pieces.get(name, 0) + 1
-
     # the guard ring is strapped to the VSS track, so VSS is one piece of metal too
-    opens = {name: count for name, count in pieces.items() if count > 1}
-    assert not opens, f"nets in more than one piece: {opens}"
-    assert set(pieces) == set(NETS)
+    assert one_net_each(drawn) == set(NETS)
 
 
 def test_ports_are_on_the_channel_in_met2(drawn):
@@ -86,7 +35,7 @@ def test_the_ring_check_passes(drawn):
 def test_schematic_matches_the_sizing():
     lines = reference_devices(BIAS_REF)
     text = reference_subckt(BIAS_REF)
-    assert text.splitlines()[2] == ".subckt bias_ref VDD VSS IBIAS_TEST VBN VBP"
+    assert text.splitlines()[2] == ".subckt bias_ref VDD VSS IBIAS_TEST VBN VBP VCN"
     count = lambda prefix: sum(line.startswith(prefix) for line in lines)
 
     # k = 4: four fingers of M2 for the diode's one, two stripes each

@@ -8,8 +8,8 @@ import pytest
 from pecktap import tech
 from pecktap.layout import new_layout
 from pecktap.primitives import MirrorParams, PairParams, RingParams, guard_ring, mirror, pair
-from pecktap.primitives.device_row import RowParams, device_row
-from pecktap.primitives.params import MAX_CLEARANCE, MAX_FINGERS, MAX_RING_WIDTH, MAX_STRIPE
+from pecktap.primitives.device_row import MAX_DRAINS, LETTERS, RowParams, device_row
+from pecktap.primitives.params import MAX_CLEARANCE, MAX_FINGERS, MAX_RING_PITCH, MAX_RING_WIDTH, MAX_STRIPE
 from pecktap.ring_check import check
 
 from geometry import (NM, Sheet, cut_faults, grid_steps as _grid_steps, latchup, region, report, sweep,
@@ -197,6 +197,7 @@ def _ring_cases(values, field):
 @pytest.mark.parametrize("field, least, most", [
     ("width", tech.rule("licon_size") + 2 * tech.rule("licon_tap_enclosure_end"), MAX_RING_WIDTH),
     ("clearance", tech.rule("implant_enclosure") + tech.rule("implant_space"), MAX_CLEARANCE),
+    ("contact_pitch", tech.rule("mcon_size") + tech.rule("mcon_space"), MAX_RING_PITCH),
 ])
 def test_guard_rings_hold_at_every_size(field, least, most):
     values = _grid_steps(least, most)
@@ -220,6 +221,21 @@ def test_device_row_holds_at_every_length_and_width(device, field):
                     for value, size in sizes), _checks(_row_sheet, field))
     assert not faults, report(faults, f"values of {field}")
 
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_device_row_holds_at_every_drain_count(device):
+    print(f"drawing rows of 1 to {MAX_DRAINS} drain rails in {device}")
+
+    # draw each drain count as a diode row at the minimum size, with a finger for every drain and back
+    cases = []
+    for count in range(1, MAX_DRAINS + 1):
+        letters = LETTERS[:count]
+        cases.append((count, RowParams(name="r", pattern=letters + letters[::-1], drains=tuple(
+            f"D{index}" for index in range(count)), gate="D0", source="S", body="B", device=device,
+            w=tech.device(device).min_w, l=tech.device(device).min_l)))
+    faults = sweep(iter(cases), _row_sheet)
+    assert not faults, report(faults, "drain counts")
 
 # the sheet and its checks
 def test_a_fault_is_filed_against_the_case_that_holds_it():

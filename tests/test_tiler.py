@@ -8,8 +8,8 @@ import pytest
 
 from pecktap import tech
 from pecktap.layout import Canvas, new_layout
-from pecktap.primitives.capacitor import (CAPBANK_4X4, SHORTEST_GATE, CapParams, cap_unit, capbank,
-                                          capbank_devices, capbank_subckt)
+from pecktap.primitives.capacitor import (CAPBANK_4X4, DENSEST, SHORTEST_GATE, CapParams, cap_unit, capbank,
+                                          capbank_devices, capbank_subckt, most_gate_contacts)
 from pecktap.primitives.params import MAX_STRIPE
 from pecktap.primitives.tiler import MAX_TILES, tiler
 
@@ -210,6 +210,23 @@ def test_bank_holds_at_small_array_sizes():
     assert not faults, report(faults, "sizes")
 
 
+def test_bank_holds_at_every_contact_pitch():
+    # pitches up to past the tallest diffusion column and the widest unit of the sweep, each unit of w 3.005 um
+    values = _grid_steps(DENSEST, 4.0)
+    base = dataclasses.replace(SMALL, w=3.005, l=1.005)
+    print(f"drawing {len(values)} contact pitches in a 1 x 1 bank")
+    faults = sweep(((value, dataclasses.replace(base, contact_pitch=value)) for value in values), _bank_sheet)
+    assert not faults, report(faults, "contact pitches")
+
+
+def test_a_sparse_pitch_places_fewer_contacts():
+    dense = capbank(dataclasses.replace(SMALL, w=8.0, l=4.0))
+    sparse = capbank(dataclasses.replace(SMALL, w=8.0, l=4.0, contact_pitch=2.0))
+    count = lambda drawn: _region(drawn.cell, "licon").count()
+    print(f"licon: {count(dense)} dense, {count(sparse)} at a 2 um pitch")
+    assert count(sparse) < count(dense) / 3
+
+
 def test_capbank_4x4_is_clean_and_connected():
     assert _bank_sheet([(CAPBANK_4X4.name, CAPBANK_4X4)]) == {}
 
@@ -314,6 +331,24 @@ def test_bank_has_merged_tap_strips_and_labelled_ports():
     width = drawn.boundary[2] / (params.columns + 2)
     height = drawn.boundary[3] / (params.rows + 2)
     assert (x0, x1) == pytest.approx((width, 2 * width)) and height < y0 < y1 < 2 * height
+
+
+def test_every_row_labels_g_on_each_row_of_one_net():
+    params = dataclasses.replace(SMALL, rows=3, columns=2, every_row=True)
+    drawn = capbank(params)
+    labels = drawn.cell.shapes(drawn.layout.layer(*tech.LAYERS["met1_label"]))
+    assert sorted(shape.text.string for shape in labels.each()) == ["B", "B", "G", "G", "G"]
+    height = drawn.boundary[3] / (params.rows + 2)
+    rows = sorted(int(port.box[1] // height) for port in drawn.ports if port.name == "G")
+    assert rows == [1, 2, 3]
+    assert _bank_sheet([("every_row", params)]) == {}
+
+
+def test_bank_holds_every_row_at_small_array_sizes():
+    sizes = [(rows, columns) for rows in range(1, 7) for columns in range(1, 4)]
+    faults = sweep(((size, dataclasses.replace(SMALL, rows=size[0], columns=size[1], every_row=True))
+                    for size in sizes), _bank_sheet)
+    assert not faults, report(faults, "sizes with a port on every row")
 
 
 def test_dummy_has_no_met1():
@@ -444,6 +479,10 @@ def test_tiler_refuses_taps_that_do_not_straddle_the_edges():
     ({"device": "nfet_01v8"}, "nfet_01v8_lvt gates only"),
     ({"kit": "nokit"}, "unknown kit 'nokit'"),
     ({"name": "4x4"}, "plain identifier"),
+    ({"contact_pitch": 0.335}, "contact_pitch = 0.335 um is below the kit's minimum of 0.34 um"),
+    ({"contact_pitch": 2.001}, "off the 0.005 um grid"),
+    ({"contact_pitch": 20.005}, "above the largest"),
+    ({"every_row": 1}, "every_row must be True or False"),
 ])
 def test_capacitor_refuses_bad_parameters(changes, message):
     values = {"name": "cb", "w": 2.0, "l": 1.005, "rows": 4, "columns": 4}
@@ -463,3 +502,18 @@ def test_shortest_gate_follows_the_li_rule():
     least = tech.rule("licon_size") + 2 * (tech.rule("li_space") - tech.rule("licon_gate_space"))
     assert SHORTEST_GATE == pytest.approx(least)
     CapParams(name="cb", w=0.42, l=round(SHORTEST_GATE + tech.GRID, 3))
+
+
+@pytest.mark.parametrize("w", [0.42, 3.005])
+def test_bank_holds_at_the_most_gate_contacts_of_every_length(w):
+    values = _grid_steps(SHORTEST_GATE, 6.0)
+    base = dataclasses.replace(SMALL, w=w)
+    print(f"drawing {len(values)} lengths with the most gate contacts that each holds, at w = {w} um")
+    faults = sweep(((value, dataclasses.replace(base, l=value, gate_contacts=most_gate_contacts(value)))
+                    for value in values), _bank_sheet)
+    assert not faults, report(faults, "lengths")
+
+
+def test_too_many_gate_contacts_are_refused():
+    with pytest.raises(ValueError, match="gate_contacts must be at most 11"):
+        dataclasses.replace(SMALL, l=4.0, gate_contacts=12)

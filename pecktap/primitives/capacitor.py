@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from pecktap import tech
-from pecktap.layout import Canvas, contact_row, licon_column, new_layout
+from pecktap.layout import Canvas, contact_row, new_layout
 from pecktap.primitives.params import MAX_STRIPE, _cell, _length, _whole
 from pecktap.primitives.schematic import _device, subckt
 from pecktap.primitives.tiler import MAX_TILES, tiler
@@ -24,6 +24,20 @@ def _gate_contact_offset(l):
     return snap((steps // 2) * tech.GRID)
 
 
+def _gate_span(l):
+    """Left and right offsets from the gate's left edge between which a row of gate contacts and its li
+    pad keep li spacing from the source and drain columns, in um."""
+    inset = snap(max(rule("licon_poly_enclosure"), rule("li_space") - rule("licon_gate_space")))
+    return inset, snap(l - inset)
+
+
+def most_gate_contacts(l):
+    """Most poly contacts that a row across a gate of length l holds, and at least one."""
+    low, high = _gate_span(l)
+    licon, space = rule("licon_size"), rule("licon_space")
+    return max(1, int((high - low + space + 1e-9) // (licon + space)))
+
+
 def _shortest_gate():
     """Shortest l on the grid whose poly contact fits in the stripe and whose li pad keeps li.3 spacing."""
     steps = round(tech.device(DEVICE).min_l / tech.GRID)
@@ -39,16 +53,30 @@ def _shortest_gate():
 
 SHORTEST_GATE = _shortest_gate()
 
+# the densest contact pitch, centre to centre
+DENSEST = snap(rule("licon_size") + rule("licon_space"))
+
 
 @dataclass(frozen=True)
 class CapParams:
-    """A bank of rows x columns nfet gate capacitors, each unit one w by l gate, in a ring of dummy units."""
+    """A bank of rows x columns nfet gate capacitors, each unit one w by l gate, in a ring of dummy units.
+
+    contact_pitch spaces the diffusion and tap contacts, centre to centre; the
+    default places them as densely as the rules allow. A sparser pitch keeps a
+    large bank's extracted wiring small. every_row gives each row of the bank
+    its own G port, so that the block above feeds the gates row by row rather
+    than through the units' met1 from one corner. gate_contacts places that
+    many poly contacts in a row across each gate, for a fast large unit.
+    """
 
     name: str
     w: float = 2.0
     l: float = 1.0
     rows: int = 4
     columns: int = 4
+    contact_pitch: float = None
+    every_row: bool = False
+    gate_contacts: int = 1
     device: str = DEVICE
     kit: str = tech.KIT
 
@@ -63,6 +91,18 @@ class CapParams:
         if self.l < SHORTEST_GATE - 1e-9:
             raise ValueError(f"l = {self.l} um is below {SHORTEST_GATE} um, the shortest gate whose "
                              f"poly contact pad keeps li spacing from the source and drain columns")
+        if self.contact_pitch is not None:
+            _length("contact_pitch", self.contact_pitch, DENSEST, "licon", MAX_STRIPE)
+        if not isinstance(self.every_row, bool):
+            raise ValueError(f"every_row must be True or False, not {self.every_row!r}")
+        _whole("gate_contacts", self.gate_contacts, most=most_gate_contacts(self.l))
+
+    @property
+    def contact_space(self):
+        """Space between neighbouring diffusion and tap contacts."""
+        if self.contact_pitch is None:
+            return rule("licon_space")
+        return snap(self.contact_pitch - rule("licon_size"))
 
     @property
     def model(self):
@@ -101,7 +141,7 @@ def tap_strip(params, layout):
     canvas.rect("tap", 0, -tap_half, width, tap_half)
     canvas.rect("psdm", -enclosure, snap(-tap_half - enclosure), snap(width + enclosure),
                 snap(tap_half + enclosure))
-    contact_row(canvas, "licon", 0, width, snap(-licon / 2), licon, rule("licon_space"),
+    contact_row(canvas, "licon", 0, width, snap(-licon / 2), licon, params.contact_space,
                 rule("licon_tap_enclosure_end"))
     canvas.rect("li", 0, snap(-licon / 2), width, snap(licon / 2))
     return canvas.cell
@@ -156,15 +196,26 @@ def cap_unit(params, layout=None, dummy=False, strip=None):
 
     # contact source and drain, and run their li from tap strip to tap strip
     for x in columns:
-        licon_column(canvas, x, diff[0], diff[1])
+        contact_row(canvas, "licon", diff[0], diff[1], snap(x - licon / 2), licon, params.contact_space,
+                    rule("licon_diff_enclosure_end"), vertical=True)
         canvas.rect("li", snap(x - half), 0, snap(x + half), height)
 
-    # contact the gate above the diffusion
-    canvas.rect("licon", contact, cut[0], snap(contact + licon), cut[1])
-    canvas.rect("li", contact, pad[0], snap(contact + licon), pad[1])
+    # contact the gate above the diffusion, once or in a row across the gate
+    if params.gate_contacts > 1:
+        pitch = snap(licon + rule("licon_space"))
+        span = snap(params.gate_contacts * pitch - rule("licon_space"))
+        low, high = _gate_span(l)
+        steps = int(round((high - low - span) / tech.GRID)) // 2
+        contact = snap(gate + low + steps * tech.GRID)
+    else:
+        pitch, span = 0.0, licon
+    last = snap(contact + span)
+    for index in range(params.gate_contacts):
+        x = snap(contact + index * pitch)
+        canvas.rect("licon", x, cut[0], snap(x + licon), cut[1])
+    canvas.rect("li", contact, pad[0], last, pad[1])
     npc = rule("npc_enclosure")
-    canvas.rect("npc", snap(contact - npc), snap(cut[0] - npc), snap(contact + licon + npc),
-                snap(cut[1] + npc))
+    canvas.rect("npc", snap(contact - npc), snap(cut[0] - npc), snap(last + npc), snap(cut[1] + npc))
 
     # place the body tap strips straddling the bottom and top edges
     strip = strip or tap_strip(params, layout)
@@ -173,14 +224,17 @@ def cap_unit(params, layout=None, dummy=False, strip=None):
 
     if dummy:
         # tie the dummy gate to the source column by li
-        canvas.rect("li", snap(columns[0] - half), pad[0], snap(contact + licon), pad[1])
+        canvas.rect("li", snap(columns[0] - half), pad[0], last, pad[1])
         return canvas.finish(substrate="B", boundary=(0.0, 0.0, width, height))
 
     # strap the gate to a met1 rail and a met1 strip that reach every edge
     side = rule("met1_mcon_enclosure")
     left = snap(contact + (licon - mcon) / 2)
     bottom = snap(cut[0] + (licon - mcon) / 2)
-    canvas.rect("mcon", left, bottom, snap(left + mcon), snap(bottom + mcon))
+    if params.gate_contacts > 1:
+        contact_row(canvas, "mcon", contact, last, bottom, mcon, rule("mcon_space"), 0.0)
+    else:
+        canvas.rect("mcon", left, bottom, snap(left + mcon), snap(bottom + mcon))
     rail = (snap(bottom - side), snap(bottom + mcon + side))
     canvas.rect("met1", 0, rail[0], width, rail[1])
     canvas.rect("met1", snap(left - side), 0, snap(left + mcon + side), height)
@@ -196,7 +250,7 @@ def capbank(params, layout=None):
     strip = tap_strip(params, layout)
     unit = cap_unit(params, layout, strip=strip)
     dummy = cap_unit(params, layout, dummy=True, strip=strip)
-    return tiler(unit, params.rows, params.columns, dummy, params.name)
+    return tiler(unit, params.rows, params.columns, dummy, params.name, every_row=params.every_row)
 
 
 def capbank_devices(params):

@@ -10,8 +10,9 @@ from pecktap.primitives.row import DRAIN_GAP, RAIL, ROW_GAP, TRACK
 from pecktap.primitives.schematic import subckt
 from pecktap.tech import rule, snap
 
-# most drain nets that one row carries, each on its own rail
-MAX_DRAINS = 4
+# drain letters in pattern order, one drain net and rail each
+LETTERS = "ABCDEFGHI"
+MAX_DRAINS = len(LETTERS)
 
 
 def _net(what, value):
@@ -58,7 +59,7 @@ class RowParams:
             raise ValueError(f"gate net {self.gate} may only be the first drain net, whose rail joins the gate")
         if not isinstance(self.pattern, str) or not 1 <= len(self.pattern) <= MAX_FINGERS:
             raise ValueError(f"pattern must give 1 to {MAX_FINGERS} fingers, not {self.pattern!r}")
-        letters = "ABCD"[:len(self.drains)]
+        letters = LETTERS[:len(self.drains)]
         unknown = set(self.pattern) - set(letters)
         if unknown:
             raise ValueError(f"pattern {self.pattern!r} uses {''.join(sorted(unknown))}, "
@@ -77,7 +78,7 @@ class RowParams:
 
     def fingers(self, net):
         """Fingers whose drain is on the net."""
-        return self.pattern.count("ABCD"[self.drains.index(net)])
+        return self.pattern.count(LETTERS[self.drains.index(net)])
 
 
 def device_row(params, layout=None):
@@ -101,7 +102,7 @@ def device_row(params, layout=None):
 
     # strap the sources down and each drain up to its own rail
     row.strap_columns(canvas, cols, gates, l, w, source_rail,
-                      lambda role: drain_rails["ABCD".index(role[1])])
+                      lambda role: drain_rails[LETTERS.index(role[1])])
 
     # join the gates by a poly bar and contact it under each drain
     row.gate_bar(canvas, cols, gates, l, w, gate_rail)
@@ -151,7 +152,7 @@ def row_devices(params, prefix=""):
     lines = [f"X{prefix}DUMMY_L {source} {source} {source} {body} {model} {size}"]
     counts = {}
     for letter in params.pattern:
-        net = params.drains["ABCD".index(letter)]
+        net = params.drains[LETTERS.index(letter)]
         counts[net] = counts.get(net, 0) + 1
         for stripe in "ab":
             lines.append(f"X{prefix}{net}_{counts[net]}{stripe} {net} {params.gate} {source} {body} {model} {size}")

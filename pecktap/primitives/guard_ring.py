@@ -2,7 +2,8 @@
 
 import klayout.db as db
 
-from pecktap.layout import Canvas, Drawn, contact_count, contact_row
+from pecktap import tech
+from pecktap.layout import PIN_LAYERS, Canvas, Drawn, contact_count, contact_row
 from pecktap.primitives.params import RingParams
 from pecktap.tech import rule, snap
 
@@ -19,8 +20,10 @@ def _frame(canvas, layer, inner, width):
     canvas.rect(layer, x1, y0, x1 + width, y1)
 
 
-def _cuts(canvas, layer, inner, width, size, space, end):
-    """Places as many rows of cuts as the ring's width holds, corners on the horizontal sides."""
+def _cuts(canvas, layer, inner, width, size, space, end, along=None):
+    """Places as many rows of cuts as the ring's width holds, corners on the horizontal sides, with
+    along as the space between cuts along the ring (default: space)."""
+    along = space if along is None else max(space, along)
     x0, y0, x1, y1 = inner
     rows = contact_count(width, size, space, end)
     if rows == 0:
@@ -29,13 +32,13 @@ def _cuts(canvas, layer, inner, width, size, space, end):
     offsets = [snap(margin + row * (size + space)) for row in range(rows)]
     for offset in offsets:
         for y in (y0 - width + offset, y1 + offset):
-            contact_row(canvas, layer, x0 - width, x1 + width, snap(y), size, space, end)
+            contact_row(canvas, layer, x0 - width, x1 + width, snap(y), size, along, end)
 
     # keep the side columns a cut spacing clear of the corner rows
     low, high = snap(y0 - margin + space), snap(y1 + margin - space)
     for offset in offsets:
         for x in (x0 - width + offset, x1 + offset):
-            contact_row(canvas, layer, low, high, snap(x), size, space, 0.0, vertical=True)
+            contact_row(canvas, layer, low, high, snap(x), size, along, 0.0, vertical=True)
 
 
 def _metal(canvas, layer):
@@ -96,8 +99,8 @@ def _strap(canvas, port, metal, opening, width):
                      f"{port.layer} lies between it and every side")
 
 
-def guard_ring(inner, params, name=None):
-    """Draws a new cell holding the inner Drawn cell, flattened, inside a closed tap ring.
+def guard_ring(inner, params, name=None, flatten=True):
+    """Draws a new cell holding the inner Drawn cell, flattened unless told not to, inside a closed tap ring.
 
     The inner cell's ports are kept, and the ring's met1 is a port named
     params.net. A p ring taps the substrate, and an n ring around a cell that
@@ -117,7 +120,8 @@ def guard_ring(inner, params, name=None):
     params.new_port(inner_cell.name, inner.names, inner.substrate, inner.well)
     canvas = Canvas(layout, name or f"{inner_cell.name}_ring")
     canvas.cell.insert(db.CellInstArray(inner_cell.cell_index(), db.Trans()))
-    canvas.cell.flatten(False)
+    if flatten:
+        canvas.cell.flatten(False)
 
     x0, y0, x1, y1 = (snap(value) for value in canvas.bbox_um())
     clearance, width = params.clearance, params.width
@@ -134,7 +138,7 @@ def guard_ring(inner, params, name=None):
     _frame(canvas, implant, implant_inner, snap(width + 2 * enclosure))
     if params.kind == "n":
         well = rule("tap_nwell_enclosure")
-        own_well = canvas.cell.shapes(canvas.layer("nwell")).size() > 0
+        own_well = not canvas.cell.begin_shapes_rec(canvas.layer("nwell")).at_end()
         if own_well:
             # fill the ring with well, because two wells closer than nwell.2a would break the rule
             reach = snap(width + well)
@@ -146,11 +150,12 @@ def guard_ring(inner, params, name=None):
             _frame(canvas, "nwell", well_inner, snap(width + well + outside))
 
     # add contacts, local interconnect and metal
+    pitch = params.contact_pitch
     _cuts(canvas, "licon", opening, width, rule("licon_size"), rule("licon_space"),
-          rule("licon_tap_enclosure_end"))
+          rule("licon_tap_enclosure_end"), pitch and snap(pitch - rule("licon_size")))
     _frame(canvas, "li", opening, width)
     _cuts(canvas, "mcon", opening, width, rule("mcon_size"), rule("mcon_space"),
-          rule("met1_mcon_enclosure_end"))
+          rule("met1_mcon_enclosure_end"), pitch and snap(pitch - rule("mcon_size")))
     _frame(canvas, "met1", opening, width)
 
     # strap each of the cell's ports on the ring's net to the ring
@@ -161,4 +166,15 @@ def guard_ring(inner, params, name=None):
     canvas.port(params.net, opening[0], opening[1] - width, opening[2], opening[1])
     substrate = params.net if params.kind == "p" else inner.substrate
     well = params.net if params.kind == "n" else inner.well
-    return canvas.finish(substrate=substrate, well=well, inherited=inner.ports)
+    if flatten:
+        return canvas.finish(substrate=substrate, well=well, inherited=inner.ports)
+
+    # signoff reads ports from the top cell only, so move the inner cell's labels up onto metal drawn there
+    for layer in {layer for pair in PIN_LAYERS.values() for layer in pair}:
+        shapes = inner_cell.shapes(layout.layer(*tech.LAYERS[layer]))
+        for text in [shape for shape in shapes.each() if shape.is_text()]:
+            shapes.erase(text)
+    for port in inner.ports:
+        canvas.rect(port.layer, *port.box)
+        canvas.ports.insert(0, port)
+    return canvas.finish(substrate=substrate, well=well)

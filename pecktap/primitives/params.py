@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 from pecktap import tech
+from pecktap.ring_check import REACH
 
 # largest gate stripe, in um, and most fingers of one kind in a mirror
 MAX_STRIPE = 20.0
@@ -13,6 +14,10 @@ MAX_FINGERS = 32
 # widest guard ring and largest clearance to its cell, in um
 MAX_RING_WIDTH = 2.0
 MAX_CLEARANCE = 2.0
+
+# sparsest ring contacts, centre to centre, that still leave every point of the ring within the ring check's
+# reach of a contact, a row's end included
+MAX_RING_PITCH = tech.snap(2 * (REACH - tech.rule("licon_tap_enclosure_end")))
 
 # longest resistor stripe, in um, and most stripes in series
 MAX_RESISTOR_LENGTH = 40.0
@@ -171,6 +176,7 @@ class RingParams:
     net: str = "B"
     clearance: float = 0.6
     width: float = 0.41
+    contact_pitch: float = None
     kit: str = tech.KIT
 
     def __post_init__(self):
@@ -184,6 +190,10 @@ class RingParams:
         least_clearance = tech.rule("implant_enclosure") + tech.rule("implant_space")
         _length("clearance", self.clearance, least_clearance, "the ring's implant spacing to the cell",
                 MAX_CLEARANCE)
+        if self.contact_pitch is not None:
+            densest = max(tech.rule("licon_size") + tech.rule("licon_space"),
+                          tech.rule("mcon_size") + tech.rule("mcon_space"))
+            _length("contact_pitch", self.contact_pitch, densest, "ring contacts", MAX_RING_PITCH)
 
     def new_port(self, cell, ports, substrate, well):
         """Whether the ring's net is a new port of the ringed cell.

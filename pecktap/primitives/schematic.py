@@ -18,6 +18,14 @@ def subckt(name, ports, about, devices, source="pecktap/primitives/schematic.py"
     return "\n".join(head + devices + [".ends", ""])
 
 
+def part_lines(lines, prefix, nets, terminals):
+    """A part's device lines under a prefix, its ports on the block's nets and its inner nets prefixed."""
+    for line in lines:
+        name, *words = line.split()
+        mapped = [nets.get(word, prefix + word) for word in words[:terminals]]
+        yield " ".join([f"X{prefix}{name[1:]}"] + mapped + words[terminals:])
+
+
 def mirror_devices(params):
     """Device lines of the mirror, two gate stripes for each finger."""
     if not isinstance(params, MirrorParams):

@@ -97,13 +97,13 @@ def _outer_strip(canvas, contacts, y, width, count, net):
     return canvas.port(net, 0, snap(y - half), x_end, snap(y + half))
 
 
-def tiler(unit, rows, columns, dummy, name):
+def tiler(unit, rows, columns, dummy, name, every_row=False):
     """Arrays the unit in rows x columns inside a ring of dummy units, each cell placed by instances.
 
     Neighbours abut at their boundaries, where their tap strips overlap and
     their port shapes touch. The unit's ports are labelled on the active unit
-    at the lower left, and met1 on the two outermost tap strips carries the
-    unit's substrate net.
+    at the lower left, or with every_row on the first active unit of each row,
+    and met1 on the two outermost tap strips carries the unit's substrate net.
     """
     for role, drawn in (("unit", unit), ("dummy", dummy)):
         if not isinstance(drawn, Drawn):
@@ -139,12 +139,13 @@ def tiler(unit, rows, columns, dummy, name):
             canvas.cell.insert(db.CellInstArray(drawn.cell.cell_index(),
                                                 db.Trans(round(x / dbu), round(y / dbu))))
 
-    # label the unit's ports on the first active unit
+    # label the unit's ports on the first active unit, of the first row or of every row
     x = snap(width - unit.boundary[0])
-    y = snap(height - unit.boundary[1])
-    for port in unit.ports:
-        x0, y0, x1, y1 = port.box
-        canvas.port(port.name, snap(x0 + x), snap(y0 + y), snap(x1 + x), snap(y1 + y), layer=port.layer)
+    for row in range(1, (rows if every_row else 1) + 1):
+        y = snap(row * height - unit.boundary[1])
+        for port in unit.ports:
+            x0, y0, x1, y1 = port.box
+            canvas.port(port.name, snap(x0 + x), snap(y0 + y), snap(x1 + x), snap(y1 + y), layer=port.layer)
 
     # tap the outermost strips with met1
     contacts = _contact_cell(unit.layout, f"{name}_tap_contacts", width)

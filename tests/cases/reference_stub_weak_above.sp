@@ -1,6 +1,7 @@
 * bias_ref stand-in that sinks a set current waveform: weak_above
-.subckt bias_ref VDD VSS IBIAS_TEST VBN VBP
+.subckt bias_ref VDD VSS IBIAS_TEST VBN VBP VCN
 I1 IBIAS_TEST VSS pwl(0 0 2u 2.5u 6u 2.5u)
 R1 VBN VSS 1k
 R2 VBP VSS 1k
+R3 VCN VSS 1k
 .ends

@@ -1,0 +1,216 @@
+"""Mirror tree, branch ends and the bias block."""
+
+import dataclasses
+import math
+
+import pytest
+
+from pecktap.blocks import (BIAS, BiasParams, DecapParams, LocalParams, TreeParams, bias, bias_subckt, decap,
+                            decap_subckt, local, tree)
+from pecktap import tech
+from pecktap.blocks.bias import DROP_SPACE, GROUP, bias_nets
+from pecktap.blocks.tree import MAX_BRANCHES, local_subckt, tree_pattern, tree_subckt
+from pecktap.primitives.capacitor import CapParams
+from pecktap.primitives.params import MAX_FINGERS
+from pecktap.ring_check import check
+
+from geometry import one_net_each
+
+
+@pytest.fixture(scope="module")
+def block():
+    print("drawing the bias block")
+    return bias(BIAS)
+
+
+def _centroid(pattern, letter):
+    places = [index for index, found in enumerate(pattern) if found == letter]
+    return sum(places) / len(places)
+
+
+def test_patterns_hold_every_finger_and_centre_it():
+    print("ordering every legal tree row")
+    for branches in range(1, MAX_BRANCHES + 1):
+        for n_in in range(1, MAX_FINGERS + 1):
+            for n_out in range(1, (MAX_FINGERS - n_in) // branches + 1):
+                pattern = tree_pattern(n_in, n_out, branches)
+                letters = "ABCDEFGHI"[:branches + 1]
+                assert [pattern.count(letter) for letter in letters] == [n_in] + [n_out] * branches
+                assert set(pattern) == set(letters)
+                centre = (len(pattern) - 1) / 2
+                for letter in letters:
+                    odd = n_in % 2 if letter == "A" else n_out % 2
+                    shift = abs(_centroid(pattern, letter) - centre)
+                    if odd:
+                        assert shift < branches, (n_in, n_out, branches, letter, pattern)
+                    else:
+                        assert shift == 0, (n_in, n_out, branches, letter, pattern)
+
+
+def test_the_default_tree_is_one_to_one_and_symmetric():
+    params = TreeParams()
+    assert params.ratio == 1.0
+    assert params.rows()[0].pattern == "BCDEAFGHIIHGFAEDCB"
+
+
+def test_halving_either_side_of_the_ratio_moves_only_its_fingers():
+    lines = lambda params: tree_subckt(params).splitlines()
+    count = lambda text, prefix: sum(line.startswith(prefix) for line in text)
+    base = lines(TreeParams())
+    input_halved = lines(TreeParams(n_in=1))
+    output_halved = lines(TreeParams(n_out=1))
+    assert count(base, "XP_VT_") == 4 and count(input_halved, "XP_VT_") == 2
+    assert count(base, "XP_VBN3_") == 4 and count(output_halved, "XP_VBN3_") == 2
+    assert count(output_halved, "XP_VT_") == 4
+
+
+def test_tree_netlist_copies_iref_through_a_cascode():
+    text = tree_subckt(TreeParams())
+    assert text.splitlines()[2] == ".subckt bias_tree VDD VSS VBN VCN " + " ".join(f"VBN{k}" for k in range(1, 9))
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    copies = [words for words in devices if words[1:4] == ["XI", "VBN", "VSS"]]
+    cascodes = [words for words in devices if words[1:4] == ["VT", "VCN", "XI"]]
+    assert len(copies) == 2 and len(cascodes) == 4
+    assert all(" m=" not in line for line in text.splitlines())
+
+
+def test_local_netlist_has_a_diode_and_a_copy_feeding_the_vbp_diode():
+    text = local_subckt(LocalParams())
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert sum(words[1:4] == ["VBN", "VBN", "VSS"] for words in devices) == 2
+    assert sum(words[1:4] == ["VBP", "VBN", "VSS"] for words in devices) == 2
+    assert sum(words[1:4] == ["VBP", "VBP", "VDD"] for words in devices) == 2
+
+
+def test_decap_netlist_has_both_banks_on_vss():
+    params = DecapParams()
+    text = decap_subckt(params)
+    assert text.splitlines()[2] == ".subckt bias_decap VSS VBN VBP"
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert sum(words[1:5] == ["VSS", "VBN", "VSS", "VSS"] for words in devices) == params.decap_n.units
+    assert sum(words[1:5] == ["VSS", "VBP", "VSS", "VSS"] for words in devices) == params.decap_p.units
+    assert all(" m=" not in line for line in text.splitlines())
+
+
+@pytest.mark.parametrize("params", [
+    DecapParams(),
+    DecapParams("decap_small", CapParams("decap_small_n", w=0.42, l=0.4, rows=1, columns=1),
+                CapParams("decap_small_p", w=1.005, l=0.405, rows=2, columns=3)),
+])
+def test_decap_banks_are_each_one_net(params):
+    assert one_net_each(decap(params)) == {"VBN", "VBP", "VSS"}
+
+
+def test_branch_end_nets_are_each_labelled_once():
+    drawn, _ = local(LocalParams(name="end_odd", n_fingers=3, n_w=0.755, p_fingers=2, p_l=0.355))
+    assert one_net_each(drawn) == {"VBN", "VBP", "VDD", "VSS"}
+
+
+def test_block_netlist_places_every_branch_end():
+    text = bias_subckt(BIAS)
+    block = text[text.index(".subckt bias "):]
+    assert block.splitlines()[0] == ".subckt bias VDD VSS IBIAS_TEST " + " ".join(bias_nets(8))
+    ends = [line for line in block.splitlines() if line.startswith("XEND")]
+    assert ends == [f"XEND{k} VDD VSS VBN{k} VBP{k} bias_local" for k in range(1, 9)]
+    for name in ("bias_ref", "bias_tree", "bias_local"):
+        assert f".subckt {name} " in text
+
+
+def test_block_ports_and_nets(block):
+    assert sorted(set(port.name for port in block.ports)) == sorted(BIAS.ports)
+    assert one_net_each(block) == set(BIAS.ports)
+
+
+def test_branch_ends_sit_at_the_pitch_of_eight_slices(block):
+    lefts = sorted(port.box[0] for port in block.ports if port.name.startswith("VBN"))
+    steps = {round(right - left, 3) for left, right in zip(lefts, lefts[1:])}
+    assert steps == {BIAS.pitch}
+
+
+def test_the_block_ring_check_passes(block):
+    passed, message = check(block.layout, block.cell, "p")
+    print(message)
+    assert passed
+
+
+def _least_slice_pitch(params):
+    """The shortest slice pitch on the grid at which a branch end fits its pitch of eight slices."""
+    drawn, _ = local(params.local)
+    box = drawn.cell.bbox()
+    need = (box.right - box.left) * drawn.layout.dbu + DROP_SPACE
+    return round(math.ceil(round(need / GROUP / tech.GRID, 6)) * tech.GRID, 3)
+
+
+def test_the_least_pitch_fits_and_one_step_less_is_refused():
+    least = _least_slice_pitch(BIAS)
+    print(f"least slice pitch {least} um")
+    drawn = bias(dataclasses.replace(BIAS, name="bias_tight", reference=None, tree=None, local=None,
+                                     slice_pitch=least))
+    passed, message = check(drawn.layout, drawn.cell, "p")
+    assert passed, message
+    assert one_net_each(drawn) == set(BIAS.ports)
+    with pytest.raises(ValueError, match="too wide for the pitch of eight slices"):
+        bias(dataclasses.replace(BIAS, slice_pitch=round(least - tech.GRID, 3)))
+
+
+@pytest.mark.parametrize("offset", [0.005, 0.13, 1.0, 2.345, 6.0])
+def test_blocks_hold_over_the_pitch(offset):
+    pitch = round(_least_slice_pitch(BIAS) + offset, 3)
+    print(f"drawing the block at a slice pitch of {pitch} um")
+    drawn = bias(dataclasses.replace(BIAS, name="bias_at", reference=None, tree=None, local=None,
+                                     slice_pitch=pitch))
+    assert one_net_each(drawn) == set(BIAS.ports)
+    passed, message = check(drawn.layout, drawn.cell, "p")
+    assert passed, message
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"branches": 0}, "branches must be at least 1"),
+    ({"branches": MAX_BRANCHES + 1}, f"branches must be at most {MAX_BRANCHES}"),
+    ({"n_out": 4}, "more than 32"),
+    ({"n_in": 0}, "n_in must be at least 1"),
+    ({"w": 0.3}, "below the kit's minimum"),
+    ({"copy_l": 0.1}, "below the kit's minimum"),
+    ({"name": "tree 1"}, "plain identifier"),
+])
+def test_bad_trees_are_refused(changes, message):
+    with pytest.raises(ValueError, match=message):
+        TreeParams(**changes)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"n_fingers": 0}, "n_fingers must be at least 1"),
+    ({"n_fingers": 17}, "n_fingers must be at most 16"),
+    ({"p_l": 0.3}, "below the kit's minimum"),
+    ({"name": "end 1"}, "plain identifier"),
+])
+def test_bad_branch_ends_are_refused(changes, message):
+    with pytest.raises(ValueError, match=message):
+        LocalParams(**changes)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"decap_n": "bank"}, "decap_n must be CapParams"),
+    ({"decap_n": CapParams("same"), "decap_p": CapParams("same")}, "need their own names"),
+    ({"name": "decap 1"}, "plain identifier"),
+])
+def test_bad_decaps_are_refused(changes, message):
+    with pytest.raises(ValueError, match=message):
+        DecapParams(**changes)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"slice_pitch": 0.0}, "slice_pitch"),
+    ({"slice_pitch": 8.001}, "off the 0.005 um grid"),
+    ({"tree": TreeParams(name="bias")}, "four names"),
+    ({"local": "end"}, "local must be LocalParams"),
+])
+def test_bad_blocks_are_refused(changes, message):
+    with pytest.raises(ValueError, match=message):
+        BiasParams(**changes)
+
+
+def test_generators_need_their_params():
+    for generator in (tree, local, decap, bias):
+        with pytest.raises(TypeError):
+            generator("bias")

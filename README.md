@@ -2,7 +2,7 @@
 
 Pecktap draws the SKY130 layout primitives and blocks of a 64-tap delay-line TDC fine counter, and the bias that sets its bin width, for the time-of-flight channel of a detector group. It is a Python library: every layout is drawn by the project's own code with klayout.db, and every schematic netlist is written from the same parameters by separate code that never reads the layout. No kit PCell or kit macro is used.
 
-The first release holds the layout primitives and the bias block. Today the library draws six primitives: a common-centroid interdigitated current mirror with end dummies, a common-centroid differential pair in one or two rows, a row of fingers on one gate with a drain rail for each of several nets, a tiler that arrays a unit cell inside a ring of dummy units with shared body taps, a res_xhigh_po precision poly resistor in straight stripes with side dummies, and a closed guard ring. It signs off twelve test cells built from them, and the bias block's constant-gm reference (`bias_ref`), which sets IREF and brings a copy of it out on `IBIAS_TEST`. The mirror tree of the bias block is not drawn yet. Each generator returns its cell with port objects, from which it draws the labels, so that larger blocks connect to a cell's ports by name.
+The first release holds the layout primitives and the bias block. Today the library draws six primitives: a common-centroid interdigitated current mirror with end dummies, a common-centroid differential pair in one or two rows, a row of fingers on one gate with a drain rail for each of several nets, a tiler that arrays a unit cell inside a ring of dummy units with shared body taps, a res_xhigh_po precision poly resistor in straight stripes with side dummies, and a closed guard ring. It signs off twelve test cells built from them, and the bias block (`bias`): a constant-gm reference (`bias_ref`), which sets IREF and brings a copy of it out on `IBIAS_TEST`, and a mirror tree that copies IREF into eight branch currents, each ending in a local pair of diodes (`bias_local`) that make VBN and VBP for eight delay cells. Each branch end is decoupled by a cell of gate-capacitor banks (`bias_decap`), which the level above places under it. Each generator returns its cell with port objects, from which it draws the labels, so that larger blocks connect to a cell's ports by name.
 
 ## Set-up and build
 
@@ -26,9 +26,9 @@ The specification is locked: `signoff/*.limits.toml` are copies of the locked fi
 | configuration | cells | rows |
 |---|---|---|
 | signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4, mirror_p1x4_ring, mirror_p1x4_vsub, mirror_p2x6_l355, mirror_1x4_w20, pair_abba, pair_abba_baab, capbank_4x4, res_1p41x3, res_0p35_l051 | mirror ratio, pair offset |
-| signoff/bias.toml | bias_ref | line regulation, start-up settling, and both again with the resistor's temperature coefficient applied |
+| signoff/bias.toml | bias_ref, bias, bias_local, bias_decap | line regulation and start-up settling of the whole block, the spread of its branch currents, all three again with the resistor's temperature coefficient applied, and the kick of a switching delay cell on a decoupled branch end |
 
-The reference's design, its study and its signed-off figures are in `doc/bias_study.rst`. After `signoff run signoff/bias.toml` has left the extracted netlist, `python3 scripts/bias_study.py --workers 8` reruns the study's tables on the schematic and on that netlist, at every crossing of transistor corner, resistor corner and temperature, with and without the resistor's temperature coefficient, and with 30 mismatch seeds at two corners, in about 10 minutes on 8 cores.
+The bias block's ports, currents and signed-off figures are in `doc/bias_block.rst`, and the reference's design, its study and its figures in `doc/bias_study.rst`. After `signoff run signoff/bias.toml` has left the extracted netlist, `python3 scripts/bias_study.py --workers 8` reruns the study's tables on the reference's schematic and on its extracted netlist, at every crossing of transistor corner, resistor corner and temperature, with and without the resistor's temperature coefficient, and with 30 mismatch seeds at two corners, in about 10 minutes on 8 cores.
 
 ## Drawing a primitive
 
