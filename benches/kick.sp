@@ -7,9 +7,17 @@ Vdd vdd 0 {vdd}
 * is given the branch currents that the block makes at its slowest and fastest corners with the
 * resistor's coefficient applied, which bracket those of the flat resistor too: the VBN kick is
 * the larger at the low current and the VBP kick at the high.
-Ib vdd vbn {ibranch}
-X1 vdd 0 vbn vbp bias_local
+Ib vdd br {ibranch}
+X1 vdd 0 vbn vbp br vcp vcn bias_local
 X2 0 vbn vbp bias_decap
+
+* the cascode gates from diodes of the reference's sizes at the reference's shares of the current
+Icp vcp 0 {ibranch}
+XCP1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2
+XCP2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2
+Icn vdd vcn {ibranch / 4}
+XCN1 vcn vcn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=8
+XCN2 vcn vcn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=8
 
 * a rising cell on quiet bias drives a falling cell on VBN, which drives a rising cell on VBP,
 * loaded by a falling cell on quiet bias; seven idle starvers of the group sit on each node
@@ -53,13 +61,13 @@ let worst = 0
 foreach current $currents
     alterparam ibranch = $current
     reset
-    tran 10p 3.2n
+    tran 10p 5.5n
     meas tran vn0 find v(vbn) at=0.19n
     meas tran vp0 find v(vbp) at=0.19n
-    meas tran vnmax max v(vbn) from=0.19n to=3.2n
-    meas tran vnmin min v(vbn) from=0.19n to=3.2n
-    meas tran vpmax max v(vbp) from=0.19n to=3.2n
-    meas tran vpmin min v(vbp) from=0.19n to=3.2n
+    meas tran vnmax max v(vbn) from=0.19n to=5.5n
+    meas tran vnmin min v(vbn) from=0.19n to=5.5n
+    meas tran vpmax max v(vbp) from=0.19n to=5.5n
+    meas tran vpmin min v(vbp) from=0.19n to=5.5n
     * the cells under test must have switched, or there was no kick to measure
     meas tran falling trig v(a) val=$&vhalf rise=1 targ v(b) val=$&vhalf fall=1
     meas tran rising trig v(b) val=$&vhalf fall=1 targ v(c) val=$&vhalf rise=1

@@ -18,37 +18,37 @@ Vout ibias 0 0.6
 
 * read each branch's current in one stripe of its local diode's size, drain held at the diode's
 * voltage: its current follows the diode's own, and the diodes themselves are not reachable
-XRN1 rn1 vbn1 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5
+XRN1 rn1 vbn1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
 ERN1 rn1 0 vbn1 0 1
-XRP1 rp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XRP1 rp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP1 rp1 0 vbp1 0 1
-XRN2 rn2 vbn2 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5
+XRN2 rn2 vbn2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
 ERN2 rn2 0 vbn2 0 1
-XRP2 rp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XRP2 rp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP2 rp2 0 vbp2 0 1
-XRN3 rn3 vbn3 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5
+XRN3 rn3 vbn3 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
 ERN3 rn3 0 vbn3 0 1
-XRP3 rp3 vbp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XRP3 rp3 vbp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP3 rp3 0 vbp3 0 1
-XRN4 rn4 vbn4 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5
+XRN4 rn4 vbn4 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
 ERN4 rn4 0 vbn4 0 1
-XRP4 rp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XRP4 rp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP4 rp4 0 vbp4 0 1
-XRN5 rn5 vbn5 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5
+XRN5 rn5 vbn5 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
 ERN5 rn5 0 vbn5 0 1
-XRP5 rp5 vbp5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XRP5 rp5 vbp5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP5 rp5 0 vbp5 0 1
-XRN6 rn6 vbn6 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5
+XRN6 rn6 vbn6 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
 ERN6 rn6 0 vbn6 0 1
-XRP6 rp6 vbp6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XRP6 rp6 vbp6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP6 rp6 0 vbp6 0 1
-XRN7 rn7 vbn7 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5
+XRN7 rn7 vbn7 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
 ERN7 rn7 0 vbn7 0 1
-XRP7 rp7 vbp7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XRP7 rp7 vbp7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP7 rp7 0 vbp7 0 1
-XRN8 rn8 vbn8 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.5
+XRN8 rn8 vbn8 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
 ERN8 rn8 0 vbn8 0 1
-XRP8 rp8 vbp8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XRP8 rp8 vbp8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP8 rp8 0 vbp8 0 1
 
 * load each branch with one starving nfet and one starving pfet of the planning cell
@@ -85,27 +85,29 @@ let iref_ua = 1e6 * iref_nom
 print iref_change_pct
 print iref_ua
 
-* each branch's current at the nominal supply and at both ends of the sweep
+* each branch's current at the nominal supply, and its span over the sweep as IREF's
 let branch_n = vector(8)
 let branch_p = vector(8)
-let change = vector(8)
+let change_n = vector(8)
+let change_p = vector(8)
 let vbn = vector(8)
 let vbp = vector(8)
 let index = 0
 foreach branch 1 2 3 4 5 6 7 8
-    meas tran in_$branch find i(ERN$branch) at=525u
-    meas tran ip_$branch find i(ERP$branch) at=525u
-    meas tran inl_$branch find i(ERN$branch) at=25u
-    meas tran inh_$branch find i(ERN$branch) at=1025u
-    meas tran ipl_$branch find i(ERP$branch) at=25u
-    meas tran iph_$branch find i(ERP$branch) at=1025u
+    let sense_n = -i(ERN$branch)
+    let sense_p = i(ERP$branch)
+    meas tran in_$branch find sense_n at=525u
+    meas tran ip_$branch find sense_p at=525u
+    meas tran inmax_$branch max sense_n from=25u to=1025u
+    meas tran inmin_$branch min sense_n from=25u to=1025u
+    meas tran ipmax_$branch max sense_p from=25u to=1025u
+    meas tran ipmin_$branch min sense_p from=25u to=1025u
     meas tran vn_$branch find v(vbn$branch) at=525u
     meas tran vp_$branch find v(vbp$branch) at=525u
-    let branch_n[index] = -in_$branch
+    let branch_n[index] = in_$branch
     let branch_p[index] = ip_$branch
-    let change_n = abs(inh_$branch - inl_$branch) / abs(in_$branch)
-    let change_p = abs(iph_$branch - ipl_$branch) / abs(ip_$branch)
-    let change[index] = max(change_n, change_p)
+    let change_n[index] = (inmax_$branch - inmin_$branch) / in_$branch
+    let change_p[index] = (ipmax_$branch - ipmin_$branch) / ip_$branch
     let vbn[index] = vn_$branch
     let vbp[index] = vp_$branch
     let index = index + 1
@@ -115,9 +117,11 @@ let mean_p = mean(branch_p)
 let spread_n_pct = 100 * vecmax(abs(branch_n - mean_n)) / mean_n
 let spread_p_pct = 100 * vecmax(abs(branch_p - mean_p)) / mean_p
 let branch_spread_pct = max(spread_n_pct, spread_p_pct)
-let branch_change_pct = 100 * vecmax(change)
-* the diode is one finger of two such stripes
-let branch_ua = 1e6 * mean_n * 2
+let change_n_pct = 100 * vecmax(change_n)
+let change_p_pct = 100 * vecmax(change_p)
+let branch_change_pct = max(change_n_pct, change_p_pct)
+* the diode is two fingers of two such stripes
+let branch_ua = 1e6 * mean_n * 4
 let vbn_v = mean(vbn)
 let vbp_v = mean(vbp)
 
@@ -125,6 +129,8 @@ print branch_spread_pct
 print spread_n_pct
 print spread_p_pct
 print branch_change_pct
+print change_n_pct
+print change_p_pct
 print branch_ua
 print vbn_v
 print vbp_v

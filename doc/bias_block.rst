@@ -42,11 +42,24 @@ Circuit
 -------
 
 An nfet of the reference's diode size (one finger of 14 by 4 um) on VBN copies
-IREF into the tree. It is cascoded by two fingers of 7 by 1 um on the
+IREF into the tree. It is cascoded by four fingers of 7 by 1 um on the
 reference's VCN, so its drain sits near that of the reference's own devices
-and does not follow the supply. The copy feeds the tree's pfet diode, and the
-same row holds eight branch outputs. Each branch output drives its branch
-end's nfet diode directly.
+and does not follow the supply. The copy feeds the tree's pfet diode VT, and
+the same row holds eight branch outputs, each of which drives its branch line
+BR1 to BR8 along the bus to its branch end.
+
+Each branch end holds the cascode of its tree output, a pfet on the
+reference's VCP between the branch line and the VBN diode. VCP sits a pfet's
+VGS under VDD, so the output's drain follows VDD and the output's own
+drain-source voltage stays put over the supply. The VBN diode and its nfet
+copy are alike, 4 um long, and the copy's drain is held a fixed voltage above
+VSS by an nfet cascode on VCNB, so the VBP diode's own drain voltage, which
+moves with VDD, no longer reaches the copy. The tree makes VCNB from three
+more fingers on VT into an nfet diode of 2.4 by 8 um, because the eight copy
+cascodes on the reference's own VCN slowed the reference's start-up from
+0.65 us to 1.43 us (schematic, ss_cold, ramp case). VCP and VCNB run along
+the bus as voltages, but only the cascodes' gates hang on them, so a drop
+along the row moves no current.
 
 .. list-table:: Devices of the tree and of one branch end (each finger is two gate stripes)
    :header-rows: 1
@@ -63,37 +76,57 @@ end's nfet diode directly.
      - copies IREF from VBN
    * - copy cascode
      - nfet
-     - 2
+     - 4
      - 7, 1
      - cascode of the copy, gate VCN
+   * - VCNB feed
+     - pfet
+     - 3
+     - 20, 2
+     - copies the tree diode's current into the VCNB diode
+   * - VCNB diode
+     - nfet
+     - 1
+     - 2.4, 8
+     - makes VCNB
    * - tree diode
      - pfet
-     - 2
-     - 10, 2
+     - 3
+     - 20, 2
      - input of the tree
    * - branch output
      - pfet
-     - 2 in each branch
-     - 10, 2
-     - one branch current, into the branch end
+     - 3 in each branch
+     - 20, 2
+     - one branch current, onto its branch line
+   * - branch cascode
+     - pfet
+     - 3
+     - 14, 1
+     - cascode of the branch output, gate VCP
    * - VBN diode
      - nfet
-     - 1
-     - 0.75, 0.5
+     - 2
+     - 2.5, 4
      - makes VBN from the branch current
    * - VBN copy
      - nfet
-     - 1
-     - 0.75, 0.5
-     - copies the branch current into the VBP diode
+     - 2
+     - 2.5, 4
+     - copies the branch current towards the VBP diode
+   * - VBP cascode
+     - nfet
+     - 8
+     - 6, 0.5
+     - cascode of the VBN copy, gate VCNB
    * - VBP diode
      - pfet
-     - 1
-     - 1, 0.35
+     - 4
+     - 10, 2
      - makes VBP
 
 The tree's ratio is input to output, the diode's fingers over each branch
-output's (``TreeParams.n_in`` and ``n_out``, 2 and 2), so every branch carries
+output's (``TreeParams.n_in`` and ``n_out``, 3 and 3), so every branch carries
 ``copy_fingers x n_out / n_in`` times IREF, which is IREF here. Halving the
 ratio doubles every branch current. The branch end's sizes are parameters of
 ``LocalParams``; the delay-cell study fixes their ratio to the starvers.
@@ -193,61 +226,11 @@ Figures
 -------
 
 The figures below come from ``signoff run signoff/bias.toml`` on the design
-as committed, extracted with resistance and capacitance, which ended SIGNOFF
-PASS (41 minutes on 2 cores). Each branch reads one starving nfet and one
-starving pfet of the planning cell as its load.
-
-.. list-table:: Currents and bias voltages at 1.2 V (supply bench, flat resistor)
-   :header-rows: 1
-
-   * - Corner
-     - IREF (uA)
-     - Branch (uA)
-     - VBN (V)
-     - VBP (V)
-     - Branch change 1.1 V to 1.3 V (%)
-   * - tt_27
-     - 10.62
-     - 10.48
-     - 0.678
-     - 0.639
-     - 5.1
-   * - tt_cold
-     - 7.76
-     - 7.42
-     - 0.680
-     - 0.593
-     - 6.6
-   * - tt_hot
-     - 13.05
-     - 13.11
-     - 0.681
-     - 0.676
-     - 4.5
-   * - ss_cold
-     - 6.13
-     - 5.73
-     - 0.696
-     - 0.517
-     - 7.5
-   * - ss_hot
-     - 10.40
-     - 10.30
-     - 0.692
-     - 0.618
-     - 4.9
-   * - ff_cold
-     - 10.14
-     - 9.91
-     - 0.667
-     - 0.658
-     - 5.7
-   * - ff_hot
-     - 17.09
-     - 17.41
-     - 0.677
-     - 0.716
-     - 4.2
+as committed (the net VCNB then bore the name VCB), extracted with resistance
+and capacitance, on 8 cores. That run ended SIGNOFF FAIL: every row of the
+specification was met, and the goal on ``startup_settle_tc`` was missed, as
+listed under Open points. Each branch reads one starving nfet and one starving
+pfet of the planning cell as its load.
 
 .. list-table:: Rows, worst over the seven corners
    :header-rows: 1
@@ -256,30 +239,95 @@ starving pfet of the planning cell as its load.
      - Limit
      - Worst
      - Where
-   * - line regulation, flat and tc (%)
+   * - line regulation of IREF, flat and tc (%)
      - 3 (plan 2)
      - 1.08, 1.11
      - ss_cold
+   * - line regulation of the branch currents, flat and tc (%)
+     - 3 (plan 2)
+     - 1.92, 2.00
+     - ss_cold
    * - start-up settling, flat and tc (us)
      - 2 (plan 1)
-     - 0.91, 0.95
+     - 0.95, 1.02
      - ss_cold, step to 1.1 V
+   * - group mismatch, VBN and VBP side, sigma over 30 seeds (%)
+     - 3
+     - 2.96, 1.30
+     - tt_27
    * - branch spread, flat and tc (%)
      - 1
-     - 0.29, 0.33
+     - 0.46, 0.53
      - ff_hot
    * - decoupling kick (mV)
      - 1
-     - 0.93
+     - 0.65
      - ff_hot, 21 uA
 
-The same run catches its five faults: ``startup_disabled``,
-``guard_ring_removed`` and ``coefficient_ignored`` as in the reference study,
-``branch_output_short`` (one output finger of the last branch left out, which
-fails the branch spread) and ``decap_removed`` (each bank cut to one smallest
-unit, which fails the kick). The block is 89646 um2, each ``bias_decap``
-5758 um2, and all four cells are clean in KLayout and Magic DRC and match in
-LVS with sizes.
+The line regulation of the branch currents is worst on the VBP copies at
+ss_cold, where IREF itself moves 1.08%. The rest comes mostly from the tree's
+outputs, which sit about 0.14 V from VDD at ss_cold and 1.1 V, near the knee
+of their output characteristic. Before the change the same supply bench read
+4.2% to 7.5% on the branch currents, and the mismatch bench read 7.96% (VBN
+side) and 9.01% (VBP side) on the extracted block.
+
+The same run caught four of its five faults. ``branch_output_short`` did not
+apply, because the tree's generator had been edited during the run, and the
+patch has been remade for the committed generator since. The block is
+118500 um2 and each ``bias_local`` 2778 um2, and all four cells are clean in
+KLayout and Magic DRC and match in LVS with sizes.
+
+Branch-end sizing
+-----------------
+
+The diodes' size sets both the group mismatch and the starving current, and
+the tree's cascode sets how high VBN may sit. The attempts below were run on
+the schematic with exploratory decks that are not kept. The group sigma is
+over 30 seeds at tt_27 (16 where marked), the starver current is the planning
+nfet starver's at tt_27, and the margin is the least of the tree output and its
+cascode at 1.1 V over the seven corners in both views.
+
+.. list-table:: Branch-end attempts, with the tree's outputs cascoded on VCP
+   :header-rows: 1
+
+   * - VBN diode and copy (fingers, w, l in um)
+     - VBN sigma (%)
+     - Starver (uA)
+     - Least margin (V)
+   * - 1, 0.75, 0.5 (before the change, no cascodes)
+     - 7.9
+     - 93
+     - no cascode
+   * - 2, 1.4, 4
+     - 2.3
+     - 107
+     - -0.049 (cascode, ff_hot, tc)
+   * - 2, 2, 4
+     - 2.4
+     - 49
+     - 0.016 (cascode, ff_hot, tc)
+   * - 2, 1, 1
+     - 4.7 (16 seeds)
+     - 35
+     - 0.075
+   * - 2, 2.5, 4 (chosen)
+     - 2.2 to 2.4
+     - 30
+     - 0.056 (cascode, ff_hot, tc)
+   * - 3, 2.5, 4
+     - 1.8 (16 seeds)
+     - 15
+     - 0.077
+
+A long diode takes much more area for a given current than the 0.5 um one
+did, and its VBN rises with temperature where the starver's needs it to fall,
+so at 1.1 V and ff_hot with the coefficient applied only about 0.34 V is left
+for the tree's output and its cascode. Diodes that give the starver the former
+93 uA put the cascode into triode there. The chosen diodes give the planning
+starver 30 uA at tt_27, a third of the former current, and much less at the
+slow corners. The delay-cell study must set this ratio. A short diode of the
+starver's length, fed by a larger branch current, would keep both the
+mismatch and the tracking over corners, at the cost of branch current.
 
 How the figures are measured
 ----------------------------
@@ -290,8 +338,10 @@ outside the block, so the bench reads each branch current in one stripe of
 the VBN diode's size, its gate on the branch's VBN and its drain held at the
 same voltage, and likewise each VBP copy in a stripe of the VBP diode. On the
 block's schematic at tt_27 the readings equal the diodes' own currents to
-0.2% (``tests/test_bias_benches.py``), and the branch current is 0.96 times
-IREF there. The figure ``branch_spread_pct`` is the largest distance of a
+0.2% and the sum of the branch's output stripes in the tree to 0.2%
+(``tests/test_bias_benches.py``). The figure ``branch_change_pct`` is the
+largest span of any of the sixteen branch currents over the sweep, taken as
+IREF's is. The figure ``branch_spread_pct`` is the largest distance of a
 branch current from the mean of the eight, of the VBN diodes or of the VBP
 copies, whichever is larger. Each branch also carries one starving nfet
 (8 by 0.15 um) and one starving pfet (32 by 0.35 um) of the planning cell.
@@ -303,19 +353,36 @@ slowest and fastest corners with the resistor's coefficient applied, which
 bracket those of the flat resistor. At each, a rising cell on quiet bias
 drives a falling planning cell on VBN, which drives a rising cell on VBP,
 with seven idle starvers on each node, and the figure is the largest move of
-VBN or VBP within 3 ns of the first edge. The kick bench holds no resistor, so it has no view
-with the coefficient applied.
+VBN or VBP within 5.5 ns of the first edge. The window was 3 ns before the
+branch ends were resized, and at 5 uA and ss_cold the falling planning cell now
+takes 3.7 ns. The cascodes' gates come from diodes of the reference's sizes at
+the reference's shares of the set current. The kick bench holds no resistor,
+so it has no view with the coefficient applied.
+
+benches/mismatch.sp starts the block on the ten-piece ramp and reads it at
+3 us, when the groups' deviations stand within 0.005 points of a run of 40 us.
+It reads each group's VBN and VBP through a planning starver of each side with
+its drain at 0.6 V. The kit scales each device's threshold mismatch by
+1/sqrt(l w mult) and leaves mult off the device itself, so these readouts
+carry mult = 10000, which leaves them a hundredth of a single starver's
+mismatch at the same current. The rows take one value from each sample, so
+they read group 1, whose deviation from the mean of the eight stands for any
+group's. ``tests/test_mismatch_bench.py`` checks the deviations against a
+hand calculation on stand-ins of known voltages.
 
 Open points
 -----------
 
 The block leaves these points to later work or to the delay-cell study.
 
-- The VBP copies follow the supply more than the branch currents do (the
-  ``branch_change_pct`` column above), because the nfet copy that feeds each
-  VBP diode is not cascoded and is 0.5 um long, with its drain near VDD less
-  a pfet's VGS while the diode's drain is at VBN. The delay-cell study sizes
-  the branch end and can lengthen the copy.
+- The goal of 1 us on the start-up settling with the coefficient applied is
+  missed, at 1.02 us (ss_cold, step to 1.1 V). The branch ends' cascodes load
+  the reference's VCP and the tree's input cascode its VCN. Narrowing the
+  branch cascodes or the tree's input cascode speeds the start-up by less than
+  1% and moves the branch currents' line regulation past its 2% goal.
+- The planning starver carries 30 uA at tt_27 on the chosen branch end,
+  against 93 uA before, and the falling planning cell takes 3.7 ns at 5 uA and
+  ss_cold. The ratio is the delay-cell study's to set.
 - The kick row holds with the margin given above, at the planning cell's
   starvers (8 by 0.15 um nfet, 32 by 0.35 um pfet). The decoupling is a
   parameter (``DecapParams``) and must be sized again for the cells that the
@@ -324,9 +391,11 @@ The block leaves these points to later work or to the delay-cell study.
   figure.
 - The block alone carries no decoupling. ``bias_decap`` is placed by the level
   above, one under each branch end.
-- No mismatch run covers the branch currents yet. The reference's own Monte
-  Carlo runs are in the reference study.
-- The saturation margins that the reference study prints cover the
-  reference's devices only, not those of the tree and the branch ends.
+- The group mismatch row reads 2.96% on the VBN side against 3%. The
+  schematic over all eight groups gives 2.2% to 2.4%, so a 30-seed estimate
+  of one group lands near the limit.
+- The study's margin of the branch cascode at ff_hot and 85 C with the
+  coefficient applied was 44.6 mV extracted on an earlier version of the
+  branch end, under the 50 mV budget. It is not rerun on the committed one.
 - The block spans the length of the line, so most of its area above the bus
   is empty.

@@ -4,8 +4,10 @@ Design review findings
 A review of the fine counter's plan, made before any layout was drawn, gave the
 findings R1 to R13 below, and each of them changed the plan. A review of the
 first primitives on main gave P1 to P6, and the ring sweep written for P5 found
-P7. A review of the reference and the primitives under it gave B1 to B6. Each row gives the case, its severity, the fix (or the reason for none), the
-test or run that covers it, and where it stands. A finding stays open until the
+P7. A review of the reference and the primitives under it gave B1 to B6, and a
+review of the bias block as the line will use it gave M1 to M5. Each row gives
+the case, its severity, the fix (or the reason for none), the test or run that
+covers it, and where it stands. A finding stays open until the
 part that it concerns is built and the named test or run shows it. The open
 items are also rows of ``signoff/pending``, which CI prints on every run.
 
@@ -235,6 +237,54 @@ idle machine and 290 s in CI. Every legal value is still drawn, and most of
 the time goes into drawing and checking the sweeps' contact cuts, some 50
 million of them by a count over every 25th case. The 4 minute target is missed
 by 50 s and stays open under R11.
+
+Review of the bias block
+------------------------
+
+M1 and M3 concern the currents that the line runs on and were fixed by the
+redesign of the branch ends. M2, M4 and M5 are fixed by the next change to the
+decoupling, the start-up bench and the run time, and stay open here.
+
+.. list-table:: Findings of the review of the bias block
+   :header-rows: 1
+   :widths: 5 7 22 22 22 22
+
+   * - Finding
+     - Severity
+     - Case
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - high
+     - From 1.1 V to 1.3 V IREF moved 0.43% to 1.11%, but the VBN branch currents moved 2.2% to 4.1% and the VBP copies 4.1% to 7.8%, because the tree's pfet outputs and each branch end's nfet copy were uncascoded and their drains followed VDD.
+     - Each branch end cascodes its tree output with a pfet on VCP, and the VBN copy with an nfet on VCN. The tree's outputs and its input cascode were widened for the headroom at 1.1 V, and the tree makes the copy cascodes' gate VCNB itself, because on the reference's VCN they slowed its start-up. The rows ``line_regulation_branch`` and ``line_regulation_branch_tc`` judge the worst of the sixteen branch currents against the 3% of row 5, with goals at 2%.
+     - benches/supply.sp (``branch_change_pct``) at the seven locked corners in both views, and ``python3 scripts/bias_study.py`` at the 45 crossings with the margin of every tree and branch-end device at 1.1 V.
+     - Open. Before the fix the supply bench read 4.2% to 7.5% on the branch currents. Now the new rows read 1.92% and 2.00% (ss_cold) in ``signoff run signoff/bias.toml``, within 3% and the 2% goals, but that run missed its start-up goal with the coefficient applied (1.02 us against 1 us), which the cascodes' gate load on the reference brings. The crossing sweep of the study is not run on the committed design.
+   * - M2
+     - medium
+     - The kick bench switches one cell on each node, while START switches all eight cells of a group, and its two currents miss the block's own extremes.
+     - Open, for the next change: the whole group switches at the block's own extreme branch currents, and the figure is the change of a cell's delay in LSB.
+     - benches/kick.sp.
+     - Open.
+   * - M3
+     - medium
+     - Each branch-end device had 0.4 to 0.75 um2 of gate, and 20 seeds on the extracted block spread the groups' starving currents by 10% to 14% (one sigma).
+     - The branch-end diode and copy are 40 um2 each (two fingers of 2.5 by 4 um), the VBP diode 160 um2 and each tree output 240 um2, sized from the kit's threshold mismatch with the planning starvers as the load. The rows ``group_mismatch_n`` and ``group_mismatch_p`` read group 1's starving currents against the mean of the eight over 30 fixed seeds, through planning starvers without mismatch of their own, at most 3% sigma.
+     - benches/mismatch.sp in ``signoff run signoff/bias.toml``, and ``tests/test_mismatch_bench.py`` on stand-ins.
+     - Met by the row, with little margin. Before the fix the rows read 7.96% and 9.01% on the extracted block. Now they read 2.96% and 1.30% in ``signoff run signoff/bias.toml``. The ff_hot sigma is not run yet.
+   * - M4
+     - medium
+     - With bias_decap in place, a branch end started in up to 1.94 us, against the plan's 1 us.
+     - Open, for the next change: the start-up benches place bias_decap on every branch end and judge every branch current.
+     - benches/startup.sp.
+     - Open.
+   * - M5
+     - medium
+     - The bias configuration alone took 2897 s of a 54 min 52 s CI run on 2 cores.
+     - Open, for the next change: the bias configuration within 15 minutes and release 1 with its tests within 25 minutes on 2 cores.
+     - Per-check seconds of a clean-clone CI run on 2 cores, recorded under R11.
+     - Open. The time of this change's CI run is recorded under R11.
 
 Rules for parts not yet built
 -----------------------------

@@ -139,7 +139,9 @@ def test_branch_spread_is_the_worst_side(tmp_path, vbn, vbp):
     assert figures["spread_n_pct"] == [pytest.approx(expected_n, rel=1e-3, abs=1e-6)]
     assert figures["spread_p_pct"] == [pytest.approx(expected_p, rel=1e-3, abs=1e-6)]
     assert figures["branch_spread_pct"] == [pytest.approx(max(expected_n, expected_p), rel=1e-3)]
-    assert figures["branch_ua"] == [pytest.approx(20 * sum(vbn) / 8 / 0.68, rel=1e-3)]
+    # the branch current is every stripe of the VBN diode, each read as one replica
+    stripes = 2 * BIAS.local.n_fingers
+    assert figures["branch_ua"] == [pytest.approx(10 * stripes * sum(vbn) / 8 / 0.68, rel=1e-3)]
 
 
 def test_equal_branches_read_no_spread(tmp_path):
@@ -160,7 +162,8 @@ def test_branch_change_follows_the_sweep(tmp_path):
 def _end(vbn_bump, vbp_bump, vbn=0.68):
     """A stand-in of the branch end whose VBN and VBP take a bump 0.8 ns after the cells switch, the VBN
     bump growing with the bench's branch current from its height at 10.6 uA."""
-    return f""".subckt bias_local VDD VSS VBN VBP
+    return f""".subckt bias_local VDD VSS VBN VBP IN VCP VCN
+RIN IN VSS 10k
 B1 VBN VSS V = {vbn} + V(bn, VSS) * ibranch / 10.6u
 VBN_BUMP bn VSS pwl(0 0 1.002n 0 1.005n {vbn_bump} 1.008n 0)
 B2 VDD VBP V = 0.6 + V(bp, VSS)
@@ -199,32 +202,49 @@ def test_cells_that_never_switch_void_the_kick(tmp_path):
         _kick(tmp_path, _end(0.0, 0.0, vbn=0.0))
 
 
-# the two stripes of each branch end's VBN diode in the block's schematic
-DIODE = "@m.x1.xend{branch}.xn_vbn_1{stripe}.msky130_fd_pr__nfet_01v8_lvt[id]"
+# every stripe of a branch end's VBN diode, and of a branch's outputs in the tree, in the block's schematic
+DIODE = "@m.x1.xend{branch}.xn_vbn_{finger}{stripe}.msky130_fd_pr__nfet_01v8_lvt[id]"
+OUTPUT = "@m.x1.xtree.xp_br{branch}_{finger}{stripe}.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
-def test_replicas_read_the_diode_currents_and_the_tree_ratio(tmp_path):
-    # save the diodes' own currents, read them where the bench reads its replicas, and print them
+def _stripes(template, branch, fingers):
+    return [template.format(branch=branch, finger=finger, stripe=stripe)
+            for finger in range(1, fingers + 1) for stripe in "ab"]
+
+
+def test_replicas_read_the_diode_currents_and_the_tree_outputs(tmp_path):
+    # save the diodes' and the tree outputs' own currents, read them where the bench reads its replicas
     body = (ROOT / "benches/supply.sp").read_text().split("\n", 1)[1]
-    probes = [DIODE.format(branch=branch, stripe=stripe) for branch in (1, 8) for stripe in "ab"]
-    saves = "save all " + " ".join(probes) + "\n"
-    reads = "".join(f"meas tran diode{index} find {probe} at=525u\n" for index, probe in enumerate(probes))
-    reads += "let diode1_ua = 1e6 * (diode0 + diode1)\nlet diode8_ua = 1e6 * (diode2 + diode3)\n"
-    reads += "print diode1_ua\nprint diode8_ua\nprint in_1\nprint in_8\n"
+    probes = {}
+    for branch in (1, 8):
+        probes[f"diode{branch}"] = _stripes(DIODE, branch, BIAS.local.n_fingers)
+        probes[f"output{branch}"] = _stripes(OUTPUT, branch, BIAS.tree.n_out)
+    saves = "save all " + " ".join(probe for group in probes.values() for probe in group) + "\n"
+    reads = ""
+    for name, group in probes.items():
+        reads += "".join(f"meas tran {name}_{index} find {probe} at=525u\n" for index, probe in enumerate(group))
+        reads += f"let {name}_ua = 1e6 * abs({' + '.join(f'{name}_{index}' for index in range(len(group)))})\n"
+        reads += f"print {name}_ua\n"
+    reads += "print in_1\nprint in_8\n"
     body = body.replace("option method=gear\n", "option method=gear\n" + saves, 1).replace(".endc", reads + ".endc")
     cells = (ROOT / "cells/bias.spice").read_text()
     figures = bias_study.run(tmp_path, "supply on the schematic", bias_study.header("tt", 27, "typical"), cells,
                              body, "flat")
+    stripes = 2 * BIAS.local.n_fingers
     for branch in (1, 8):
-        diode, replica = figures[f"diode{branch}_ua"][0], -2e6 * figures[f"in_{branch}"][0]
-        print(f"branch {branch}: diode {diode:.4f} uA, twice its replica stripe {replica:.4f} uA")
+        diode, output = figures[f"diode{branch}_ua"][0], figures[f"output{branch}_ua"][0]
+        replica = stripes * 1e6 * figures[f"in_{branch}"][0]
+        print(f"branch {branch}: tree outputs {output:.4f} uA, diode {diode:.4f} uA, "
+              f"{stripes} replica stripes {replica:.4f} uA")
         assert replica == pytest.approx(diode, rel=2e-3)
+        # the branch end's cascode passes the sum of the branch's output stripes in the tree
+        assert replica == pytest.approx(output, rel=2e-3)
 
-    # one copy of IREF into a 2:2 tree gives every branch IREF, less 4% at tt_27 in the schematic, which a
-    # halved or doubled ratio would leave far behind
+    # one copy of IREF into a 3:3 tree gives every branch IREF less about 10% at tt_27 in the schematic,
+    # because the outputs' drains sit nearer VDD than the diode's; a halved or doubled ratio falls far outside
     ratio = figures["branch_ua"][0] / figures["iref_ua"][0]
     print(f"branch current over IREF {ratio:.4f}")
-    assert ratio == pytest.approx(BIAS.tree.copy_fingers * BIAS.tree.n_out / BIAS.tree.n_in, rel=0.1)
+    assert ratio == pytest.approx(BIAS.tree.copy_fingers * BIAS.tree.n_out / BIAS.tree.n_in, rel=0.15)
 
 
 def test_iref_matches_the_hand_formula(tmp_path):

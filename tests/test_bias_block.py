@@ -50,36 +50,45 @@ def test_patterns_hold_every_finger_and_centre_it():
 def test_the_default_tree_is_one_to_one_and_symmetric():
     params = TreeParams()
     assert params.ratio == 1.0
-    assert params.rows()[0].pattern == "BCDEAFGHIIHGFAEDCB"
+    assert params.rows()[0].pattern == "BCDEAFGHIBCDEAFGHIIHGFAEDCB"
 
 
 def test_halving_either_side_of_the_ratio_moves_only_its_fingers():
     lines = lambda params: tree_subckt(params).splitlines()
     count = lambda text, prefix: sum(line.startswith(prefix) for line in text)
-    base = lines(TreeParams())
-    input_halved = lines(TreeParams(n_in=1))
-    output_halved = lines(TreeParams(n_out=1))
+    base = lines(TreeParams(n_in=2, n_out=2))
+    input_halved = lines(TreeParams(n_in=1, n_out=2))
+    output_halved = lines(TreeParams(n_in=2, n_out=1))
     assert count(base, "XP_VT_") == 4 and count(input_halved, "XP_VT_") == 2
-    assert count(base, "XP_VBN3_") == 4 and count(output_halved, "XP_VBN3_") == 2
+    assert count(base, "XP_BR3_") == 4 and count(output_halved, "XP_BR3_") == 2
     assert count(output_halved, "XP_VT_") == 4
 
 
 def test_tree_netlist_copies_iref_through_a_cascode():
     text = tree_subckt(TreeParams())
-    assert text.splitlines()[2] == ".subckt bias_tree VDD VSS VBN VCN " + " ".join(f"VBN{k}" for k in range(1, 9))
+    assert text.splitlines()[2] == ".subckt bias_tree VDD VSS VBN VCN VCNB " + " ".join(f"BR{k}" for k in range(1, 9))
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     copies = [words for words in devices if words[1:4] == ["XI", "VBN", "VSS"]]
     cascodes = [words for words in devices if words[1:4] == ["VT", "VCN", "XI"]]
-    assert len(copies) == 2 and len(cascodes) == 4
+    assert len(copies) == 2 and len(cascodes) == 8
+    assert sum(words[1:4] == ["VCNB", "VT", "VDD"] for words in devices) == 6
+    assert sum(words[1:4] == ["VCNB", "VCNB", "VSS"] for words in devices) == 2
+    outputs = [words for words in devices if words[1:4] == ["BR5", "VT", "VDD"]]
+    assert len(outputs) == 6
     assert all(" m=" not in line for line in text.splitlines())
 
 
-def test_local_netlist_has_a_diode_and_a_copy_feeding_the_vbp_diode():
+def test_local_netlist_cascodes_the_tree_output_and_the_copy():
     text = local_subckt(LocalParams())
+    assert text.splitlines()[2] == ".subckt bias_local VDD VSS VBN VBP IN VCP VCN"
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
-    assert sum(words[1:4] == ["VBN", "VBN", "VSS"] for words in devices) == 2
-    assert sum(words[1:4] == ["VBP", "VBN", "VSS"] for words in devices) == 2
-    assert sum(words[1:4] == ["VBP", "VBP", "VDD"] for words in devices) == 2
+    count = lambda nets: sum(words[1:4] == nets for words in devices)
+    assert count(["VBN", "VCP", "IN"]) == 6
+    assert count(["VBN", "VBN", "VSS"]) == 4
+    assert count(["XC", "VBN", "VSS"]) == 4
+    assert count(["VBP", "VCN", "XC"]) == 16
+    assert count(["VBP", "VBP", "VDD"]) == 8
+    assert all(" m=" not in line for line in text.splitlines())
 
 
 def test_decap_netlist_has_both_banks_on_vss():
@@ -102,8 +111,9 @@ def test_decap_banks_are_each_one_net(params):
 
 
 def test_branch_end_nets_are_each_labelled_once():
-    drawn, _ = local(LocalParams(name="end_odd", n_fingers=3, n_w=0.755, p_fingers=2, p_l=0.355))
-    assert one_net_each(drawn) == {"VBN", "VBP", "VDD", "VSS"}
+    drawn, _ = local(LocalParams(name="end_odd", c_fingers=1, c_l=0.355, n_fingers=3, n_w=0.755, k_fingers=1,
+                                 k_l=0.15, p_fingers=2, p_l=0.355))
+    assert one_net_each(drawn) == {"VBN", "VBP", "VDD", "VSS", "IN", "VCP", "VCN", "XC"}
 
 
 def test_block_netlist_places_every_branch_end():
@@ -111,7 +121,7 @@ def test_block_netlist_places_every_branch_end():
     block = text[text.index(".subckt bias "):]
     assert block.splitlines()[0] == ".subckt bias VDD VSS IBIAS_TEST " + " ".join(bias_nets(8))
     ends = [line for line in block.splitlines() if line.startswith("XEND")]
-    assert ends == [f"XEND{k} VDD VSS VBN{k} VBP{k} bias_local" for k in range(1, 9)]
+    assert ends == [f"XEND{k} VDD VSS VBN{k} VBP{k} BR{k} VCP VCNB bias_local" for k in range(1, 9)]
     for name in ("bias_ref", "bias_tree", "bias_local"):
         assert f".subckt {name} " in text
 
@@ -181,6 +191,9 @@ def test_bad_trees_are_refused(changes, message):
 @pytest.mark.parametrize("changes, message", [
     ({"n_fingers": 0}, "n_fingers must be at least 1"),
     ({"n_fingers": 17}, "n_fingers must be at most 16"),
+    ({"c_fingers": 0}, "c_fingers must be at least 1"),
+    ({"k_fingers": 33}, "k_fingers must be at most 32"),
+    ({"k_l": 0.1}, "below the kit's minimum"),
     ({"p_l": 0.3}, "below the kit's minimum"),
     ({"name": "end 1"}, "plain identifier"),
 ])

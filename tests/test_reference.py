@@ -35,7 +35,7 @@ def test_the_ring_check_passes(drawn):
 def test_schematic_matches_the_sizing():
     lines = reference_devices(BIAS_REF)
     text = reference_subckt(BIAS_REF)
-    assert text.splitlines()[2] == ".subckt bias_ref VDD VSS IBIAS_TEST VBN VBP VCN"
+    assert text.splitlines()[2] == ".subckt bias_ref VDD VSS IBIAS_TEST VBN VBP VCN VCP"
     count = lambda prefix: sum(line.startswith(prefix) for line in lines)
 
     # k = 4: four fingers of M2 for the diode's one, two stripes each

@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from pecktap.blocks.reference import ReferenceParams, reference, reference_subckt
-from pecktap.blocks.tree import LocalParams, TreeParams, branch_nets, local, local_subckt, tree, tree_subckt
+from pecktap.blocks.tree import (LOCAL_PORTS, LocalParams, TreeParams, branch_nets, line_nets, local,
+                                 local_subckt, tree, tree_subckt)
 from pecktap import tech
 from pecktap.layout import PIN_LAYERS, Canvas, Port, new_layout, unlabel
 from pecktap.primitives.guard_ring import guard_ring
@@ -85,8 +86,8 @@ class BiasParams:
 def _bus(branches):
     """The bus lines bottom to top, each with its width."""
     lines = [("VSS", VSS_LINE), ("VDD", VDD_LINE)]
-    lines += [(net, SIGNAL_LINE) for net in branch_nets(branches)]
-    lines += [("VBN", SIGNAL_LINE), ("VCN", SIGNAL_LINE)]
+    lines += [(net, SIGNAL_LINE) for net in line_nets(branches)]
+    lines += [("VBN", SIGNAL_LINE), ("VCN", SIGNAL_LINE), ("VCP", SIGNAL_LINE), ("VCNB", SIGNAL_LINE)]
     centres, y = {}, BUS_GAP
     for net, width in lines:
         centres[net] = (snap(y + width / 2), width)
@@ -145,7 +146,7 @@ def bias(params, layout=None):
         shifted = {net: (snap(x0 + x), snap(x1 + x), snap(b - top_of_ends), snap(t - top_of_ends))
                    for net, (x0, x1, b, t) in end_tracks.items()}
         ends.append(shifted)
-        busy.append((shifted["VBP"][0], shifted["VDD"][1]))
+        busy.append(_channel(shifted, LOCAL_PORTS))
 
     # place the reference, then the tree, right of it, over the bus, their channels clear of the ends'
     centres, bus_top = _bus(params.branches)
@@ -167,7 +168,7 @@ def bias(params, layout=None):
     # drop the parts' tracks onto their bus lines, and raise the ends' tracks onto theirs
     via, m2_end = rule("via_size"), rule("met2_via_enclosure_end")
     drops = []
-    for net in ("VDD", "VSS", "VBN", "VCN"):
+    for net in ("VDD", "VSS", "VBN", "VCN", "VCP"):
         x0, y0, x1, _ = ref_ports[net]
         drops.append((net, snap(x0 + ref_x), snap(x1 + ref_x), snap(y0 + ref_y)))
     for net, (x0, x1, bottom, _) in [(net, tree_tracks[net]) for net in params.tree.ports] + [("VDD", feed)]:
@@ -177,7 +178,7 @@ def bias(params, layout=None):
         canvas.rect("met2", x0, snap(centre - via / 2 - m2_end), x1, start)
         _via(canvas, snap((x0 + x1) / 2), centre)
     for index, shifted in enumerate(ends, start=1):
-        for net, bus_net in (("VDD", "VDD"), ("VSS", "VSS"), ("VBN", f"VBN{index}")):
+        for net, bus_net in (("VDD", "VDD"), ("VSS", "VSS"), ("IN", f"BR{index}"), ("VCP", "VCP"), ("VCN", "VCNB")):
             x0, x1, _, top = shifted[net]
             centre = centres[bus_net][0]
             canvas.rect("met2", x0, top, x1, snap(centre + via / 2 + m2_end))
@@ -243,10 +244,11 @@ def _via(canvas, x, y):
 def bias_subckt(params):
     """The block's netlist: the reference, the tree and the branch ends as subcircuits, and the block."""
     branches = params.branches
-    lines = [f"XREF VDD VSS IBIAS_TEST VBN VBP VCN {params.reference.name}",
-             f"XTREE VDD VSS VBN VCN {' '.join(branch_nets(branches))} {params.tree.name}"]
-    lines += [f"XEND{index} VDD VSS VBN{index} VBP{index} {params.local.name}" for index in range(1, branches + 1)]
-    about = (f"bias block: reference, mirror tree of {branches} branches and their VBN and VBP ends at a "
+    lines = [f"XREF VDD VSS IBIAS_TEST VBN VBP VCN VCP {params.reference.name}",
+             f"XTREE VDD VSS VBN VCN VCNB {' '.join(line_nets(branches))} {params.tree.name}"]
+    lines += [f"XEND{index} VDD VSS VBN{index} VBP{index} BR{index} VCP VCNB {params.local.name}"
+              for index in range(1, branches + 1)]
+    about = (f"bias block: reference, mirror tree of {branches} branches and their cascoded VBN and VBP ends at a "
              f"{params.pitch:g} um pitch, in a p guard ring on VSS")
     block = subckt(params.name, list(params.ports), about, lines, source="pecktap/blocks/bias.py")
     return "\n".join([reference_subckt(params.reference), tree_subckt(params.tree), local_subckt(params.local),

@@ -12,7 +12,7 @@ from pecktap.primitives.resistor import resistor
 from pecktap.primitives.schematic import part_lines, resistor_devices, subckt
 from pecktap.tech import snap
 
-PORTS = ("VDD", "VSS", "IBIAS_TEST", "VBN", "VBP", "VCN")
+PORTS = ("VDD", "VSS", "IBIAS_TEST", "VBN", "VBP", "VCN", "VCP")
 
 # nets in the order of their tracks, outermost first
 NETS = ("VDD", "VSS", "VBP", "VBN", "VCP", "VCN", "X4", "X2", "S2", "SU", "IBIAS_TEST")

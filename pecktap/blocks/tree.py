@@ -16,9 +16,10 @@ NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 # the diode takes the first drain letter, so one row carries at most this many branches
 MAX_BRANCHES = MAX_DRAINS - 1
 
-# the tree's nets in the order of their tracks, outermost first, then the branches
-TREE_NETS = ("VDD", "VSS", "VBN", "VCN", "XI", "VT")
-LOCAL_NETS = ("VDD", "VSS", "VBN", "VBP")
+# the tree's nets in the order of their tracks, outermost first, then the branch lines
+TREE_NETS = ("VDD", "VSS", "VBN", "VCN", "VCNB", "XI", "VT")
+LOCAL_PORTS = ("VDD", "VSS", "VBN", "VBP", "IN", "VCP", "VCN")
+LOCAL_NETS = LOCAL_PORTS + ("XC",)
 DECAP_NETS = ("VSS", "VBN", "VBP")
 
 # wide tracks in the branch end and its decoupling, so that a switching cell sees its bank through a few ohms
@@ -30,7 +31,13 @@ VIA_STEP = 2.0
 
 
 def branch_nets(branches):
+    """Each branch end's VBN, in port order."""
     return tuple(f"VBN{index}" for index in range(1, branches + 1))
+
+
+def line_nets(branches):
+    """The lines that carry each branch current from the tree to its branch end."""
+    return tuple(f"BR{index}" for index in range(1, branches + 1))
 
 
 def tree_pattern(n_in, n_out, branches):
@@ -63,21 +70,27 @@ class TreeParams:
     The copy is copy_fingers fingers of the reference's nfet diode size on VBN,
     cascoded on VCN. The pfet row holds n_in diode fingers and n_out fingers
     for each branch, so its ratio n_in / n_out is input to output, and each
-    branch carries copy_fingers x n_out / n_in times IREF.
+    branch carries copy_fingers x n_out / n_in times IREF. Each output's
+    cascode sits in its branch end. bias_fingers more fingers on VT feed the
+    nfet diode VCNB, the gate of the branch ends' copy cascodes, so that those
+    gates do not load the reference's VCN.
     """
 
     name: str = "bias_tree"
     branches: int = 8
-    n_in: int = 2
-    n_out: int = 2
-    w: float = 10.0
+    n_in: int = 3
+    n_out: int = 3
+    w: float = 20.0
     l: float = 2.0
     copy_fingers: int = 1
     copy_w: float = 14.0
     copy_l: float = 4.0
-    cascode_fingers: int = 2
+    cascode_fingers: int = 4
     cascode_w: float = 7.0
     cascode_l: float = 1.0
+    bias_fingers: int = 3
+    bias_w: float = 2.4
+    bias_l: float = 8.0
 
     def __post_init__(self):
         _name(self.name)
@@ -90,6 +103,7 @@ class TreeParams:
                              f"{self.n_out} for each of {self.branches} branches), more than {MAX_FINGERS}")
         _whole("copy_fingers", self.copy_fingers, most=MAX_FINGERS)
         _whole("cascode_fingers", self.cascode_fingers, most=MAX_FINGERS)
+        _whole("bias_fingers", self.bias_fingers, most=MAX_FINGERS)
         # the rows check the sizes
         self.rows()
 
@@ -99,11 +113,16 @@ class TreeParams:
         return self.n_in / self.n_out
 
     def rows(self):
-        """The tree's rows, top to bottom: the pfet row, the copy's cascode and the copy."""
-        drains = ("VT",) + branch_nets(self.branches)
+        """The tree's rows, top to bottom: the pfet row, the VCNB feed and diode, the copy's cascode and the
+        copy."""
+        drains = ("VT",) + line_nets(self.branches)
         return (
             RowParams(f"{self.name}_p", tree_pattern(self.n_in, self.n_out, self.branches), drains, "VT", "VDD",
                       "VDD", w=self.w, l=self.l, device=PFET),
+            RowParams(f"{self.name}_pb", "A" * self.bias_fingers, ("VCNB",), "VT", "VDD", "VDD", w=self.w,
+                      l=self.l, device=PFET),
+            RowParams(f"{self.name}_nb", "A", ("VCNB",), "VCNB", "VSS", "VSS", w=self.bias_w, l=self.bias_l,
+                      device=NFET),
             RowParams(f"{self.name}_nc", "A" * self.cascode_fingers, ("VT",), "VCN", "XI", "VSS",
                       w=self.cascode_w, l=self.cascode_l, device=NFET),
             RowParams(f"{self.name}_n", "A" * self.copy_fingers, ("XI",), "VBN", "VSS", "VSS", w=self.copy_w,
@@ -112,11 +131,11 @@ class TreeParams:
 
     @property
     def nets(self):
-        return TREE_NETS + branch_nets(self.branches)
+        return TREE_NETS + line_nets(self.branches)
 
     @property
     def ports(self):
-        return ("VDD", "VSS", "VBN", "VCN") + branch_nets(self.branches)
+        return ("VDD", "VSS", "VBN", "VCN", "VCNB") + line_nets(self.branches)
 
 
 def _pairs(fingers):
@@ -126,28 +145,47 @@ def _pairs(fingers):
 
 @dataclass(frozen=True)
 class LocalParams:
-    """One branch's end: an nfet diode making VBN, and an equal nfet copy feeding a pfet diode making VBP."""
+    """One branch's end: the cascode of the tree's output into an nfet diode making VBN, and an equal,
+    cascoded nfet copy feeding a pfet diode making VBP.
+
+    The pfet cascode (gate VCP, the reference's) holds the tree output's drain a fixed voltage under VDD, and the copy's cascode (gate VCN,
+    which the tree's VCNB drives) holds the copy's drain a fixed voltage over
+    VSS, so neither current follows the supply. The diode sizes
+    set the starvers' current against the branch current.
+    """
 
     name: str = "bias_local"
-    n_fingers: int = 1
-    n_w: float = 0.75
-    n_l: float = 0.5
-    p_fingers: int = 1
-    p_w: float = 1.0
-    p_l: float = 0.35
+    c_fingers: int = 3
+    c_w: float = 14.0
+    c_l: float = 1.0
+    n_fingers: int = 2
+    n_w: float = 2.5
+    n_l: float = 4.0
+    k_fingers: int = 8
+    k_w: float = 6.0
+    k_l: float = 0.5
+    p_fingers: int = 4
+    p_w: float = 10.0
+    p_l: float = 2.0
 
     def __post_init__(self):
         _name(self.name)
+        _whole("c_fingers", self.c_fingers, most=MAX_FINGERS)
         _whole("n_fingers", self.n_fingers, most=MAX_FINGERS // 2)
+        _whole("k_fingers", self.k_fingers, most=MAX_FINGERS)
         _whole("p_fingers", self.p_fingers, most=MAX_FINGERS)
         self.rows()
 
     def rows(self):
-        """The pfet diode row over the nfet diode and copy row."""
+        """Top to bottom: the pfet cascode, the pfet diode, the copy's cascode, and the nfet diode and copy."""
         return (
+            RowParams(f"{self.name}_c", "A" * self.c_fingers, ("VBN",), "VCP", "IN", "VDD", w=self.c_w,
+                      l=self.c_l, device=PFET),
             RowParams(f"{self.name}_p", "A" * self.p_fingers, ("VBP",), "VBP", "VDD", "VDD", w=self.p_w,
                       l=self.p_l, device=PFET),
-            RowParams(f"{self.name}_n", _pairs(self.n_fingers), ("VBN", "VBP"), "VBN", "VSS", "VSS",
+            RowParams(f"{self.name}_k", "A" * self.k_fingers, ("VBP",), "VCN", "XC", "VSS", w=self.k_w,
+                      l=self.k_l, device=NFET),
+            RowParams(f"{self.name}_n", _pairs(self.n_fingers), ("VBN", "XC"), "VBN", "VSS", "VSS",
                       w=self.n_w, l=self.n_l, device=NFET),
         )
 
@@ -227,7 +265,7 @@ def local(params, layout=None):
     canvas = Canvas(layout, params.name)
     parts = [device_row(row, layout) for row in params.rows()]
     tracks, _ = stack(canvas, parts, LOCAL_NETS, full=True, widths=LOCAL_WIDTHS)
-    for net in LOCAL_NETS:
+    for net in LOCAL_PORTS:
         canvas.port(net, *_box(tracks[net]), layer="met2")
     return canvas.finish(substrate="VSS"), tracks
 
@@ -266,9 +304,10 @@ def tree_subckt(params):
 
 
 def local_subckt(params):
-    about = (f"local VBN diode and copy, nfet w={params.n_w:g} l={params.n_l:g}, and VBP pfet diode "
+    about = (f"branch end: pfet cascode w={params.c_w:g} l={params.c_l:g} into a VBN diode, nfet diode and copy "
+             f"w={params.n_w:g} l={params.n_l:g}, copy cascode w={params.k_w:g} l={params.k_l:g}, VBP pfet diode "
              f"w={params.p_w:g} l={params.p_l:g}")
-    return subckt(params.name, list(LOCAL_NETS), about, _prefixed(params.rows(), params.name),
+    return subckt(params.name, list(LOCAL_PORTS), about, _prefixed(params.rows(), params.name),
                   source="pecktap/blocks/tree.py")
 
 

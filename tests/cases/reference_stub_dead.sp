@@ -1,5 +1,6 @@
 * bias_ref stand-in that sinks a set current waveform: dead
-.subckt bias_ref VDD VSS IBIAS_TEST VBN VBP VCN
+.subckt bias_ref VDD VSS IBIAS_TEST VBN VBP VCN VCP
+RVCP VCP VSS 1k
 I1 IBIAS_TEST VSS pwl(0 0 6u 0)
 R1 VBN VSS 1k
 R2 VBP VSS 1k

@@ -1,5 +1,6 @@
 * bias_ref stand-in whose current peaks at 1.2 V and is 0.5% lower at both ends
-.subckt bias_ref VDD VSS IBIAS_TEST VBN VBP VCN
+.subckt bias_ref VDD VSS IBIAS_TEST VBN VBP VCN VCP
+RVCP VCP VSS 1k
 B1 IBIAS_TEST VSS I = 10u * (1 + 0.05 * (0.1 - abs(V(VDD, VSS) - 1.2)))
 R1 VBN VSS 1k
 R2 VBP VSS 1k
