@@ -148,10 +148,11 @@ class LocalParams:
     """One branch's end: the cascode of the tree's output into an nfet diode making VBN, and an equal,
     cascoded nfet copy feeding a pfet diode making VBP.
 
-    The pfet cascode (gate VCP, the reference's) holds the tree output's drain a fixed voltage under VDD, and the copy's cascode (gate VCN,
-    which the tree's VCNB drives) holds the copy's drain a fixed voltage over
-    VSS, so neither current follows the supply. The diode sizes
-    set the starvers' current against the branch current.
+    The pfet cascode (gate VCP, the reference's) holds the tree output's drain
+    a fixed voltage under VDD, and the copy's cascode (gate VCN, which the
+    tree's VCNB drives) holds the copy's drain a fixed voltage over VSS, so
+    neither current follows the supply. The diode sizes set the starvers'
+    current against the branch current.
     """
 
     name: str = "bias_local"
