@@ -11,13 +11,14 @@ Ib vdd br {ibranch}
 X1 vdd 0 vbn vbp br vcp vcn bias_local
 X2 0 vbn vbp bias_decap
 
-* the cascode gates from diodes of the reference's sizes at the reference's shares of the current
+* the cascode gates from diodes of the block's sizes at the block's shares of the current: VCP
+* from the reference's pfet diode, and the copy cascodes' gate from the tree's VCNB diode
 Icp vcp 0 {ibranch}
 XCP1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2
 XCP2 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2
-Icn vdd vcn {ibranch / 4}
-XCN1 vcn vcn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=8
-XCN2 vcn vcn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.2 l=8
+Icn vdd vcn {ibranch}
+XCN1 vcn vcn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.4 l=5.5
+XCN2 vcn vcn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.4 l=5.5
 
 * a rising cell on quiet bias drives a falling cell on VBN, which drives a rising cell on VBP,
 * loaded by a falling cell on quiet bias; seven idle starvers of the group sit on each node
@@ -56,18 +57,23 @@ XIP6 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
 XIP7 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
 
 .control
+* each current's window holds both cells' edges at the slowest corner: at 5 uA and ss_cold the
+* falling cell takes 5.1 ns, and at 21 uA 0.4 ns
 set currents = ( 5u 21u )
+set windows = ( 7n 3.2n )
 let worst = 0
-foreach current $currents
+foreach case 1 2
+    set current = $currents[$case]
+    set window = $windows[$case]
     alterparam ibranch = $current
     reset
-    tran 10p 5.5n
+    tran 10p $window
     meas tran vn0 find v(vbn) at=0.19n
     meas tran vp0 find v(vbp) at=0.19n
-    meas tran vnmax max v(vbn) from=0.19n to=5.5n
-    meas tran vnmin min v(vbn) from=0.19n to=5.5n
-    meas tran vpmax max v(vbp) from=0.19n to=5.5n
-    meas tran vpmin min v(vbp) from=0.19n to=5.5n
+    meas tran vnmax max v(vbn) from=0.19n to=$window
+    meas tran vnmin min v(vbn) from=0.19n to=$window
+    meas tran vpmax max v(vbp) from=0.19n to=$window
+    meas tran vpmin min v(vbp) from=0.19n to=$window
     * the cells under test must have switched, or there was no kick to measure
     meas tran falling trig v(a) val=$&vhalf rise=1 targ v(b) val=$&vhalf fall=1
     meas tran rising trig v(b) val=$&vhalf fall=1 targ v(c) val=$&vhalf rise=1

@@ -18,35 +18,35 @@ Vout ibias 0 0.6
 
 * read each branch's current in one stripe of its local diode's size, drain held at the diode's
 * voltage: its current follows the diode's own, and the diodes themselves are not reachable
-XRN1 rn1 vbn1 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+XRN1 rn1 vbn1 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=4
 ERN1 rn1 0 vbn1 0 1
 XRP1 rp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP1 rp1 0 vbp1 0 1
-XRN2 rn2 vbn2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+XRN2 rn2 vbn2 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=4
 ERN2 rn2 0 vbn2 0 1
 XRP2 rp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP2 rp2 0 vbp2 0 1
-XRN3 rn3 vbn3 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+XRN3 rn3 vbn3 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=4
 ERN3 rn3 0 vbn3 0 1
 XRP3 rp3 vbp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP3 rp3 0 vbp3 0 1
-XRN4 rn4 vbn4 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+XRN4 rn4 vbn4 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=4
 ERN4 rn4 0 vbn4 0 1
 XRP4 rp4 vbp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP4 rp4 0 vbp4 0 1
-XRN5 rn5 vbn5 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+XRN5 rn5 vbn5 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=4
 ERN5 rn5 0 vbn5 0 1
 XRP5 rp5 vbp5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP5 rp5 0 vbp5 0 1
-XRN6 rn6 vbn6 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+XRN6 rn6 vbn6 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=4
 ERN6 rn6 0 vbn6 0 1
 XRP6 rp6 vbp6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP6 rp6 0 vbp6 0 1
-XRN7 rn7 vbn7 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+XRN7 rn7 vbn7 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=4
 ERN7 rn7 0 vbn7 0 1
 XRP7 rp7 vbp7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP7 rp7 0 vbp7 0 1
-XRN8 rn8 vbn8 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+XRN8 rn8 vbn8 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=4
 ERN8 rn8 0 vbn8 0 1
 XRP8 rp8 vbp8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 ERP8 rp8 0 vbp8 0 1

@@ -55,7 +55,7 @@ drain-source voltage stays put over the supply. The VBN diode and its nfet
 copy are alike, 4 um long, and the copy's drain is held a fixed voltage above
 VSS by an nfet cascode on VCNB, so the VBP diode's own drain voltage, which
 moves with VDD, no longer reaches the copy. The tree makes VCNB from three
-more fingers on VT into an nfet diode of 2.4 by 8 um, because the eight copy
+more fingers on VT into an nfet diode of 2.4 by 5.5 um, because the eight copy
 cascodes on the reference's own VCN slowed the reference's start-up from
 0.65 us to 1.43 us (schematic, ss_cold, ramp case). VCP and VCNB run along
 the bus as voltages, but only the cascodes' gates hang on them, so a drop
@@ -87,7 +87,7 @@ along the row moves no current.
    * - VCNB diode
      - nfet
      - 1
-     - 2.4, 8
+     - 2.4, 5.5
      - makes VCNB
    * - tree diode
      - pfet
@@ -107,12 +107,12 @@ along the row moves no current.
    * - VBN diode
      - nfet
      - 2
-     - 2.5, 4
+     - 3, 4
      - makes VBN from the branch current
    * - VBN copy
      - nfet
      - 2
-     - 2.5, 4
+     - 3, 4
      - copies the branch current towards the VBP diode
    * - VBP cascode
      - nfet
@@ -146,6 +146,102 @@ The pfet row is common-centroid: each half holds one finger of the diode and
 one of each branch, and the right half mirrors the left, so every centroid
 sits on the row's centre. An odd finger count puts the odd fingers in a middle
 group.
+
+Headroom at 1.1 V
+-----------------
+
+Every mirror, cascode and diode of the tree and of the branch ends keeps at
+least 50 mV between its drain-source voltage and its saturation voltage at
+1.1 V, at every locked corner, extracted, in both views (the figures are under
+Figures). Besides the cascodes, three sizes were set for that room and for the
+line regulation.
+
+- The VCNB diode is 5.5 um long, not 8 um. At ff_hot with the coefficient
+  applied the branch current is about 21 uA, and the 8 um diode's VCNB rose so
+  near VDD that the VCNB feed left saturation (-0.012 V, extracted). The
+  shorter diode lowers VCNB at every corner, and still leaves the VBN copy
+  under its cascode its room at ss_cold.
+- The VBN diode and its copy are 3 um wide, not 2.5 um. VBN falls, and the
+  branch cascode, whose drain is VBN, keeps its room at ff_hot, where it had
+  0.045 V (extracted). The planning starver then carries 23 uA at tt_27
+  against 32 uA before (schematic, mean over the mismatch row's 30 seeds).
+- The reference's VCN diode is 0.84 um wide, not 1.2 um. VCN rises, and with
+  it the drains of the reference's resistor-side nfet M2 and of the tree's
+  copy, which sat near the knee of their output characteristic at ss_cold.
+  There, over 1.1 V to 1.3 V with the coefficient applied, the tree's copy
+  moved 1.26% where IREF moved 1.08%, and the branch outputs 1.70%. At 0.6 um
+  the reference's VCN-source pfet left saturation at ff_hot.
+
+The attempts below ran on the schematic: the line regulation with
+``signoff sim signoff/bias.toml supply_tc --schematic`` at ss_cold, and the
+least margin with the study's margin deck at the seven locked corners in the
+tc view, driven by an exploratory script that is not kept.
+
+.. list-table:: Headroom attempts (schematic, tc view)
+   :header-rows: 1
+
+   * - VBN diode w, VCNB diode l, VCN diode w (um)
+     - IREF span at ss_cold (%)
+     - VBP copies' span at ss_cold (%)
+     - Least margin at 1.1 V (V)
+   * - 2.5, 8, 1.2 (before)
+     - 1.07
+     - 1.86
+     - -0.000 (VCNB feed, ff_hot)
+   * - 2.5, 5.5, 1.2
+     - 1.07
+     - 1.91
+     - 0.056 (branch cascode, ff_hot)
+   * - 3.5, 6, 0.6
+     - 0.99
+     - 1.73
+     - -0.008 (VCN source, ff_hot)
+   * - 3.5, 5.5, 0.84
+     - 1.01
+     - 1.77
+     - 0.062 (VCN source, ff_hot)
+   * - 3, 5.5, 0.84 (chosen)
+     - 1.01
+     - 1.78
+     - 0.062 (VCN source, ff_hot)
+
+Start-up
+--------
+
+The reference's start-up injectors are 0.6 by 1 um, not 0.42 by 2 um. With
+the tree and the branch ends on the reference, a 10 ns step to 1.1 V at
+ss_cold settled in 1.02 us with the coefficient applied (extracted), against
+the plan's 1 us. In that case SU took about 50 ns to rise, the injectors about
+80 ns to pull VBP down and VBN about 100 ns to rise, and IREF was handed over
+at about 40% of its final value, from where the loop took about 0.75 us to
+come within 1%. Holding the tree's and the branch ends' gates on buffered
+copies of the reference's nodes gained at most 0.12 us (schematic), so the
+load on the reference was not the main delay. Stronger injectors hand over
+nearer the final current. The scan below ran on the schematic with the branch
+ends as they stood before the headroom sizes, and gives the worst of the
+start-up bench's three cases over the seven corners.
+
+.. list-table:: Start-up settling against the injectors' size (us, schematic)
+   :header-rows: 1
+
+   * - Injectors, w by l (um)
+     - Flat
+     - tc
+   * - 0.42 by 2 (before)
+     - 0.943
+     - 0.997
+   * - 0.5 by 1
+     - 0.607
+     - 0.595
+   * - 0.6 by 1 (chosen)
+     - 0.511
+     - 0.581
+   * - 0.7 by 1
+     - 0.529
+     - 0.609
+   * - 0.84 by 1
+     - 0.571
+     - 0.651
 
 Decoupling
 ----------
@@ -226,11 +322,12 @@ Figures
 -------
 
 The figures below come from ``signoff run signoff/bias.toml`` on the design
-as committed, extracted with resistance and capacitance, on 8 cores. That run
-ended SIGNOFF FAIL: every row of the specification was met and every fault
-caught, and the goal on ``startup_settle_tc`` was missed, as listed under Open
-points. Each branch reads one starving nfet and one starving
-pfet of the planning cell as its load.
+as committed, with the kick bench's window of 10 ns for both currents,
+extracted with resistance and capacitance, on 8 cores (2026-12-23, 23:00).
+That run ended SIGNOFF PASS in 63 minutes. The kick figure comes from
+``signoff sim signoff/bias.toml kick`` on the same extracted cells with the
+committed windows of 7 ns and 3.2 ns. Each branch reads one starving nfet and
+one starving pfet of the planning cell as its load.
 
 .. list-table:: Rows, worst over the seven corners
    :header-rows: 1
@@ -241,19 +338,19 @@ pfet of the planning cell as its load.
      - Where
    * - line regulation of IREF, flat and tc (%)
      - 3 (plan 2)
-     - 1.08, 1.11
+     - 1.02, 1.05
      - ss_cold
    * - line regulation of the branch currents, flat and tc (%)
      - 3 (plan 2)
-     - 1.92, 2.00
+     - 1.86, 1.92
      - ss_cold
    * - start-up settling, flat and tc (us)
      - 2 (plan 1)
-     - 0.95, 1.02
+     - 0.76, 0.89
      - ss_cold, step to 1.1 V
    * - group mismatch, VBN and VBP side, sigma over 30 seeds (%)
      - 3
-     - 2.96, 1.30
+     - 1.88, 0.99
      - tt_27
    * - branch spread, flat and tc (%)
      - 1
@@ -261,20 +358,52 @@ pfet of the planning cell as its load.
      - ff_hot
    * - decoupling kick (mV)
      - 1
-     - 0.65
-     - ff_hot, 21 uA
+     - 0.57
+     - ff_hot, VBP at 21 uA
 
 The line regulation of the branch currents is worst on the VBP copies at
-ss_cold, where IREF itself moves 1.08%. The rest comes mostly from the tree's
-outputs, which sit about 0.14 V from VDD at ss_cold and 1.1 V, near the knee
-of their output characteristic. Before the change the same supply bench read
+ss_cold, where IREF itself moves 1.02% (1.05% with the coefficient). The rest
+comes mostly from the tree's outputs, which sit about 0.13 V from VDD at
+ss_cold and 1.1 V, near the knee of their output characteristic, and from
+VCNB, whose feed follows VDD. Before the repairs the same supply bench read
 4.2% to 7.5% on the branch currents, and the mismatch bench read 7.96% (VBN
 side) and 9.01% (VBP side) on the extracted block.
 
-The same run caught all five faults, ``branch_output_short`` among them with
-its patch remade for the new tree row. The block is
-118500 um2 and each ``bias_local`` 2778 um2, and all four cells are clean in
-KLayout and Magic DRC and match in LVS with sizes.
+The group mismatch at ff_hot, from ``signoff sim signoff/bias.toml mismatch
+--corner ff_hot`` on the same extracted cells with the row's 30 seeds, is
+1.20% on the VBN side and 0.73% on the VBP side.
+
+.. list-table:: Least saturation margin at 1.1 V, tree and branch ends, extracted
+   :header-rows: 1
+
+   * - View
+     - Least margin (V)
+     - Device, corner
+     - Next
+   * - flat
+     - 0.074
+     - tree output, ss_cold
+     - VBN copy 0.081, ss_cold
+   * - tc
+     - 0.060
+     - VCNB feed, ff_hot
+     - branch cascode 0.069, ff_hot
+
+These margins come from the study's margin deck at the seven locked corners
+on the extracted netlist of that run, driven by an exploratory script that is
+not kept. In the reference the least is its VCN-source pfet, 0.053 V at
+ff_hot with the coefficient applied.
+
+The same run caught all five faults. The block is 118664 um2 and each ``bias_local`` 2806 um2, and
+all four cells are clean in KLayout and Magic DRC and match in LVS with sizes.
+
+The study's crossing sweep (``python3 scripts/bias_study.py --workers 3
+--only-netlist schematic``, 349 runs in 22 minutes on the schematic, every run
+gave figures) meets the plan's 2% on IREF and on the branch currents at all 45
+crossings in both views, the worst 1.07% and 1.85% (sf_high_-40, tc). Its
+margins meet 50 mV at the locked corners, but not at the skewed hot crossings
+with the low resistor, as listed under Open points. The extracted half of the
+study was not run.
 
 Branch-end sizing
 -----------------
@@ -309,10 +438,14 @@ cascode at 1.1 V over the seven corners in both views.
      - 4.7 (16 seeds)
      - 35
      - 0.075
-   * - 2, 2.5, 4 (chosen)
+   * - 2, 2.5, 4 (chosen first)
      - 2.2 to 2.4
      - 30
      - 0.056 (cascode, ff_hot, tc)
+   * - 2, 3, 4 (chosen, with the VCNB and VCN diodes of Headroom at 1.1 V)
+     - 2.0
+     - 23
+     - 0.076 (output, ss_cold, tc)
    * - 3, 2.5, 4
      - 1.8 (16 seeds)
      - 15
@@ -322,9 +455,11 @@ A long diode takes much more area for a given current than the 0.5 um one
 did, and its VBN rises with temperature where the starver's needs it to fall,
 so at 1.1 V and ff_hot with the coefficient applied only about 0.34 V is left
 for the tree's output and its cascode. Diodes that give the starver the former
-93 uA put the cascode into triode there. The chosen diodes give the planning
-starver 30 uA at tt_27, a third of the former current, and much less at the
-slow corners. The delay-cell study must set this ratio. A short diode of the
+93 uA put the cascode into triode there. The diodes chosen first gave the
+planning starver 30 uA at tt_27, a third of the former current, and left the
+cascode 0.045 V at ff_hot after extraction. The chosen ones give it 23 uA at
+tt_27 and 132 uA at ff_hot (schematic, means over 30 seeds), and much less at
+the slow corners. The delay-cell study must set this ratio. A short diode of the
 starver's length, fed by a larger branch current, would keep both the
 mismatch and the tracking over corners, at the cost of branch current.
 
@@ -352,10 +487,14 @@ slowest and fastest corners with the resistor's coefficient applied, which
 bracket those of the flat resistor. At each, a rising cell on quiet bias
 drives a falling planning cell on VBN, which drives a rising cell on VBP,
 with seven idle starvers on each node, and the figure is the largest move of
-VBN or VBP within 5.5 ns of the first edge. The window was 3 ns before the
-branch ends were resized, and at 5 uA and ss_cold the falling planning cell now
-takes 3.7 ns. The cascodes' gates come from diodes of the reference's sizes at
-the reference's shares of the set current. The kick bench holds no resistor,
+VBN or VBP from just before the first edge to the end of the window. The
+window holds both cells' edges at the slowest corner, 7 ns at 5 uA and 3.2 ns
+at 21 uA. At 5 uA and ss_cold the falling planning cell takes 5.1 ns
+(extracted). Before the branch ends were resized the window was 3.2 ns at both
+currents, and for the first resized ones, whose falling cell took 3.7 ns, it
+was 5.5 ns. The cascodes' gates come from diodes of the block's sizes, each
+fed the set current: VCP from the reference's pfet diode and the copy
+cascodes' gate from the tree's VCNB diode. The kick bench holds no resistor,
 so it has no view with the coefficient applied.
 
 benches/mismatch.sp starts the block on the ten-piece ramp and reads it at
@@ -374,27 +513,29 @@ Open points
 
 The block leaves these points to later work or to the delay-cell study.
 
-- The goal of 1 us on the start-up settling with the coefficient applied is
-  missed, at 1.02 us (ss_cold, step to 1.1 V). The branch ends' cascodes load
-  the reference's VCP and the tree's input cascode its VCN. Narrowing the
-  branch cascodes or the tree's input cascode speeds the start-up by less than
-  1% and moves the branch currents' line regulation past its 2% goal.
-- The planning starver carries 30 uA at tt_27 on the chosen branch end,
-  against 93 uA before, and the falling planning cell takes 3.7 ns at 5 uA and
-  ss_cold. The ratio is the delay-cell study's to set.
+- The planning starver carries 23 uA at tt_27 on the chosen branch end,
+  against 93 uA before the repairs, and the falling planning cell takes 5.1 ns
+  at 5 uA and ss_cold (extracted). The long VBN diode does not track the
+  0.15 um starver over the corners (23 uA at tt_27 against 132 uA at ff_hot).
+  The ratio is the delay-cell study's to set.
+- At the skewed hot crossings with the low resistor, six devices keep less than
+  the plan's 50 mV at 1.1 V with the coefficient applied (schematic, study's
+  crossing sweep): the reference's VCN source -0.003 V, the branch cascode
+  0.006 V and the VCNB feed 0.013 V at fs_low_85, and the copy cascode
+  0.019 V, the tree copy's cascode 0.022 V and the reference's N2C 0.024 V at
+  sf_low_85. In the flat view the least is the VCN source, 0.045 V at
+  fs_low_85. The locked corners keep at least 0.053 V extracted. The VCN
+  diode's width trades the VCN source's room at these crossings against the
+  line regulation at ss_cold.
 - The kick row holds with the margin given above, at the planning cell's
   starvers (8 by 0.15 um nfet, 32 by 0.35 um pfet). The decoupling is a
   parameter (``DecapParams``) and must be sized again for the cells that the
   study chooses. The kit's models lump each unit's gate capacitance at its
   terminals, so the spread of the charge along a 4 um channel is not in the
-  figure.
+  figure. At 5 uA the rising cell's delay reads negative at some corners,
+  because its output crosses VDD/2 before its slow input does. The figure does
+  not use that delay.
 - The block alone carries no decoupling. ``bias_decap`` is placed by the level
   above, one under each branch end.
-- The group mismatch row reads 2.96% on the VBN side against 3%. The
-  schematic over all eight groups gives 2.2% to 2.4%, so a 30-seed estimate
-  of one group lands near the limit.
-- The study's margin of the branch cascode at ff_hot and 85 C with the
-  coefficient applied was 44.6 mV extracted on an earlier version of the
-  branch end, under the 50 mV budget. It is not rerun on the committed one.
 - The block spans the length of the line, so most of its area above the bus
   is empty.

@@ -8,6 +8,14 @@ one copy of IREF out on ``IBIAS_TEST``. This page gives the circuit, the study
 that chose it, the start-up, the layout and the figures of
 ``signoff run signoff/bias.toml``.
 
+The study's tables below were run on the reference before the bias block's
+branch-end repairs, inside a stand-in of the block. Those repairs made the VCN
+diode 0.84 um wide (it was 1.2 um) and the start-up injectors 0.6 by 1 um
+(they were 0.42 by 2 um), which the device table gives; the figures of the
+reference as it now runs in the block, with the study's margins and crossing
+sweep, are in the Bias block page (sections Headroom at 1.1 V, Start-up and
+Figures).
+
 Circuit
 -------
 
@@ -66,7 +74,7 @@ on the devices that set the current.
    * - VCN bias
      - pfet, nfet
      - 1, 1
-     - 20, 2 and 1.2, 8
+     - 20, 2 and 0.84, 8
      - a quarter of IREF from the pfet row into an nfet diode
    * - R
      - res_xhigh_po
@@ -76,7 +84,7 @@ on the devices that set the current.
    * - start-up
      - pfet, nfet
      - 1, 1, 2
-     - 0.42, 8 and 14, 4 and 0.42, 2
+     - 0.42, 8 and 14, 4 and 0.6, 1
      - pull-up, sense on VBN, injectors on VBP and VCP
    * - decoupling
      - nfet gates
@@ -514,7 +522,7 @@ Start-up
 
 A weak pfet (0.42 by 8 um, gate on VSS) pulls the node SU up, and an nfet of
 the diode row, gated by VBN, pulls it down. While the reference is off, SU is
-high and two nfets (0.42 by 2 um) pull VBP and VCP down. Both are needed,
+high and two nfets (0.6 by 1 um) pull VBP and VCP down. Both are needed,
 because with only VBP pulled the cascode bias VCP stays at its own
 zero-current state. Once VBN rises, SU falls to a few millivolts and the
 injectors turn off.

@@ -258,9 +258,9 @@ decoupling, the start-up bench and the run time, and stay open here.
    * - M1
      - high
      - From 1.1 V to 1.3 V IREF moved 0.43% to 1.11%, but the VBN branch currents moved 2.2% to 4.1% and the VBP copies 4.1% to 7.8%, because the tree's pfet outputs and each branch end's nfet copy were uncascoded and their drains followed VDD.
-     - Each branch end cascodes its tree output with a pfet on VCP, and the VBN copy with an nfet on VCN. The tree's outputs and its input cascode were widened for the headroom at 1.1 V, and the tree makes the copy cascodes' gate VCNB itself, because on the reference's VCN they slowed its start-up. The rows ``line_regulation_branch`` and ``line_regulation_branch_tc`` judge the worst of the sixteen branch currents against the 3% of row 5, with goals at 2%.
+     - Each branch end cascodes its tree output with a pfet on VCP, and the VBN copy with an nfet on VCNB, which the tree makes itself from a 2.4 by 5.5 um diode, because on the reference's VCN the copy cascodes slowed its start-up. The tree's outputs and its input cascode were widened, the VBN diode and copy are 3 um wide and the reference's VCN diode 0.84 um, for the room at 1.1 V and the line regulation at ss_cold. The reference's start-up injectors are 0.6 by 1 um, so that the block starts within the plan's 1 us with the tree and the branch ends on the reference. The rows ``line_regulation_branch`` and ``line_regulation_branch_tc`` judge the worst of the sixteen branch currents against the 3% of row 5, with goals at 2%.
      - benches/supply.sp (``branch_change_pct``) at the seven locked corners in both views, and ``python3 scripts/bias_study.py`` at the 45 crossings with the margin of every tree and branch-end device at 1.1 V.
-     - Open. Before the fix the supply bench read 4.2% to 7.5% on the branch currents. Now the new rows read 1.92% and 2.00% (ss_cold) in ``signoff run signoff/bias.toml``, within 3% and the 2% goals, but that run missed its start-up goal with the coefficient applied (1.02 us against 1 us), which the cascodes' gate load on the reference brings. The crossing sweep of the study is not run on the committed design.
+     - Fixed at the locked corners. Before the fix the supply bench read 4.2% to 7.5% on the branch currents. In ``signoff run signoff/bias.toml`` of 2026-12-23 (23:00, 8 cores) the new rows read 1.86% and 1.92% (ss_cold), within 3% and the 2% goals, and the start-up 0.76 us and 0.89 us. Every tree and branch-end device keeps at least 0.060 V at 1.1 V at the locked corners, extracted, in both views. The study's crossing sweep, run on the schematic only, meets 2% at all 45 crossings (worst 1.85%), but six devices keep less than 50 mV at the skewed hot crossings with the low resistor (least -0.003 V), a listed miss under the Bias block page's Open points.
    * - M2
      - medium
      - The kick bench switches one cell on each node, while START switches all eight cells of a group, and its two currents miss the block's own extremes.
@@ -270,9 +270,9 @@ decoupling, the start-up bench and the run time, and stay open here.
    * - M3
      - medium
      - Each branch-end device had 0.4 to 0.75 um2 of gate, and 20 seeds on the extracted block spread the groups' starving currents by 10% to 14% (one sigma).
-     - The branch-end diode and copy are 40 um2 each (two fingers of 2.5 by 4 um), the VBP diode 160 um2 and each tree output 240 um2, sized from the kit's threshold mismatch with the planning starvers as the load. The rows ``group_mismatch_n`` and ``group_mismatch_p`` read group 1's starving currents against the mean of the eight over 30 fixed seeds, through planning starvers without mismatch of their own, at most 3% sigma.
+     - The branch-end diode and copy are 48 um2 each (two fingers of 3 by 4 um), the VBP diode 160 um2 and each tree output 240 um2, sized from the kit's threshold mismatch with the planning starvers as the load. The rows ``group_mismatch_n`` and ``group_mismatch_p`` read group 1's starving currents against the mean of the eight over 30 fixed seeds, through planning starvers without mismatch of their own, at most 3% sigma.
      - benches/mismatch.sp in ``signoff run signoff/bias.toml``, and ``tests/test_mismatch_bench.py`` on stand-ins.
-     - Met by the row, with little margin. Before the fix the rows read 7.96% and 9.01% on the extracted block. Now they read 2.96% and 1.30% in ``signoff run signoff/bias.toml``. The ff_hot sigma is not run yet.
+     - Met by the row. Before the fix the rows read 7.96% and 9.01% on the extracted block. In ``signoff run signoff/bias.toml`` of 2026-12-23 (23:00) they read 1.88% and 0.99% at tt_27, and ``signoff sim signoff/bias.toml mismatch --corner ff_hot`` on the same cells reads 1.20% and 0.73%.
    * - M4
      - medium
      - With bias_decap in place, a branch end started in up to 1.94 us, against the plan's 1 us.

@@ -44,9 +44,9 @@ def _rows(name):
         RowParams(f"{name}_n", "CABD", ("VBN", "IBIAS_TEST", "VCP", "SU"), "VBN", "VSS", "VSS", w=14.0,
                   l=4.0, device=NFET),
         # nfet cascode bias diode
-        RowParams(f"{name}_nb", "A", ("VCN",), "VCN", "VSS", "VSS", w=1.2, l=8.0, device=NFET),
-        # start-up injectors on the pfet gates and the cascode bias
-        RowParams(f"{name}_inj", "AB", ("VBP", "VCP"), "SU", "VSS", "VSS", w=0.42, l=2.0, device=NFET),
+        RowParams(f"{name}_nb", "A", ("VCN",), "VCN", "VSS", "VSS", w=0.84, l=8.0, device=NFET),
+        # start-up injectors on the pfet gates and the cascode bias, sized for the quickest settling
+        RowParams(f"{name}_inj", "AB", ("VBP", "VCP"), "SU", "VSS", "VSS", w=0.6, l=1.0, device=NFET),
     )
 
 

@@ -90,7 +90,7 @@ class TreeParams:
     cascode_l: float = 1.0
     bias_fingers: int = 3
     bias_w: float = 2.4
-    bias_l: float = 8.0
+    bias_l: float = 5.5
 
     def __post_init__(self):
         _name(self.name)
@@ -160,7 +160,7 @@ class LocalParams:
     c_w: float = 14.0
     c_l: float = 1.0
     n_fingers: int = 2
-    n_w: float = 2.5
+    n_w: float = 3.0
     n_l: float = 4.0
     k_fingers: int = 8
     k_w: float = 6.0
