@@ -321,13 +321,14 @@ that the ring check still accepts.
 Figures
 -------
 
-The figures below come from ``signoff run signoff/bias.toml`` on the design
-as committed, with the kick bench's window of 10 ns for both currents,
-extracted with resistance and capacitance, on 8 cores (2026-12-23, 23:00).
-That run ended SIGNOFF PASS in 63 minutes. The kick figure comes from
-``signoff sim signoff/bias.toml kick`` on the same extracted cells with the
-committed windows of 7 ns and 3.2 ns. Each branch reads one starving nfet and
-one starving pfet of the planning cell as its load.
+The figures below come from ``signoff run signoff/bias.toml`` on this design,
+extracted with resistance and capacitance, on 8 cores (2026-12-23, 23:00),
+when the kick bench still ran a window of 10 ns with steps of 10 ps at both
+currents. That run ended SIGNOFF PASS in 63 minutes. The committed kick bench
+(windows of 7 ns and 3.2 ns, steps of up to 20 ps) was run with ngspice on the
+same extracted cells at ss_cold and ff_hot, and read 0.342 mV and 0.568 mV
+against 0.342 mV and 0.568 mV with 10 ps steps. Each branch reads one starving
+nfet and one starving pfet of the planning cell as its load.
 
 .. list-table:: Rows, worst over the seven corners
    :header-rows: 1
@@ -394,8 +395,9 @@ on the extracted netlist of that run, driven by an exploratory script that is
 not kept. In the reference the least is its VCN-source pfet, 0.053 V at
 ff_hot with the coefficient applied.
 
-The same run caught all five faults. The block is 118664 um2 and each ``bias_local`` 2806 um2, and
-all four cells are clean in KLayout and Magic DRC and match in LVS with sizes.
+The same run caught all five faults. The block is 118664 um2 and each
+``bias_local`` 2806 um2, and all four cells are clean in KLayout and Magic DRC
+and match in LVS with sizes.
 
 The study's crossing sweep (``python3 scripts/bias_study.py --workers 3
 --only-netlist schematic``, 349 runs in 22 minutes on the schematic, every run
@@ -492,7 +494,8 @@ window holds both cells' edges at the slowest corner, 7 ns at 5 uA and 3.2 ns
 at 21 uA. At 5 uA and ss_cold the falling planning cell takes 5.1 ns
 (extracted). Before the branch ends were resized the window was 3.2 ns at both
 currents, and for the first resized ones, whose falling cell took 3.7 ns, it
-was 5.5 ns. The cascodes' gates come from diodes of the block's sizes, each
+was 5.5 ns. Steps of up to 20 ps, against 10 ps, cut the run time on the
+extracted decoupling cell by about 45% and move the kick by less than 0.1%. The cascodes' gates come from diodes of the block's sizes, each
 fed the set current: VCP from the reference's pfet diode and the copy
 cascodes' gate from the tree's VCNB diode. The kick bench holds no resistor,
 so it has no view with the coefficient applied.
