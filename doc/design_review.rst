@@ -94,7 +94,7 @@ Plan review
      - The line bench runs 59 times in CI, so its run time sets the CI budget on a machine of 2 cores.
      - The bench uses a 10 ps print step, starts from the operating point and stops once the last latch has resolved. The budget is written from the measured run time of an rc-extracted 8-slice line.
      - Per-check seconds in ``report.json`` of a full tdc run against the written budget.
-     - Open. On a clean clone of commit 6516184 limited to 2 cores, with an empty HOME, ``.ci/run`` took 914 s (15 min 14 s, before it 18 min 40 s). The tests took 290 s, against the 4 minutes asked of them and the 490 s they took before, although the resistor sweep now draws every length on the grid (39,495 resistors, ten times as many). ``signoff run signoff/bias.toml`` spent 371 s on the benches at seven corners and 210 s on its two faults, and the primitives configuration about 70 s. The 4 minutes are missed by 50 s, listed below.
+     - Open. On a clean clone of commit 5e3f9ae limited to 2 cores, with an empty HOME, ``.ci/run`` took 79 min 1 s, within the 90 minutes of the CI budget. The tests took 442 s, against the 4 minutes asked of them. ``signoff run signoff/primitives.toml`` took about 75 s. ``signoff run signoff/bias.toml`` spent 2855 s on its benches, of which the supply benches took about 510 s, the start-up benches about 1740 s, the 30 mismatch samples 255 s and the kick bench 764 s, and 1389 s on its five faults, most of them in ``startup_disabled``, whose dead reference runs the start-up bench's whole window at each corner. An earlier commit with 10 ps kick steps (ee84454) was stopped after 63 minutes, in its kick bench. The 4 minutes of the tests are missed, listed below.
    * - R12
      - high
      - Odd taps fall and even taps rise, so a latch that decides away from VDD/2 makes the real bins alternate while VDD/2 crossings show none of it. A 90 mV trip offset on taps slewing at 9 mV/ps hides 0.31 LSB.
@@ -272,7 +272,7 @@ decoupling, the start-up bench and the run time, and stay open here.
      - Each branch-end device had 0.4 to 0.75 um2 of gate, and 20 seeds on the extracted block spread the groups' starving currents by 10% to 14% (one sigma).
      - The branch-end diode and copy are 48 um2 each (two fingers of 3 by 4 um), the VBP diode 160 um2 and each tree output 240 um2, sized from the kit's threshold mismatch with the planning starvers as the load. The rows ``group_mismatch_n`` and ``group_mismatch_p`` read group 1's starving currents against the mean of the eight over 30 fixed seeds, through planning starvers without mismatch of their own, at most 3% sigma.
      - benches/mismatch.sp in ``signoff run signoff/bias.toml``, and ``tests/test_mismatch_bench.py`` on stand-ins.
-     - Met by the row. Before the fix the rows read 7.96% and 9.01% on the extracted block. In ``signoff run signoff/bias.toml`` of 2026-12-23 (23:00) they read 1.88% and 0.99% at tt_27, and ``signoff sim signoff/bias.toml mismatch --corner ff_hot`` on the same cells reads 1.20% and 0.73%.
+     - Met by the row. Before the fix the rows read 7.96% and 9.01% on the extracted block. In ``signoff run signoff/bias.toml`` of 2026-12-23 (23:00) they read 1.88% and 0.99% at tt_27, and ``signoff sim signoff/bias.toml mismatch --corner ff_hot`` on the same cells reads 1.20% and 0.73%. The row's 30 samples took 255 s in the clean-clone CI run on 2 cores, over the 3 minutes asked, a listed miss.
    * - M4
      - medium
      - With bias_decap in place, a branch end started in up to 1.94 us, against the plan's 1 us.
@@ -284,7 +284,7 @@ decoupling, the start-up bench and the run time, and stay open here.
      - The bias configuration alone took 2897 s of a 54 min 52 s CI run on 2 cores.
      - Open, for the next change: the bias configuration within 15 minutes and release 1 with its tests within 25 minutes on 2 cores.
      - Per-check seconds of a clean-clone CI run on 2 cores, recorded under R11.
-     - Open. The time of this change's CI run is recorded under R11.
+     - Open. The bias configuration took 2855 s of benches and 1389 s of faults in the clean-clone CI run of commit 5e3f9ae on 2 cores (79 min 1 s in all, recorded under R11), against the 15 minutes asked.
 
 Rules for parts not yet built
 -----------------------------
