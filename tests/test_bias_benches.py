@@ -292,3 +292,22 @@ def test_slow_ramp_agrees_with_a_dc_sweep(tmp_path):
                            (ROOT / "cells/bias_ref.spice").read_text(), body, "flat")["iref_change_pct"][0]
     print(f"span at tt_27: {ramp:.3f}% on the slow ramp, {swept:.3f}% by the DC sweep")
     assert abs(ramp - swept) < 0.05
+
+
+def _sizes(bench, prefix):
+    """The w and l of every device line of a bench whose name starts with prefix."""
+    text = (ROOT / "benches" / bench).read_text()
+    found = {(float(w), float(l)) for w, l in
+             re.findall(rf"^{prefix}\d+ .* w=([0-9.]+) l=([0-9.]+)\s*$", text, re.M)}
+    assert found, f"benches/{bench} has no {prefix} lines"
+    return found
+
+
+def test_the_benches_copy_the_block_sizes():
+    # the decks hold the branch end's and the bias diodes' sizes by hand, so they follow the generators here
+    local, tree = BIAS.local, BIAS.tree
+    vcp = next(row for row in BIAS.reference.rows() if row.name.endswith("_pb"))
+    assert _sizes("supply.sp", "XRN") == {(local.n_w, local.n_l)}
+    assert _sizes("supply.sp", "XRP") == {(local.p_w, local.p_l)}
+    assert _sizes("kick.sp", "XCP") == {(vcp.w, vcp.l)}
+    assert _sizes("kick.sp", "XCN") == {(tree.bias_w, tree.bias_l)}
