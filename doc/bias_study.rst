@@ -11,7 +11,7 @@ that chose it, the start-up, the layout and the figures of
 The study's tables below were run on the reference before the bias block's
 branch-end repairs, inside a stand-in of the block. Those repairs made the VCN
 diode 0.84 um wide (it was 1.2 um) and the start-up injectors 0.6 by 1 um
-(they were 0.42 by 2 um), which the device table gives; the figures of the
+(they were 0.42 by 2 um), which the device table gives. The figures of the
 reference as it now runs in the block, with the study's margins and crossing
 sweep, are in the Bias block page (sections Headroom at 1.1 V, Start-up and
 Figures).
