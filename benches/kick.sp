@@ -1,15 +1,16 @@
-* Kick of one switching delay cell on a branch end's VBN and of another on its VBP, with its decoupling
+* Delay change of a group of eight delay cells switching on one branch end, against a twin on frozen bias
+* KLU runs the extracted decoupling's wiring about seven times faster than the default solver
+.options klu
 .csparam vhalf = {vdd/2}
-.param ibranch = 10.6u
+.param ibranch = 10u
 Vdd vdd 0 {vdd}
 
-* The tree's branch output is a pfet drain, a current source at these speeds. At every corner it
-* is given the branch currents that the block makes at its slowest and fastest corners with the
-* resistor's coefficient applied, which bracket those of the flat resistor too: the VBN kick is
-* the larger at the low current and the VBP kick at the high.
+* The tree's branch output is a pfet drain, a current source at these speeds. It is given the
+* block's lowest and highest branch currents over the corners and both views of the resistor,
+* 4.23 uA and 21.04 uA, rounded outwards.
 Ib vdd br {ibranch}
 X1 vdd 0 vbn vbp br vcp vcn bias_local
-X2 0 vbn vbp bias_decap
+X2 0 vbn bias_decap
 
 * the cascode gates from diodes of the block's sizes at the block's shares of the current: VCP
 * from the reference's pfet diode, and the copy cascodes' gate from the tree's VCNB diode
@@ -20,74 +21,110 @@ Icn vdd vcn {ibranch}
 XCN1 vcn vcn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.4 l=5.5
 XCN2 vcn vcn 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.4 l=5.5
 
-* a rising cell on quiet bias drives a falling cell on VBN, which drives a rising cell on VBP,
-* loaded by a falling cell on quiet bias; seven idle starvers of the group sit on each node
-Vbnq vbnq 0 0.7
-Vbpq vbpq vdd -0.65
+* the frozen bias: the branch end's own operating point, set before the transient
+Vfn vbnf 0 0.5
+Vfp vbpf 0 0.5
+
+* planning cells: a falling cell (nfet switch, nfet starver on VBN, pfet reset) and a rising cell
+.subckt fall in out vbn vdd
+XS out in s 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
+XT s vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
+XR out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+C1 out 0 4f
+.ends
+.subckt rise in out vbp vdd
+XS out in s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+XT s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
+XR out in 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+C1 out 0 4f
+.ends
+
+* START falls into a rising driver on frozen bias, then the group of eight, then a falling load
 Vin in 0 pwl(0 {vdd} 0.2n {vdd} 0.22n 0)
-XDS a in d vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
-XDT d vbpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
-XDR a in 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XFS b a f 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
-XFT f vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XFR b a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-XRS c b r vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
-XRT r vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
-XRR c b 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XLS e c l 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
-XLT l vbnq 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XLR e c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-CA a 0 4f
-CB b 0 4f
-CC c 0 4f
-CE e 0 4f
-XIN1 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XIN2 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XIN3 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XIN4 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XIN5 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XIN6 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XIN7 0 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15
-XIP1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
-XIP2 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
-XIP3 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
-XIP4 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
-XIP5 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
-XIP6 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
-XIP7 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
+XD in t0 vbpf vdd rise
+XG1 t0 t1 vbn vdd fall
+XG2 t1 t2 vbp vdd rise
+XG3 t2 t3 vbn vdd fall
+XG4 t3 t4 vbp vdd rise
+XG5 t4 t5 vbn vdd fall
+XG6 t5 t6 vbp vdd rise
+XG7 t6 t7 vbn vdd fall
+XG8 t7 t8 vbp vdd rise
+XL t8 t9 vbnf vdd fall
+
+* the twin, every cell on the frozen bias
+XFD in f0 vbpf vdd rise
+XF1 f0 f1 vbnf vdd fall
+XF2 f1 f2 vbpf vdd rise
+XF3 f2 f3 vbnf vdd fall
+XF4 f3 f4 vbpf vdd rise
+XF5 f4 f5 vbnf vdd fall
+XF6 f5 f6 vbpf vdd rise
+XF7 f6 f7 vbnf vdd fall
+XF8 f7 f8 vbpf vdd rise
+XFL f8 f9 vbnf vdd fall
+
+* high once both loads have switched, where the transient stops
+Bdone done 0 V = (v(t9) < {vdd/4} && v(f9) < {vdd/4}) ? 1 : 0
 
 .control
-* each current's window holds both cells' edges at the slowest corner: at 5 uA and ss_cold the
-* falling cell takes 5.1 ns, and at 21 uA 0.4 ns. Steps of up to 20 ps cut the run time on the
-* extracted decoupling by about 45% and move the kick by less than 0.1% against 10 ps
-set currents = ( 5u 21u )
-set windows = ( 7n 3.2n )
+set currents = ( 4.1u 21.5u )
 let worst = 0
+let worst_mv = 0
 foreach case 1 2
     set current = $currents[$case]
-    set window = $windows[$case]
     alterparam ibranch = $current
     reset
-    tran 10p $window 0 20p
-    meas tran vn0 find v(vbn) at=0.19n
-    meas tran vp0 find v(vbp) at=0.19n
-    meas tran vnmax max v(vbn) from=0.19n to=$window
-    meas tran vnmin min v(vbn) from=0.19n to=$window
-    meas tran vpmax max v(vbp) from=0.19n to=$window
-    meas tran vpmin min v(vbp) from=0.19n to=$window
-    * the cells under test must have switched, or there was no kick to measure
-    meas tran falling trig v(a) val=$&vhalf rise=1 targ v(b) val=$&vhalf fall=1
-    meas tran rising trig v(b) val=$&vhalf fall=1 targ v(c) val=$&vhalf rise=1
-    let kick_n = max(vnmax - vn0, vn0 - vnmin)
-    let kick_p = max(vpmax - vp0, vp0 - vpmin)
-    let worst = max(worst, max(kick_n, kick_p))
-    let falling_ps = 1e12 * falling
-    let rising_ps = 1e12 * rising
+    op
+    let vbn0 = v(vbn)
+    let vbp0 = v(vbp)
+    alter vfn dc = vbn0
+    alter vfp dc = vbp0
+    * stop once both loads have switched: at ss_cold and 4.1 uA the group takes about 28 ns
+    stop when v(done) > 0.5
+    tran 10p 100n 0 20p
+    * each group cell's delay and its twin's, falling and rising edges in turn
+    let change = vector(8)
+    let twin = vector(8)
+    let index = 0
+    foreach cell 1 2 3 4 5 6 7 8
+        let previous = $cell - 1
+        if $cell % 2 = 1
+            meas tran d_$cell trig v(t$&previous) val=$&vhalf rise=1 targ v(t$cell) val=$&vhalf fall=1
+            meas tran f_$cell trig v(f$&previous) val=$&vhalf rise=1 targ v(f$cell) val=$&vhalf fall=1
+        else
+            meas tran d_$cell trig v(t$&previous) val=$&vhalf fall=1 targ v(t$cell) val=$&vhalf rise=1
+            meas tran f_$cell trig v(f$&previous) val=$&vhalf fall=1 targ v(f$cell) val=$&vhalf rise=1
+        end
+        let change[index] = d_$cell - f_$cell
+        let twin[index] = f_$cell
+        let index = index + 1
+    end
+    * the load must have switched too, so that the last cell saw its full load
+    meas tran load trig v(t8) val=$&vhalf rise=1 targ v(t9) val=$&vhalf fall=1
+    let bin = mean(twin)
+    let kick = vecmax(abs(change)) / bin
+    let start_n = v(vbn)[0]
+    let start_p = v(vbp)[0]
+    let kick_n = max(vecmax(v(vbn)) - start_n, start_n - vecmin(v(vbn)))
+    let kick_p = max(vecmax(v(vbp)) - start_p, start_p - vecmin(v(vbp)))
+    let worst = max(worst, kick)
+    let worst_mv = max(worst_mv, max(kick_n, kick_p))
+    let bin_ps = 1e12 * bin
+    let change_ps = 1e12 * change
+    let case_lsb = kick
+    let vbn_mv = 1000 * kick_n
+    let vbp_mv = 1000 * kick_p
     echo "branch current $current A"
-    print falling_ps
-    print rising_ps
+    print bin_ps
+    print change_ps
+    print case_lsb
+    print vbn_mv
+    print vbp_mv
 end
-let kick_mv = 1000 * worst
+let kick_lsb = worst
+let kick_mv = 1000 * worst_mv
+print kick_lsb
 print kick_mv
 .endc
 .end

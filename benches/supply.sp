@@ -1,16 +1,27 @@
-* Line regulation and branch currents of the bias block, supply ramped 0.1 V either side of nominal
+* Line regulation and branch currents of the bias block, supply held at five levels over 0.1 V either side of nominal
 * KLU runs the extracted netlist's wiring about four times faster than the default solver
 .options klu
 .param vlow = {vdd - 0.1}
-.param vhigh = {vdd + 0.1}
+.param vstep = 0.05
+.param tsettle = 25u
+.param tramp = 0.5u
+.param thold = 4.5u
+.csparam tstart = {tsettle}
+.csparam tlevel = {tramp + thold}
+.csparam tstop = {tsettle + 4 * (tramp + thold) + tramp}
 
-* Start the reference on a ramp to the low supply, let it settle for 24 us, then sweep the
-* supply up over 1 ms. A DC sweep is not used: at ff_cold some of its points converged to a
-* bogus state with the resistor's node at hundreds of megavolts. The ramp is given in ten pieces,
-* whose corners are breakpoints that keep the steps short while the reference starts: with one
-* piece, steps of up to 1 us left some crossed corners in a false state with S2 near -1.3 V.
+* Start the reference on a ramp to the low supply and let it settle for 24 us, then raise the
+* supply in four 50 mV ramps, each held until the block has settled. A DC sweep is not used: at
+* ff_cold some of its points converged to a bogus state with the resistor's node at hundreds of
+* megavolts. The first ramp is given in ten pieces, whose corners are breakpoints that keep the
+* steps short while the reference starts: with one piece, steps of up to 1 us left some crossed
+* corners in a false state with S2 near -1.3 V.
 Vdd vdd 0 pwl(0 0 0.1u {0.1*vlow} 0.2u {0.2*vlow} 0.3u {0.3*vlow} 0.4u {0.4*vlow} 0.5u {0.5*vlow} 0.6u {0.6*vlow} 0.7u {0.7*vlow} 0.8u {0.8*vlow} 0.9u {0.9*vlow}
-+ 1u {vlow} 25u {vlow} 1025u {vhigh})
++ 1u {vlow} {tsettle} {vlow}
++ {tsettle + tramp} {vlow + vstep} {tsettle + tramp + thold} {vlow + vstep}
++ {tsettle + 2*tramp + thold} {vlow + 2*vstep} {tsettle + 2*tramp + 2*thold} {vlow + 2*vstep}
++ {tsettle + 3*tramp + 2*thold} {vlow + 3*vstep} {tsettle + 3*tramp + 3*thold} {vlow + 3*vstep}
++ {tsettle + 4*tramp + 3*thold} {vlow + 4*vstep} {tsettle + 4*tramp + 4*thold} {vlow + 4*vstep})
 X1 vdd 0 ibias vbn1 vbn2 vbn3 vbn4 vbn5 vbn6 vbn7 vbn8 vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbp7 vbp8 bias
 
 * hold IBIAS_TEST at the diode's drain voltage and read the current it sinks
@@ -72,20 +83,34 @@ XSP8 vdd vbp8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35
 .control
 option method=gear
 * start from the unpowered state: at some crossed corners the operating point at 0 V converged to
-* that false state
-tran 10n 1025u 0 1u uic
+* that false state. The run goes on past the last level so that its reading lies inside the run.
+tran 10n $&tstop 0 1u uic
 let iref = -i(Vout)
-meas tran iref_low find iref at=25u
-meas tran iref_nom find iref at=525u
-meas tran iref_high find iref at=1025u
-meas tran iref_max max iref from=25u to=1025u
-meas tran iref_min min iref from=25u to=1025u
-let iref_change_pct = 100 * (iref_max - iref_min) / iref_nom
+
+* read each level at the end of its hold, 1.1 V first and 1.2 V third
+let ends = tstart + tlevel * vector(5)
+let t_low = ends[0]
+let t_down = ends[1]
+let t_nom = ends[2]
+let t_up = ends[3]
+let t_high = ends[4]
+meas tran iref_low find iref at=$&t_low
+meas tran iref_down find iref at=$&t_down
+meas tran iref_nom find iref at=$&t_nom
+meas tran iref_up find iref at=$&t_up
+meas tran iref_high find iref at=$&t_high
+let levels = vector(5)
+let levels[0] = iref_low
+let levels[1] = iref_down
+let levels[2] = iref_nom
+let levels[3] = iref_up
+let levels[4] = iref_high
+let iref_change_pct = 100 * (vecmax(levels) - vecmin(levels)) / iref_nom
 let iref_ua = 1e6 * iref_nom
 print iref_change_pct
 print iref_ua
 
-* each branch's current at the nominal supply, and its span over the sweep as IREF's
+* each branch's current at the nominal supply, and its span over the levels as IREF's
 let branch_n = vector(8)
 let branch_p = vector(8)
 let change_n = vector(8)
@@ -96,18 +121,25 @@ let index = 0
 foreach branch 1 2 3 4 5 6 7 8
     let sense_n = -i(ERN$branch)
     let sense_p = i(ERP$branch)
-    meas tran in_$branch find sense_n at=525u
-    meas tran ip_$branch find sense_p at=525u
-    meas tran inmax_$branch max sense_n from=25u to=1025u
-    meas tran inmin_$branch min sense_n from=25u to=1025u
-    meas tran ipmax_$branch max sense_p from=25u to=1025u
-    meas tran ipmin_$branch min sense_p from=25u to=1025u
-    meas tran vn_$branch find v(vbn$branch) at=525u
-    meas tran vp_$branch find v(vbp$branch) at=525u
+    let level_n = vector(5)
+    let level_p = vector(5)
+    let step = 0
+    foreach level 1 2 3 4 5
+        let tread = ends[step]
+        meas tran nlevel_$branch$level find sense_n at=$&tread
+        meas tran plevel_$branch$level find sense_p at=$&tread
+        let level_n[step] = nlevel_$branch$level
+        let level_p[step] = plevel_$branch$level
+        let step = step + 1
+    end
+    meas tran in_$branch find sense_n at=$&t_nom
+    meas tran ip_$branch find sense_p at=$&t_nom
+    meas tran vn_$branch find v(vbn$branch) at=$&t_nom
+    meas tran vp_$branch find v(vbp$branch) at=$&t_nom
     let branch_n[index] = in_$branch
     let branch_p[index] = ip_$branch
-    let change_n[index] = (inmax_$branch - inmin_$branch) / in_$branch
-    let change_p[index] = (ipmax_$branch - ipmin_$branch) / ip_$branch
+    let change_n[index] = (vecmax(level_n) - vecmin(level_n)) / in_$branch
+    let change_p[index] = (vecmax(level_p) - vecmin(level_p)) / ip_$branch
     let vbn[index] = vn_$branch
     let vbp[index] = vp_$branch
     let index = index + 1

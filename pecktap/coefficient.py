@@ -95,11 +95,25 @@ def deck(header, netlist, bench, folder):
                       body[1]])
 
 
+def kit_init(root=None):
+    """The kit's own ngspice settings (its spinit), which a run's .spiceinit must repeat: a .spiceinit in
+    the run's folder takes the place of every other, and without ngbehavior=hsa the start-up bench ran
+    about four times slower than in the flat view."""
+    root = pathlib.Path(root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / os.environ.get("PDK", "sky130A") / "libs.tech/ngspice/spinit"
+    if not path.is_file():
+        raise CoefficientError(f"no file {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("set ")]
+    if "set ngbehavior=hsa" not in lines:
+        raise CoefficientError(f"{path} sets no ngbehavior=hsa")
+    return lines
+
+
 def run(text, folder, timeout=1800):
     """Runs a deck in folder on one thread; returns its stdout, or fails with the log's tail."""
     folder = pathlib.Path(folder)
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("\n".join(kit_init() + ["set num_threads=1"]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=timeout)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)

@@ -87,6 +87,11 @@ BRANCH_ROLES = {name for key, name in ROLES.items() if any("#" in net for net in
 STARTUP = {
     ("p", "XREF_SU", "VSS", "VDD"), ("n", "XREF_SU", "VBN", "VSS"), ("n", "VBP", "XREF_SU", "VSS"),
     ("n", "VCP", "XREF_SU", "VSS"),
+    # the tree's and the branch ends' boosters, which are off once the block has settled
+    ("p", "XTREE_H2", "XTREE_VT", "VDD"), ("n", "XTREE_H2", "VBN", "VSS"), ("p", "XTREE_G2", "XTREE_H2", "VDD"),
+    ("n", "XTREE_G2", "XTREE_H2", "VSS"), ("n", "XTREE_VT", "XTREE_G2", "VSS"),
+    ("p", "XEND#_H", "VCP", "VDD"), ("n", "XEND#_H", "VBN#", "VSS"), ("p", "XEND#_G", "XEND#_H", "VDD"),
+    ("n", "XEND#_G", "XEND#_H", "VSS"), ("p", "VBN#", "XEND#_G", "VDD"),
 }
 
 # a branch's own nets, and the number they carry
@@ -229,6 +234,8 @@ def block_shim(vbn=(0.68,) * BRANCHES, vbp=(0.6,) * BRANCHES):
     for k in range(1, BRANCHES + 1):
         lines.append(f"VN{k} VBN{k} VSS {vbn[k - 1]}")
         lines.append(f"VP{k} VDD VBP{k} {vbp[k - 1]}")
+    # the benches decouple each VBN, which the ideal sources above make moot
+    lines += [".ends", ".subckt bias_decap VSS VBN", "C1 VBN VSS 1p"]
     return "\n".join(lines + [".ends", ""])
 
 

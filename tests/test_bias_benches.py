@@ -42,12 +42,14 @@ def _bench(bench, stub, folder, shim=None, body=None, models=False):
 def test_supply_span_of_known_currents(tmp_path, stub, span):
     print(f"supply bench on {stub}")
     figures = _bench("supply.sp", stub, tmp_path, models=True)
-    # the ramp is sampled every 1 us, 0.2 mV of supply, which rounds off the peak a little
+    # the five levels hold the peak at the nominal supply
     assert figures["iref_change_pct"] == [pytest.approx(span, rel=5e-3)]
 
 
 # the stand-ins' current does not follow the supply, so a step reads 0.99 us more than a ramp
 RAMP, STEP = 1.0, 0.01
+# a branch current of fixed bias in each case, seen through the bench's low-pass
+HELD = (0.0, 0.03, 0.03)
 
 
 @pytest.mark.parametrize("stub, entered", [
@@ -62,16 +64,22 @@ RAMP, STEP = 1.0, 0.01
 ])
 def test_startup_settling_of_known_currents(tmp_path, stub, entered):
     print(f"start-up bench on {stub}")
-    settles = _bench("startup.sp", stub, tmp_path)["settle_us"]
+    figures = _bench("startup.sp", stub, tmp_path, models=True)
     # the ramp to the nominal supply, then the steps to the low and the high supply
     expected = [max(entered - RAMP, 0.0)] + [entered - STEP] * 2
-    assert settles == [pytest.approx(value, abs=0.02) for value in expected]
+    assert figures["settle_us"] == [pytest.approx(value, abs=0.02) for value in expected]
+    assert figures["iref_us"] == figures["settle_us"]
+    # the stand-in's branches hold their bias from the start, which the bench's low-pass reaches about
+    # 0.03 us after a step
+    for name in ("vbn_us", "vbp_us"):
+        assert figures[name] == [pytest.approx(value, abs=0.02) for value in HELD], name
 
 
 def test_the_study_runs_ramps_and_steps_to_each_supply(tmp_path):
     body = bias_study.startup_body()
-    deck = f"* six cases\n.param vdd=1.2\n.include {CASES / 'reference_stub_late.sp'}\n{bias_study.block_shim()}\n{body}"
-    settles = bias_study.run(tmp_path, "six cases", "", deck.split("\n", 1)[1], "", "flat")["settle_us"]
+    cells = f".include {CASES / 'reference_stub_late.sp'}\n{bias_study.block_shim()}"
+    settles = bias_study.run(tmp_path, "six cases", bias_study.header("tt", 27, "typical"), cells, body,
+                             "flat")["settle_us"]
     assert settles == [pytest.approx(value, abs=0.02) for value in [1.45] * 3 + [2.44] * 3]
 
 
@@ -83,13 +91,49 @@ def test_the_study_runs_ramps_and_steps_to_each_supply(tmp_path):
 ])
 def test_a_dead_reference_reads_the_whole_window(tmp_path, stub):
     print(f"start-up bench on {stub}")
-    assert _bench("startup.sp", stub, tmp_path)["settle_us"] == [pytest.approx(3.0)] * 3
+    figures = _bench("startup.sp", stub, tmp_path, models=True)
+    for name in ("settle_us", "iref_us", "vbn_us", "vbp_us"):
+        assert figures[name] == [pytest.approx(3.0)] * 3
 
 
 def test_a_missing_reference_fails(tmp_path):
     (tmp_path / "empty.sp").write_text("* no bias_ref here\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        _bench("startup.sp", tmp_path / "empty.sp", tmp_path)
+        _bench("startup.sp", tmp_path / "empty.sp", tmp_path, models=True)
+
+
+def _late(vbn=None, vbp=None):
+    """A block stand-in whose branches hold their bias from the start, except the given ones, each a
+    (branch, time in us) whose VBN or VBP moves by 2% at that time and then stays."""
+    vbns, vbps = [0.68] * 8, [0.6] * 8
+    for values, moved, level in ((vbns, vbn, 0.68), (vbps, vbp, 0.6)):
+        for branch, at in moved or ():
+            values[branch - 1] = f"pwl(0 {level * 1.02} {at}u {level * 1.02} {at + 0.001}u {level})"
+    return bias_study.block_shim(vbns, vbps)
+
+
+@pytest.mark.parametrize("vbn, vbp, expected", [
+    # a VBN diode current last, after the reference's 2.45 us
+    ([(5, 2.8)], None, {"vbn_us": 2.8, "vbp_us": 0.0, "settle_us": 2.8}),
+    # a VBP copy last, a VBN diode current after IREF but before it
+    ([(3, 2.6)], [(2, 2.9)], {"vbn_us": 2.6, "vbp_us": 2.9, "settle_us": 2.9}),
+    # the same two the other way round
+    ([(2, 2.9)], [(3, 2.6)], {"vbn_us": 2.9, "vbp_us": 2.6, "settle_us": 2.9}),
+    # both branch currents before the reference, which is then the latest
+    ([(1, 1.8)], [(8, 2.1)], {"vbn_us": 1.8, "vbp_us": 2.1, "settle_us": 2.45}),
+])
+def test_startup_is_the_latest_of_iref_and_every_branch_current(tmp_path, vbn, vbp, expected):
+    print(f"start-up bench with VBN moved at {vbn} and VBP at {vbp}")
+    figures = _bench("startup.sp", "reference_stub_late.sp", tmp_path, shim=_late(vbn, vbp), models=True)
+    # the ramp case counts from the ramp's end, the steps from 10 ns; a branch current's 2% step of
+    # bias reaches its band up to 0.05 us late through the bench's low-pass
+    for name, at in list(expected.items()) + [("iref_us", 2.45)]:
+        if not at:
+            assert figures[name] == [pytest.approx(value, abs=0.02) for value in HELD], name
+            continue
+        late = 0.05 if name in ("vbn_us", "vbp_us") or at != 2.45 else 0.0
+        values = [max(at - RAMP, 0.0), at - STEP, at - STEP]
+        assert figures[name] == [pytest.approx(value + late / 2, abs=0.02 + late / 2) for value in values], name
 
 
 # each replica of the supply bench becomes a current of 10 uA times its gate voltage over the nominal one
@@ -150,56 +194,98 @@ def test_equal_branches_read_no_spread(tmp_path):
 
 
 def test_branch_change_follows_the_sweep(tmp_path):
-    # VBN of branch 4 climbs by 1.5% over the sweep, and the VBP copies by less
+    # VBN of branch 4 climbs by 1.5% over the levels, and the VBP copies by less
     vbn = [0.68] * 8
-    vbn[3] = "pwl(0 0 25u 0.68 1025u 0.6902)"
+    vbn[3] = "pwl(0 0 25u 0.68 45u 0.6902)"
     vbp = [0.6] * 8
-    vbp[0] = "pwl(0 0 25u 0.6 1025u 0.603)"
+    vbp[0] = "pwl(0 0 25u 0.6 45u 0.603)"
     figures = _branches(tmp_path, vbn, vbp)
     assert figures["branch_change_pct"] == [pytest.approx(100 * 0.0102 / 0.6851, rel=2e-3)]
 
 
-def _end(vbn_bump, vbp_bump, vbn=0.68):
-    """A stand-in of the branch end whose VBN and VBP take a bump 0.8 ns after the cells switch, the VBN
-    bump growing with the bench's branch current from its height at 10.6 uA."""
+def _end(vbn_bump=0.0, vbp_bump=0.0):
+    """A stand-in of the branch end and its decoupling whose VBN and VBP take a bump 1 ns into the run."""
     return f""".subckt bias_local VDD VSS VBN VBP IN VCP VCN
 RIN IN VSS 10k
-B1 VBN VSS V = {vbn} + V(bn, VSS) * ibranch / 10.6u
+B1 VBN VSS V = 0.6 + V(bn, VSS)
 VBN_BUMP bn VSS pwl(0 0 1.002n 0 1.005n {vbn_bump} 1.008n 0)
 B2 VDD VBP V = 0.6 + V(bp, VSS)
 VBP_BUMP bp VSS pwl(0 0 1.002n 0 1.005n {vbp_bump} 1.008n 0)
 .ends
-.subckt bias_decap VSS VBN VBP
+.subckt bias_decap VSS VBN
 R1 VBN VSS 1g
-R2 VBP VSS 1g
 .ends
 """
 
 
-def _kick(folder, stub):
-    (folder / "end.sp").write_text(stub)
-    return _bench("kick.sp", folder / "end.sp", folder, shim="* no block\n", models=True)
+# an inverter of a set delay: the input inverted into a matched line of 3 ns, so that every edge
+# arrives unchanged in shape; the bias pin carries nothing
+STAND_IN = """.subckt {name} in out bias vdd delay=3n
+B1 drive 0 V = V(vdd) - V(in)
+T1 drive 0 out 0 Z0=50 TD={{delay}}
+R1 out 0 50
+.ends
+"""
 
 
-@pytest.mark.parametrize("vbn_bump, vbp_bump, worst", [
-    # the VBN side at the largest branch current, just past the 1 mV limit
-    (1.01e-3 * 10.6 / 21, 0.8e-3, 1.01e-3),
-    # the VBP side, just past the limit, the VBN side smaller at every current
-    (0.3e-3, 1.01e-3, 1.01e-3),
-    # a bump on one side only, just inside the limit
-    (0.0, 0.99e-3, 0.99e-3),
+def _kick_body(slower=None):
+    """The kick bench with stand-in cells; slower maps a group cell (1 to 8) to its delay's factor over
+    the twin's, an expression in the bench's branch current ibranch."""
+    body = (ROOT / "benches/kick.sp").read_text().split("\n", 1)[1]
+    cells = re.findall(r"^\.subckt (fall|rise) .*?^\.ends$", body, re.M | re.S)
+    assert sorted(cells) == ["fall", "rise"], "the kick bench defines no fall and rise cells"
+    body = re.sub(r"^\.subckt (fall|rise) .*?^\.ends$", lambda found: STAND_IN.format(name=found.group(1)),
+                  body, flags=re.M | re.S)
+    # a slow START edge, which the line's interpolation follows to a small part of a picosecond
+    body, count = re.subn(r"^(Vin in 0 pwl\(.*) 0\.22n 0\)$", r"\1 1.2n 0)", body, flags=re.M)
+    assert count == 1, "the kick bench has no START source"
+    for cell, factor in (slower or {}).items():
+        body, count = re.subn(rf"^(XG{cell} .*)$", rf"\1 delay={{3n * ({factor})}}", body, flags=re.M)
+        assert count == 1, f"the kick bench has no group cell XG{cell}"
+    return body
+
+
+def _kick(folder, slower=None, vbn_bump=0.0, vbp_bump=0.0):
+    (folder / "end.sp").write_text(_end(vbn_bump, vbp_bump))
+    return _bench("kick.sp", folder / "end.sp", folder, shim="* no block\n", body=_kick_body(slower), models=True)
+
+
+@pytest.mark.parametrize("slower, worst", [
+    # a falling cell just past the budget at the high current only
+    ({3: "1 + 0.0101 * (ibranch > 10u)"}, 0.0101),
+    # a rising cell faster and a falling cell slower, the faster the larger
+    ({4: "0.985", 5: "1.004"}, 0.015),
+    # the same two the other way round
+    ({4: "1.004", 5: "0.985"}, 0.015),
+    # the larger change at the low current, just inside the budget
+    ({8: "1 + 0.0099 * (ibranch < 10u)", 1: "1 + 0.005 * (ibranch > 10u)"}, 0.0099),
 ])
-def test_kick_is_the_largest_move_of_either_node_at_any_current(tmp_path, vbn_bump, vbp_bump, worst):
-    print(f"bumps of {vbn_bump * 1e3} mV on VBN and {vbp_bump * 1e3} mV on VBP at 10.6 uA")
-    figures = _kick(tmp_path, _end(vbn_bump, vbp_bump))
+def test_kick_is_the_largest_change_of_any_cell_delay_in_lsb(tmp_path, slower, worst):
+    print(f"group cells changed by {slower}")
+    figures = _kick(tmp_path, slower)
+    assert figures["kick_lsb"] == [pytest.approx(worst, rel=0.02)]
+    assert len(figures["case_lsb"]) == 2
+    assert figures["bin_ps"] == [pytest.approx(3000, rel=1e-3)] * 2
+
+
+def test_an_unchanged_group_reads_no_kick(tmp_path):
+    assert _kick(tmp_path)["kick_lsb"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+@pytest.mark.parametrize("vbn_bump, vbp_bump, worst", [(1.2e-3, 0.4e-3, 1.2e-3), (0.4e-3, 1.2e-3, 1.2e-3),
+                                                       (0.0, -0.7e-3, 0.7e-3)])
+def test_kick_prints_the_largest_move_of_either_node(tmp_path, vbn_bump, vbp_bump, worst):
+    print(f"bumps of {vbn_bump * 1e3} mV on VBN and {vbp_bump * 1e3} mV on VBP")
+    figures = _kick(tmp_path, vbn_bump=vbn_bump, vbp_bump=vbp_bump)
     assert figures["kick_mv"] == [pytest.approx(1e3 * worst, rel=3e-3)]
-    assert len(figures["falling_ps"]) == 2
 
 
-def test_cells_that_never_switch_void_the_kick(tmp_path):
-    # VBN at VSS starves the falling cell off, so its edge and the kick it makes never come
+def test_a_group_that_never_switches_voids_the_kick(tmp_path):
+    # a load cell that never falls stops neither chain, and its edge is never found
+    body = _kick_body().replace("XL t8 t9 vbnf vdd fall", "XL t8 t9 vbnf vdd fall\nRSTUCK t9 vdd 1")
+    (tmp_path / "end.sp").write_text(_end())
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        _kick(tmp_path, _end(0.0, 0.0, vbn=0.0))
+        _bench("kick.sp", tmp_path / "end.sp", tmp_path, shim="* no block\n", body=body, models=True)
 
 
 # every stripe of a branch end's VBN diode, and of a branch's outputs in the tree, in the block's schematic
@@ -222,7 +308,7 @@ def test_replicas_read_the_diode_currents_and_the_tree_outputs(tmp_path):
     saves = "save all " + " ".join(probe for group in probes.values() for probe in group) + "\n"
     reads = ""
     for name, group in probes.items():
-        reads += "".join(f"meas tran {name}_{index} find {probe} at=525u\n" for index, probe in enumerate(group))
+        reads += "".join(f"meas tran {name}_{index} find {probe} at=35u\n" for index, probe in enumerate(group))
         reads += f"let {name}_ua = 1e6 * abs({' + '.join(f'{name}_{index}' for index in range(len(group)))})\n"
         reads += f"print {name}_ua\n"
     reads += "print in_1\nprint in_8\n"

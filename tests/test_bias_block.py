@@ -9,7 +9,7 @@ from pecktap.blocks import (BIAS, BiasParams, DecapParams, LocalParams, TreePara
                             decap_subckt, local, tree)
 from pecktap import tech
 from pecktap.blocks.bias import DROP_SPACE, GROUP, bias_nets
-from pecktap.blocks.tree import MAX_BRANCHES, local_subckt, tree_pattern, tree_subckt
+from pecktap.blocks.tree import CAP_ROW, MAX_BRANCHES, local_subckt, tree_pattern, tree_subckt
 from pecktap.primitives.capacitor import CapParams
 from pecktap.primitives.params import MAX_FINGERS
 from pecktap.ring_check import check
@@ -91,29 +91,111 @@ def test_local_netlist_cascodes_the_tree_output_and_the_copy():
     assert all(" m=" not in line for line in text.splitlines())
 
 
-def test_decap_netlist_has_both_banks_on_vss():
+PFET, NFET = "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def _stripes(text, prefix):
+    """The device lines under a prefix, end dummies aside, as word lists."""
+    return [line.split() for line in text.splitlines()
+            if line.startswith(f"X{prefix}_") and "_DUMMY_" not in line.split()[0]]
+
+
+@pytest.mark.parametrize("prefix, nets, model, size", [
+    ("MU", ["H", "VCP", "VDD", "VDD"], PFET, "w=1.5 l=2"),
+    ("MS", ["H", "VBN", "VSS", "VSS"], NFET, "w=3 l=4"),
+    ("IP", ["G", "H", "VDD", "VDD"], PFET, "w=0.42 l=1"),
+    ("IN", ["G", "H", "VSS", "VSS"], NFET, "w=0.42 l=1"),
+    ("MI", ["VBN", "G", "VDD", "VDD"], PFET, "w=4 l=1"),
+])
+def test_branch_end_netlist_holds_the_booster(prefix, nets, model, size):
+    stripes = _stripes(local_subckt(LocalParams()), prefix)
+    print(f"{prefix}: {len(stripes)} stripes")
+    assert [words[1:] for words in stripes] == [nets + [model] + size.split()] * 2
+
+
+@pytest.mark.parametrize("prefix, nets, model, size", [
+    ("PB_H2", ["H2", "VT", "VDD", "VDD"], PFET, "w=20 l=2"),
+    ("MD", ["H2", "VBN", "VSS", "VSS"], NFET, "w=2 l=4"),
+    ("IP", ["G2", "H2", "VDD", "VDD"], PFET, "w=0.42 l=1"),
+    ("IN", ["G2", "H2", "VSS", "VSS"], NFET, "w=0.42 l=1"),
+    ("MB", ["VT", "G2", "VSS", "VSS"], NFET, "w=2 l=1"),
+])
+def test_tree_netlist_holds_the_booster(prefix, nets, model, size):
+    stripes = _stripes(tree_subckt(TreeParams()), prefix)
+    print(f"{prefix}: {len(stripes)} stripes")
+    assert [words[1:] for words in stripes] == [nets + [model] + size.split()] * 2
+
+
+def test_booster_sizes_follow_their_parameters():
+    local_text = local_subckt(LocalParams(n_w=1.005, n_l=0.155, mu_w=2.5, mu_l=0.355, ip_w=0.6, ip_l=0.5,
+                                          in_w=0.7, in_l=0.25, mi_w=6.0, mi_l=0.4))
+    tree_text = tree_subckt(TreeParams(w=12.0, l=1.5, md_w=3.0, md_l=2.5, ip_w=0.5, ip_l=0.6, in_w=0.8,
+                                       in_l=0.3, mb_w=1.0, mb_l=0.5))
+    for text, prefix, size in ((local_text, "MS", "w=1.005 l=0.155"), (local_text, "MU", "w=2.5 l=0.355"),
+                               (local_text, "IP", "w=0.6 l=0.5"), (local_text, "IN", "w=0.7 l=0.25"),
+                               (local_text, "MI", "w=6 l=0.4"), (tree_text, "PB_H2", "w=12 l=1.5"),
+                               (tree_text, "MD", "w=3 l=2.5"), (tree_text, "IP", "w=0.5 l=0.6"),
+                               (tree_text, "IN", "w=0.8 l=0.3"), (tree_text, "MB", "w=1 l=0.5")):
+        assert {" ".join(words[-2:]) for words in _stripes(text, prefix)} == {size}, prefix
+
+
+@pytest.mark.parametrize("fingers", [0, 1, CAP_ROW, CAP_ROW + 1, 10, MAX_FINGERS])
+def test_vbp_capacitors_sit_on_vdd_in_short_rows(fingers):
+    params = LocalParams(q_fingers=fingers, p_w=4.0, p_l=1.5)
+    rows = params.cap_rows()
+    print(f"{fingers} capacitor fingers in rows of {[len(row.pattern) for row in rows]}")
+    assert sum(len(row.pattern) for row in rows) == fingers
+    assert all(len(row.pattern) <= CAP_ROW for row in rows)
+    assert max((len(row.pattern) for row in rows), default=0) - min((len(row.pattern) for row in rows), default=0) <= 1
+    devices = [line.split() for line in local_subckt(params).splitlines() if line.startswith("XQ")]
+    stripes = [words for words in devices if "_DUMMY_" not in words[0]]
+    assert [words[1:] for words in stripes] == [["VDD", "VBP", "VDD", "VDD", PFET, "w=4", "l=1.5"]] * 2 * fingers
+    assert all(words[1:5] == ["VDD"] * 4 for words in devices if "_DUMMY_" in words[0])
+    assert f"{fingers} capacitor fingers to VDD" in local_subckt(params).splitlines()[0]
+
+
+def test_booster_keeps_the_ports():
+    assert local_subckt(LocalParams()).splitlines()[2] == ".subckt bias_local VDD VSS VBN VBP IN VCP VCN"
+    assert TreeParams().ports == ("VDD", "VSS", "VBN", "VCN", "VCNB") + tuple(f"BR{k}" for k in range(1, 9))
+
+
+def test_decap_netlist_holds_the_vbn_bank_on_vss():
     params = DecapParams()
     text = decap_subckt(params)
-    assert text.splitlines()[2] == ".subckt bias_decap VSS VBN VBP"
+    assert text.splitlines()[2] == ".subckt bias_decap VSS VBN"
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert sum(words[1:5] == ["VSS", "VBN", "VSS", "VSS"] for words in devices) == params.decap_n.units
-    assert sum(words[1:5] == ["VSS", "VBP", "VSS", "VSS"] for words in devices) == params.decap_p.units
+    assert sum(words[1:5] == ["VSS", "VSS", "VSS", "VSS"] for words in devices) == params.decap_n.dummies
+    assert len(devices) == params.decap_n.units + params.decap_n.dummies
     assert all(" m=" not in line for line in text.splitlines())
 
 
 @pytest.mark.parametrize("params", [
     DecapParams(),
-    DecapParams("decap_small", CapParams("decap_small_n", w=0.42, l=0.4, rows=1, columns=1),
-                CapParams("decap_small_p", w=1.005, l=0.405, rows=2, columns=3)),
+    DecapParams("decap_small", CapParams("decap_small_n", w=0.42, l=0.4, rows=1, columns=1)),
+    DecapParams("decap_odd", CapParams("decap_odd_n", w=1.005, l=0.405, rows=2, columns=3, tap_pitch=0.93)),
 ])
-def test_decap_banks_are_each_one_net(params):
-    assert one_net_each(decap(params)) == {"VBN", "VBP", "VSS"}
+def test_decap_bank_is_one_net(params):
+    assert one_net_each(decap(params)) == {"VBN", "VSS"}
 
 
 def test_branch_end_nets_are_each_labelled_once():
     drawn, _ = local(LocalParams(name="end_odd", c_fingers=1, c_l=0.355, n_fingers=3, n_w=0.755, k_fingers=1,
-                                 k_l=0.15, p_fingers=2, p_l=0.355))
-    assert one_net_each(drawn) == {"VBN", "VBP", "VDD", "VSS", "IN", "VCP", "VCN", "XC"}
+                                 k_l=0.15, p_fingers=2, p_l=0.355, q_fingers=7, mu_w=0.425, mu_l=0.355,
+                                 ip_w=0.755, ip_l=0.355, in_w=0.425, in_l=0.155, mi_w=1.005, mi_l=0.505))
+    assert one_net_each(drawn) == {"VBN", "VBP", "VDD", "VSS", "IN", "VCP", "VCN", "XC", "H", "G"}
+
+
+@pytest.mark.parametrize("fingers", [0, 1, 10])
+def test_branch_end_nets_hold_at_any_capacitor_count(fingers):
+    drawn, _ = local(LocalParams(name=f"end_q{fingers}", q_fingers=fingers))
+    assert one_net_each(drawn) == {"VBN", "VBP", "VDD", "VSS", "IN", "VCP", "VCN", "XC", "H", "G"}
+
+
+def test_tree_nets_are_each_labelled_once():
+    drawn, _, _ = tree(TreeParams(name="tree_odd", branches=3, bias_fingers=1, md_w=0.425, md_l=0.155,
+                                  ip_w=0.755, ip_l=0.355, in_w=0.425, in_l=0.155, mb_w=1.005, mb_l=0.505))
+    assert one_net_each(drawn) == {"VDD", "VSS", "VBN", "VCN", "VCNB", "XI", "VT", "H2", "G2", "BR1", "BR2", "BR3"}
 
 
 def test_block_netlist_places_every_branch_end():
@@ -181,6 +263,15 @@ def test_blocks_hold_over_the_pitch(offset):
     ({"n_in": 0}, "n_in must be at least 1"),
     ({"w": 0.3}, "below the kit's minimum"),
     ({"copy_l": 0.1}, "below the kit's minimum"),
+    ({"bias_fingers": MAX_FINGERS}, f"bias_fingers must be at most {MAX_FINGERS - 1}"),
+    ({"md_w": 0.415}, "below the kit's minimum"),
+    ({"md_l": 0.145}, "below the kit's minimum"),
+    ({"ip_l": 0.345}, "below the kit's minimum"),
+    ({"ip_w": 0.4225}, "off the 0.005 um grid"),
+    ({"in_w": 20.005}, "above the largest"),
+    ({"in_l": "1"}, "must be a length in um"),
+    ({"mb_w": 0.0}, "below the kit's minimum"),
+    ({"mb_l": 20.005}, "above the largest"),
     ({"name": "tree 1"}, "plain identifier"),
 ])
 def test_bad_trees_are_refused(changes, message):
@@ -195,6 +286,18 @@ def test_bad_trees_are_refused(changes, message):
     ({"k_fingers": 33}, "k_fingers must be at most 32"),
     ({"k_l": 0.1}, "below the kit's minimum"),
     ({"p_l": 0.3}, "below the kit's minimum"),
+    ({"q_fingers": -1}, "q_fingers must be at least 0"),
+    ({"q_fingers": MAX_FINGERS + 1}, f"q_fingers must be at most {MAX_FINGERS}"),
+    ({"q_fingers": 2.0}, "q_fingers must be a whole number"),
+    ({"q_fingers": True}, "q_fingers must be a whole number"),
+    ({"mu_w": 0.415}, "below the kit's minimum"),
+    ({"mu_l": 0.345}, "below the kit's minimum"),
+    ({"ip_w": 20.005}, "above the largest"),
+    ({"ip_l": 1.0025}, "off the 0.005 um grid"),
+    ({"in_l": 0.145}, "below the kit's minimum"),
+    ({"in_w": None}, "must be a length in um"),
+    ({"mi_w": 0.3}, "below the kit's minimum"),
+    ({"mi_l": 20.005}, "above the largest"),
     ({"name": "end 1"}, "plain identifier"),
 ])
 def test_bad_branch_ends_are_refused(changes, message):
@@ -204,7 +307,6 @@ def test_bad_branch_ends_are_refused(changes, message):
 
 @pytest.mark.parametrize("changes, message", [
     ({"decap_n": "bank"}, "decap_n must be CapParams"),
-    ({"decap_n": CapParams("same"), "decap_p": CapParams("same")}, "need their own names"),
     ({"name": "decap 1"}, "plain identifier"),
 ])
 def test_bad_decaps_are_refused(changes, message):

@@ -122,3 +122,24 @@ def test_the_command_fails_on_a_bad_run(tmp_path, capsys, text, reason):
 def test_the_command_needs_its_inputs(tmp_path, missing):
     with pytest.raises(SystemExit):
         _main(tmp_path, "* stripe\n" + STRIPE, **{missing: False})
+
+
+def test_a_run_takes_the_kits_ngspice_settings(tmp_path):
+    lines = coefficient.kit_init()
+    print(f"the kit's settings: {lines}")
+    assert "set ngbehavior=hsa" in lines
+    coefficient.run("* one resistor\nR1 a 0 1k\nV1 a 0 1\n.op\n.end\n", tmp_path)
+    written = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert written[:len(lines)] == lines and written[-1] == "set num_threads=1"
+    assert "Compatibility modes selected: hs" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_a_kit_without_its_settings_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(coefficient.CoefficientError, match="no file"):
+        coefficient.kit_init()
+    spinit = tmp_path / "nokit/libs.tech/ngspice/spinit"
+    spinit.parent.mkdir(parents=True)
+    spinit.write_text("set ng_nomodcheck\n")
+    with pytest.raises(coefficient.CoefficientError, match="sets no ngbehavior=hsa"):
+        coefficient.kit_init(tmp_path)

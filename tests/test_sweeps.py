@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from pecktap import tech
+from pecktap.blocks.tree import LocalParams, TreeParams, local, tree
 from pecktap.layout import new_layout
 from pecktap.primitives import MirrorParams, PairParams, RingParams, guard_ring, mirror, pair
 from pecktap.primitives.device_row import MAX_DRAINS, LETTERS, RowParams, device_row
@@ -236,6 +237,68 @@ def test_device_row_holds_at_every_drain_count(device):
             w=tech.device(device).min_w, l=tech.device(device).min_l)))
     faults = sweep(iter(cases), _row_sheet)
     assert not faults, report(faults, "drain counts")
+
+def _booster_sheet(cases, draw, latch_up=True):
+    """Draws one chunk of branch ends or trees and returns what is wrong with their poly, cuts, metal, vias
+    and taps."""
+    count = lambda params: sum(2 * len(row.pattern) + 2 for row in params.rows())
+    return _faults(_drawn_sheet(cases, draw, count, ("li", "met1", "met2"), latch_up))
+
+
+def _draw_local(params, layout):
+    return local(params, layout)[0]
+
+
+def _draw_tree(params, layout):
+    return tree(params, layout)[0]
+
+
+# grid steps between the values of a block's size sweep, where a prime stride lands on odd and even multiples
+# alike, and the blocks on one sheet, few enough that a sweep's sheets share out among the workers
+STRIDE = 37
+BLOCK_CHUNK = 40
+
+
+def _spread(device, field):
+    """Values of w or l on the grid from the device's minimum to MAX_STRIPE, STRIDE steps apart, and the
+    largest."""
+    model = tech.device(device)
+    values = _grid_steps(model.min_w if field == "w" else model.min_l, MAX_STRIPE)
+    return values[::STRIDE] + ([values[-1]] if (len(values) - 1) % STRIDE else [])
+
+
+@pytest.mark.parametrize("kind, prefix, device", [
+    ("local", "mu", "pfet_01v8_lvt"),
+    ("local", "mi", "pfet_01v8_lvt"),
+    ("local", "ip", "pfet_01v8_lvt"),
+    ("local", "in", "nfet_01v8_lvt"),
+    ("tree", "ip", "pfet_01v8_lvt"),
+    ("tree", "md", "nfet_01v8_lvt"),
+    ("tree", "in", "nfet_01v8_lvt"),
+    ("tree", "mb", "nfet_01v8_lvt"),
+])
+@pytest.mark.parametrize("field", ["l", "w"])
+def test_boosters_hold_over_their_sizes(kind, prefix, device, field):
+    params, draw = (LocalParams, _draw_local) if kind == "local" else (TreeParams, _draw_tree)
+    values = _spread(device, field)
+    name = f"{prefix}_{field}"
+    print(f"drawing {len(values)} {kind} blocks over {name}")
+
+    # draw the block at each value, every other size at its default
+    faults = sweep(((value, params(name="b", **{name: value})) for value in values),
+                   functools.partial(_booster_sheet, draw=draw, latch_up=field == "w"), chunk=BLOCK_CHUNK)
+    assert not faults, report(faults, f"values of {name}")
+
+
+def test_branch_end_holds_at_every_capacitor_count():
+    counts = range(0, MAX_FINGERS + 1)
+    print(f"drawing {len(counts)} branch ends over q_fingers")
+
+    # draw each count of VBP capacitor fingers, every size at its default
+    faults = sweep(((count, LocalParams(name="b", q_fingers=count)) for count in counts),
+                   functools.partial(_booster_sheet, draw=_draw_local), chunk=BLOCK_CHUNK)
+    assert not faults, report(faults, "capacitor counts")
+
 
 # the sheet and its checks
 def test_a_fault_is_filed_against_the_case_that_holds_it():

@@ -219,6 +219,25 @@ def test_bank_holds_at_every_contact_pitch():
     assert not faults, report(faults, "contact pitches")
 
 
+def test_bank_holds_at_every_tap_pitch():
+    # the tap pitch alone, up to past the widest unit of the sweep, with the diffusion contacts dense
+    values = _grid_steps(DENSEST, 4.0)
+    base = dataclasses.replace(SMALL, w=3.005, l=1.005)
+    print(f"drawing {len(values)} tap pitches in a 1 x 1 bank")
+    faults = sweep(((value, dataclasses.replace(base, tap_pitch=value)) for value in values), _bank_sheet)
+    assert not faults, report(faults, "tap pitches")
+
+
+def test_a_sparse_tap_pitch_thins_only_the_taps():
+    base = dataclasses.replace(SMALL, w=8.0, l=4.0)
+    dense, sparse = capbank(base), capbank(dataclasses.replace(base, tap_pitch=2.0))
+    count = lambda drawn: _region(drawn.cell, "licon").count()
+    taps = lambda drawn: (_region(drawn.cell, "licon") & _region(drawn.cell, "tap")).count()
+    print(f"licon: {count(dense)} dense, {count(sparse)} with taps at 2 um; on taps {taps(dense)} and {taps(sparse)}")
+    assert taps(sparse) < taps(dense) / 3
+    assert count(dense) - count(sparse) == taps(dense) - taps(sparse)
+
+
 def test_a_sparse_pitch_places_fewer_contacts():
     dense = capbank(dataclasses.replace(SMALL, w=8.0, l=4.0))
     sparse = capbank(dataclasses.replace(SMALL, w=8.0, l=4.0, contact_pitch=2.0))
@@ -482,6 +501,8 @@ def test_tiler_refuses_taps_that_do_not_straddle_the_edges():
     ({"contact_pitch": 0.335}, "contact_pitch = 0.335 um is below the kit's minimum of 0.34 um"),
     ({"contact_pitch": 2.001}, "off the 0.005 um grid"),
     ({"contact_pitch": 20.005}, "above the largest"),
+    ({"tap_pitch": 0.335}, "tap_pitch = 0.335 um is below the kit's minimum of 0.34 um"),
+    ({"tap_pitch": 2.001}, "off the 0.005 um grid"),
     ({"every_row": 1}, "every_row must be True or False"),
 ])
 def test_capacitor_refuses_bad_parameters(changes, message):

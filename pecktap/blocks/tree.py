@@ -17,13 +17,20 @@ NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 MAX_BRANCHES = MAX_DRAINS - 1
 
 # the tree's nets in the order of their tracks, outermost first, then the branch lines
-TREE_NETS = ("VDD", "VSS", "VBN", "VCN", "VCNB", "XI", "VT")
+TREE_NETS = ("VDD", "VSS", "VBN", "VCN", "VCNB", "XI", "VT", "H2", "G2")
 LOCAL_PORTS = ("VDD", "VSS", "VBN", "VBP", "IN", "VCP", "VCN")
-LOCAL_NETS = LOCAL_PORTS + ("XC",)
-DECAP_NETS = ("VSS", "VBN", "VBP")
+LOCAL_NETS = LOCAL_PORTS + ("XC", "H", "G")
+DECAP_NETS = ("VSS", "VBN")
 
 # wide tracks in the branch end and its decoupling, so that a switching cell sees its bank through a few ohms
 LOCAL_WIDTHS = {"VDD": 1.5, "VSS": 2.0, "VBN": 2.0, "VBP": 2.0}
+
+# most VBP capacitor fingers in one row, which keeps the default bank inside the branch end's pitch
+CAP_ROW = 5
+
+# RowParams refuses a drain on its source net, so the capacitor rows are drawn with their drains on this
+# stand-in net and renamed to VDD afterwards
+CAP_DRAIN = "QVDD"
 
 # the met2 that lines the tree's pfet source rail, and the spacing of its vias
 STRIP = 1.0
@@ -74,6 +81,12 @@ class TreeParams:
     cascode sits in its branch end. bias_fingers more fingers on VT feed the
     nfet diode VCNB, the gate of the branch ends' copy cascodes, so that those
     gates do not load the reference's VCN.
+
+    A booster starts the tree. While the pfet diode carries no current, MD
+    holds H2 low and the inverter IP2 and IN2 turns MB on, which pulls VT down.
+    Once the diode conducts, MSP outweighs MD and turns MB off, and MSP's
+    current flows from VDD to VSS through MD only, so the settled branch
+    currents are left alone.
     """
 
     name: str = "bias_tree"
@@ -91,6 +104,14 @@ class TreeParams:
     bias_fingers: int = 3
     bias_w: float = 2.4
     bias_l: float = 5.5
+    md_w: float = 2.0
+    md_l: float = 4.0
+    ip_w: float = 0.42
+    ip_l: float = 1.0
+    in_w: float = 0.42
+    in_l: float = 1.0
+    mb_w: float = 2.0
+    mb_l: float = 1.0
 
     def __post_init__(self):
         _name(self.name)
@@ -103,7 +124,8 @@ class TreeParams:
                              f"{self.n_out} for each of {self.branches} branches), more than {MAX_FINGERS}")
         _whole("copy_fingers", self.copy_fingers, most=MAX_FINGERS)
         _whole("cascode_fingers", self.cascode_fingers, most=MAX_FINGERS)
-        _whole("bias_fingers", self.bias_fingers, most=MAX_FINGERS)
+        # the VCNB feed's row also holds the booster's MSP
+        _whole("bias_fingers", self.bias_fingers, most=MAX_FINGERS - 1)
         # the rows check the sizes
         self.rows()
 
@@ -113,20 +135,29 @@ class TreeParams:
         return self.n_in / self.n_out
 
     def rows(self):
-        """The tree's rows, top to bottom: the pfet row, the VCNB feed and diode, the copy's cascode and the
-        copy."""
+        """The tree's rows, top to bottom: the pfet row, the VCNB feed with the booster's MSP at its right
+        end, the booster's IP2, the VCNB diode, the copy's cascode and the copy, and the booster's MD, IN2
+        and MB."""
         drains = ("VT",) + line_nets(self.branches)
         return (
             RowParams(f"{self.name}_p", tree_pattern(self.n_in, self.n_out, self.branches), drains, "VT", "VDD",
                       "VDD", w=self.w, l=self.l, device=PFET),
-            RowParams(f"{self.name}_pb", "A" * self.bias_fingers, ("VCNB",), "VT", "VDD", "VDD", w=self.w,
-                      l=self.l, device=PFET),
+            RowParams(f"{self.name}_pb", "A" * self.bias_fingers + "B", ("VCNB", "H2"), "VT", "VDD", "VDD",
+                      w=self.w, l=self.l, device=PFET),
+            RowParams(f"{self.name}_ip", "A", ("G2",), "H2", "VDD", "VDD", w=self.ip_w, l=self.ip_l,
+                      device=PFET),
             RowParams(f"{self.name}_nb", "A", ("VCNB",), "VCNB", "VSS", "VSS", w=self.bias_w, l=self.bias_l,
                       device=NFET),
             RowParams(f"{self.name}_nc", "A" * self.cascode_fingers, ("VT",), "VCN", "XI", "VSS",
                       w=self.cascode_w, l=self.cascode_l, device=NFET),
             RowParams(f"{self.name}_n", "A" * self.copy_fingers, ("XI",), "VBN", "VSS", "VSS", w=self.copy_w,
                       l=self.copy_l, device=NFET),
+            RowParams(f"{self.name}_md", "A", ("H2",), "VBN", "VSS", "VSS", w=self.md_w, l=self.md_l,
+                      device=NFET),
+            RowParams(f"{self.name}_in", "A", ("G2",), "H2", "VSS", "VSS", w=self.in_w, l=self.in_l,
+                      device=NFET),
+            RowParams(f"{self.name}_mb", "A", ("VT",), "G2", "VSS", "VSS", w=self.mb_w, l=self.mb_l,
+                      device=NFET),
         )
 
     @property
@@ -153,6 +184,15 @@ class LocalParams:
     tree's VCNB drives) holds the copy's drain a fixed voltage over VSS, so
     neither current follows the supply. The diode sizes set the starvers'
     current against the branch current.
+
+    A booster starts the branch end. MU's copy of the reference current
+    pulls H up against MS, a copy of the VBN diode's stripes, so while VBN is
+    low H is high and the inverter IP and IN turns MI on to charge VBN. Near
+    the operating point MS outweighs MU, H falls and MI turns off, and the
+    booster's current flows from VDD to VSS through MU and MS only, so the
+    settled VBN and VBP are left alone. q_fingers fingers of the VBP diode's
+    size, with drain and source on VDD, decouple VBP to VDD, because the
+    starvers' pfet gates on VBP must follow VDD.
     """
 
     name: str = "bias_local"
@@ -168,6 +208,15 @@ class LocalParams:
     p_fingers: int = 4
     p_w: float = 10.0
     p_l: float = 2.0
+    q_fingers: int = 10
+    mu_w: float = 1.5
+    mu_l: float = 2.0
+    ip_w: float = 0.42
+    ip_l: float = 1.0
+    in_w: float = 0.42
+    in_l: float = 1.0
+    mi_w: float = 4.0
+    mi_l: float = 1.0
 
     def __post_init__(self):
         _name(self.name)
@@ -175,15 +224,36 @@ class LocalParams:
         _whole("n_fingers", self.n_fingers, most=MAX_FINGERS // 2)
         _whole("k_fingers", self.k_fingers, most=MAX_FINGERS)
         _whole("p_fingers", self.p_fingers, most=MAX_FINGERS)
+        _whole("q_fingers", self.q_fingers, least=0, most=MAX_FINGERS)
         self.rows()
 
+    def cap_rows(self):
+        """The VBP capacitor rows, at most CAP_ROW fingers each, their drains on CAP_DRAIN."""
+        count = -(-self.q_fingers // CAP_ROW)
+        sizes = [self.q_fingers // count + (index < self.q_fingers % count) for index in range(count)]
+        return tuple(RowParams(f"{self.name}_q{index}", "A" * size, (CAP_DRAIN,), "VBP", "VDD", "VDD",
+                               w=self.p_w, l=self.p_l, device=PFET)
+                     for index, size in enumerate(sizes, start=1))
+
     def rows(self):
-        """Top to bottom: the pfet cascode, the pfet diode, the copy's cascode, and the nfet diode and copy."""
+        """Top to bottom: the pfet cascode, the pfet diode, the VBP capacitors, the booster's MU, MI, IP, IN
+        and MS, the copy's cascode, and the nfet diode and copy."""
         return (
             RowParams(f"{self.name}_c", "A" * self.c_fingers, ("VBN",), "VCP", "IN", "VDD", w=self.c_w,
                       l=self.c_l, device=PFET),
             RowParams(f"{self.name}_p", "A" * self.p_fingers, ("VBP",), "VBP", "VDD", "VDD", w=self.p_w,
                       l=self.p_l, device=PFET),
+            *self.cap_rows(),
+            RowParams(f"{self.name}_mu", "A", ("H",), "VCP", "VDD", "VDD", w=self.mu_w, l=self.mu_l,
+                      device=PFET),
+            RowParams(f"{self.name}_mi", "A", ("VBN",), "G", "VDD", "VDD", w=self.mi_w, l=self.mi_l,
+                      device=PFET),
+            RowParams(f"{self.name}_ip", "A", ("G",), "H", "VDD", "VDD", w=self.ip_w, l=self.ip_l,
+                      device=PFET),
+            RowParams(f"{self.name}_in", "A", ("G",), "H", "VSS", "VSS", w=self.in_w, l=self.in_l,
+                      device=NFET),
+            RowParams(f"{self.name}_ms", "A", ("H",), "VBN", "VSS", "VSS", w=self.n_w, l=self.n_l,
+                      device=NFET),
             RowParams(f"{self.name}_k", "A" * self.k_fingers, ("VBP",), "VCN", "XC", "VSS", w=self.k_w,
                       l=self.k_l, device=NFET),
             RowParams(f"{self.name}_n", _pairs(self.n_fingers), ("VBN", "XC"), "VBN", "VSS", "VSS",
@@ -193,29 +263,27 @@ class LocalParams:
 
 @dataclass(frozen=True)
 class DecapParams:
-    """The decoupling of one branch end: a gate-capacitor bank on VBN and one on VBP, both to VSS."""
+    """The decoupling of one branch end's VBN: a bank of nfet gate capacitors to VSS.
+
+    VBP is decoupled to VDD inside the branch end, by pfet gates, so that a
+    supply step does not land on the rising cells' gate drive. The bank's tap
+    contacts sit at a 2 um pitch, which keeps its extracted body mesh small.
+    """
 
     name: str = "bias_decap"
     decap_n: CapParams = None
-    decap_p: CapParams = None
 
     def __post_init__(self):
         _name(self.name)
         if self.decap_n is None:
-            object.__setattr__(self, "decap_n", CapParams(f"{self.name}_n", w=4.0, l=4.0, rows=3, columns=8,
-                                                          every_row=True, gate_contacts=11))
-        if self.decap_p is None:
-            object.__setattr__(self, "decap_p", CapParams(f"{self.name}_p", w=4.0, l=4.0, rows=12, columns=8,
-                                                          every_row=True, gate_contacts=11))
-        for what in ("decap_n", "decap_p"):
-            if not isinstance(getattr(self, what), CapParams):
-                raise ValueError(f"{what} must be CapParams")
-        if self.decap_n.name == self.decap_p.name:
-            raise ValueError(f"the two banks need their own names, not both {self.decap_n.name}")
+            object.__setattr__(self, "decap_n", CapParams(f"{self.name}_n", w=4.0, l=4.0, rows=22, columns=8,
+                                                          every_row=True, gate_contacts=11, tap_pitch=2.0))
+        if not isinstance(self.decap_n, CapParams):
+            raise ValueError("decap_n must be CapParams")
 
     def banks(self):
         """Each bank with the block nets of its ports."""
-        return ((self.decap_n, {"G": "VBN", "B": "VSS"}), (self.decap_p, {"G": "VBP", "B": "VSS"}))
+        return ((self.decap_n, {"G": "VBN", "B": "VSS"}),)
 
 
 def tree(params, layout=None):
@@ -264,7 +332,7 @@ def local(params, layout=None):
         raise TypeError("local() takes LocalParams")
     layout = layout or new_layout()
     canvas = Canvas(layout, params.name)
-    parts = [device_row(row, layout) for row in params.rows()]
+    parts = [relabel(device_row(row, layout), {CAP_DRAIN: "VDD"}) for row in params.rows()]
     tracks, _ = stack(canvas, parts, LOCAL_NETS, full=True, widths=LOCAL_WIDTHS)
     for net in LOCAL_PORTS:
         canvas.port(net, *_box(tracks[net]), layer="met2")
@@ -293,13 +361,15 @@ def _box(track):
 def _prefixed(rows, name):
     lines = []
     for row in rows:
-        lines += row_devices(row, prefix=row.name[len(name) + 1:].upper() + "_")
+        lines += [line.replace(CAP_DRAIN, "VDD")
+                  for line in row_devices(row, prefix=row.name[len(name) + 1:].upper() + "_")]
     return lines
 
 
 def tree_subckt(params):
     about = (f"mirror tree, {params.branches} branches at input-to-output ratio {params.n_in}:{params.n_out}, "
-             f"pfet w={params.w:g} l={params.l:g}, fed by a cascoded nfet copy of IREF")
+             f"pfet w={params.w:g} l={params.l:g}, fed by a cascoded nfet copy of IREF, "
+             "with a start-up booster on VT")
     return subckt(params.name, list(params.ports), about, _prefixed(params.rows(), params.name),
                   source="pecktap/blocks/tree.py")
 
@@ -307,17 +377,15 @@ def tree_subckt(params):
 def local_subckt(params):
     about = (f"branch end: pfet cascode w={params.c_w:g} l={params.c_l:g} into a VBN diode, nfet diode and copy "
              f"w={params.n_w:g} l={params.n_l:g}, copy cascode w={params.k_w:g} l={params.k_l:g}, VBP pfet diode "
-             f"w={params.p_w:g} l={params.p_l:g}")
+             f"w={params.p_w:g} l={params.p_l:g} with {params.q_fingers} capacitor fingers to VDD, and a start-up "
+             "booster on VBN")
     return subckt(params.name, list(LOCAL_PORTS), about, _prefixed(params.rows(), params.name),
                   source="pecktap/blocks/tree.py")
 
 
 def decap_subckt(params):
-    lines = []
-    for bank, nets in params.banks():
-        prefix = bank.name[len(params.name) + 1:].upper() if bank.name.startswith(params.name + "_") else "C"
-        lines += part_lines(capbank_devices(bank), f"{prefix}_", nets, 4)
-    about = (f"VBN decoupling of {params.decap_n.units} and VBP decoupling of {params.decap_p.units} "
-             f"nfet gates, w={params.decap_n.w:g} l={params.decap_n.l:g} and w={params.decap_p.w:g} "
-             f"l={params.decap_p.l:g}, each bank in a ring of dummies")
+    bank = params.decap_n
+    prefix = bank.name[len(params.name) + 1:].upper() if bank.name.startswith(params.name + "_") else "C"
+    lines = list(part_lines(capbank_devices(bank), f"{prefix}_", params.banks()[0][1], 4))
+    about = (f"VBN decoupling of {bank.units} nfet gates, w={bank.w:g} l={bank.l:g}, in a ring of dummies")
     return subckt(params.name, list(DECAP_NETS), about, lines, source="pecktap/blocks/tree.py")

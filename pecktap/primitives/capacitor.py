@@ -62,8 +62,11 @@ class CapParams:
     """A bank of rows x columns nfet gate capacitors, each unit one w by l gate, in a ring of dummy units.
 
     contact_pitch spaces the diffusion and tap contacts, centre to centre; the
-    default places them as densely as the rules allow. A sparser pitch keeps a
-    large bank's extracted wiring small. every_row gives each row of the bank
+    default places them as densely as the rules allow. tap_pitch spaces the
+    tap contacts alone (default: contact_pitch). A sparser tap pitch keeps a
+    large bank's extracted wiring small, because each tap contact is a node of
+    the extracted body mesh, while the diffusion contacts set the bank's
+    series resistance and add no nodes. every_row gives each row of the bank
     its own G port, so that the block above feeds the gates row by row rather
     than through the units' met1 from one corner. gate_contacts places that
     many poly contacts in a row across each gate, for a fast large unit.
@@ -75,6 +78,7 @@ class CapParams:
     rows: int = 4
     columns: int = 4
     contact_pitch: float = None
+    tap_pitch: float = None
     every_row: bool = False
     gate_contacts: int = 1
     device: str = DEVICE
@@ -91,8 +95,9 @@ class CapParams:
         if self.l < SHORTEST_GATE - 1e-9:
             raise ValueError(f"l = {self.l} um is below {SHORTEST_GATE} um, the shortest gate whose "
                              f"poly contact pad keeps li spacing from the source and drain columns")
-        if self.contact_pitch is not None:
-            _length("contact_pitch", self.contact_pitch, DENSEST, "licon", MAX_STRIPE)
+        for what in ("contact_pitch", "tap_pitch"):
+            if getattr(self, what) is not None:
+                _length(what, getattr(self, what), DENSEST, "licon", MAX_STRIPE)
         if not isinstance(self.every_row, bool):
             raise ValueError(f"every_row must be True or False, not {self.every_row!r}")
         _whole("gate_contacts", self.gate_contacts, most=most_gate_contacts(self.l))
@@ -103,6 +108,13 @@ class CapParams:
         if self.contact_pitch is None:
             return rule("licon_space")
         return snap(self.contact_pitch - rule("licon_size"))
+
+    @property
+    def tap_space(self):
+        """Space between neighbouring tap contacts."""
+        if self.tap_pitch is None:
+            return self.contact_space
+        return snap(self.tap_pitch - rule("licon_size"))
 
     @property
     def model(self):
@@ -141,7 +153,7 @@ def tap_strip(params, layout):
     canvas.rect("tap", 0, -tap_half, width, tap_half)
     canvas.rect("psdm", -enclosure, snap(-tap_half - enclosure), snap(width + enclosure),
                 snap(tap_half + enclosure))
-    contact_row(canvas, "licon", 0, width, snap(-licon / 2), licon, params.contact_space,
+    contact_row(canvas, "licon", 0, width, snap(-licon / 2), licon, params.tap_space,
                 rule("licon_tap_enclosure_end"))
     canvas.rect("li", 0, snap(-licon / 2), width, snap(licon / 2))
     return canvas.cell

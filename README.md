@@ -2,7 +2,7 @@
 
 Pecktap draws the SKY130 layout primitives and blocks of a 64-tap delay-line TDC fine counter, and the bias that sets its bin width, for the time-of-flight channel of a detector group. It is a Python library: every layout is drawn by the project's own code with klayout.db, and every schematic netlist is written from the same parameters by separate code that never reads the layout. No kit PCell or kit macro is used.
 
-The first release holds the layout primitives and the bias block. Today the library draws six primitives: a common-centroid interdigitated current mirror with end dummies, a common-centroid differential pair in one or two rows, a row of fingers on one gate with a drain rail for each of several nets, a tiler that arrays a unit cell inside a ring of dummy units with shared body taps, a res_xhigh_po precision poly resistor in straight stripes with side dummies, and a closed guard ring. It signs off twelve test cells built from them, and the bias block (`bias`): a constant-gm reference (`bias_ref`), which sets IREF and brings a copy of it out on `IBIAS_TEST`, and a mirror tree that copies IREF into eight branch currents, each ending in a local pair of diodes (`bias_local`) that make VBN and VBP for eight delay cells. Each branch end is decoupled by a cell of gate-capacitor banks (`bias_decap`), which the level above places under it. Each generator returns its cell with port objects, from which it draws the labels, so that larger blocks connect to a cell's ports by name.
+The first release holds the layout primitives and the bias block. Today the library draws six primitives: a common-centroid interdigitated current mirror with end dummies, a common-centroid differential pair in one or two rows, a row of fingers on one gate with a drain rail for each of several nets, a tiler that arrays a unit cell inside a ring of dummy units with shared body taps, a res_xhigh_po precision poly resistor in straight stripes with side dummies, and a closed guard ring. It signs off twelve test cells built from them, and the bias block (`bias`): a constant-gm reference (`bias_ref`), which sets IREF and brings a copy of it out on `IBIAS_TEST`, and a mirror tree that copies IREF into eight branch currents, each ending in a local pair of diodes (`bias_local`) that make VBN and VBP for eight delay cells. Each branch end decouples its VBP to VDD with pfet gates of its own and starts through a booster of its own, and its VBN is decoupled by a bank of nfet gates (`bias_decap`), which the level above places under it. Each generator returns its cell with port objects, from which it draws the labels, so that larger blocks connect to a cell's ports by name.
 
 ## Set-up and build
 
@@ -26,9 +26,9 @@ The specification is locked: `signoff/*.limits.toml` are copies of the locked fi
 | configuration | cells | rows |
 |---|---|---|
 | signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4, mirror_p1x4_ring, mirror_p1x4_vsub, mirror_p2x6_l355, mirror_1x4_w20, pair_abba, pair_abba_baab, capbank_4x4, res_1p41x3, res_0p35_l051 | mirror ratio, pair offset |
-| signoff/bias.toml | bias_ref, bias, bias_local, bias_decap | line regulation of IREF and of every branch current, start-up settling of the whole block, the spread of its branch currents, all again with the resistor's temperature coefficient applied, the groups' starving currents over 30 mismatch seeds, and the kick of a switching delay cell on a decoupled branch end |
+| signoff/bias.toml | bias_ref, bias, bias_local, bias_decap | line regulation of IREF and of every branch current, start-up settling of the whole block, the spread of its branch currents, all again with the resistor's temperature coefficient applied, the groups' starving currents over 30 mismatch seeds, the start-up of IREF and every branch current with the decoupling in place, and the change of a delay cell's delay while a whole group switches on a decoupled branch end, in LSB |
 
-The bias block's ports, currents and signed-off figures are in `doc/bias_block.rst`, and the reference's design, its study and its figures in `doc/bias_study.rst`. After `signoff run signoff/bias.toml` has left the extracted netlist, `python3 scripts/bias_study.py --workers 8` reruns the study's tables on the whole block's schematic and on its extracted netlist, at every crossing of transistor corner, resistor corner and temperature, with and without the resistor's temperature coefficient, with the saturation margin of every reference, tree and branch-end device, and with 30 mismatch seeds at two corners. With `--only-netlist schematic` it makes 349 runs, which took 22 minutes on 3 workers for the committed design. The extracted half has not been run on it.
+The bias block's ports, currents and signed-off figures are in `doc/bias_block.rst`, and the reference's design, its study and its figures in `doc/bias_study.rst`. After `signoff run signoff/bias.toml` has left the extracted netlist, `python3 scripts/bias_study.py --workers 8` reruns the study's tables on the whole block's schematic and on its extracted netlist, at every crossing of transistor corner, resistor corner and temperature, with and without the resistor's temperature coefficient, with the saturation margin of every reference, tree and branch-end device, and with 30 mismatch seeds at two corners. With `--only-netlist schematic` it makes 349 runs, which took 22 minutes on 3 workers for the committed design. The extracted half has not been run on it. `python3 scripts/supply_step.py --jobs 2` runs the supply step of 20 mV on a running group at the seven corners on the schematic and prints the change of the worst rising and falling cell 10 ns later, in LSB.
 
 ## Drawing a primitive
 
