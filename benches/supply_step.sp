@@ -3,7 +3,7 @@
 .param period = 60n
 .param width = 36n
 .param first = 2n
-.param fired = 18
+.param fired = 24
 .param tstep = {first + fired*period - 10n}
 
 * step the supply up by 20 mV
@@ -127,13 +127,13 @@ CQ9 q9 0 4f
 
 .control
 * Each period holds the group's firing and its reset at ss_cold, with rest before the step, which
-* starts 10 ns before the firing that is read. The low current fires eighteen times first because its
+* starts 10 ns before the firing that is read. The low current fires 24 times first because its
 * bias settles the slowest. The high current's sharper edges need steps of 5 ps, or consecutive
 * firings before the step read up to 1.2 ps apart at tt_hot.
 set currents = ( 4.2u 21u )
 set periods = ( 60n 30n )
 set widths = ( 36n 5n )
-set firings = ( 18 8 )
+set firings = ( 24 8 )
 set steps = ( 20p 5p )
 set inputs = ( 0 1 2 3 4 5 6 7 )
 set outputs = ( 1 2 3 4 5 6 7 8 )

@@ -95,7 +95,7 @@ def test_a_delay_agrees_with_the_waveform(tmp_path):
     for old, new in (("set currents = ( 4.2u 21u )", "set currents = ( 21u )"),
                      ("set periods = ( 60n 30n )", "set periods = ( 30n )"),
                      ("set widths = ( 36n 5n )", "set widths = ( 5n )"),
-                     ("set firings = ( 18 8 )", "set firings = ( 3 )"),
+                     ("set firings = ( 24 8 )", "set firings = ( 3 )"),
                      ("set steps = ( 20p 5p )", "set steps = ( 5p )"),
                      ("foreach case 1 2", "foreach case 1"),
                      ("    echo \"branch current", f"    wrdata {tmp_path}/taps.txt v(g3) v(g4) v(vdd)\n    echo \"branch current")):
