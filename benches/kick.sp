@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 
 * The tree's branch output is a pfet drain, a current source at these speeds. It is given the
 * block's lowest and highest branch currents over the corners and both views of the resistor,
-* 4.23 uA and 21.04 uA, rounded outwards.
+* 4.22 uA and 21.05 uA, rounded outwards.
 Ib vdd br {ibranch}
 X1 vdd 0 vbn vbp br vcp vcn bias_local
 X2 0 vbn bias_decap

@@ -597,11 +597,11 @@ one starving nfet and one starving pfet of the planning cell as its load.
      - Where
    * - line regulation of IREF, flat and tc (%)
      - 3 (plan 2)
-     - 1.02, 1.05
+     - 1.02, 1.06
      - ss_cold
    * - line regulation of the branch currents, flat and tc (%)
      - 3 (plan 2)
-     - 1.87, 1.93
+     - 1.87, 1.94
      - ss_cold
    * - start-up settling of IREF and every branch current, decoupled, flat and tc (us)
      - 2 (plan 1, out of reach)
@@ -617,14 +617,14 @@ one starving nfet and one starving pfet of the planning cell as its load.
      - ff_hot
    * - group kick (LSB)
      - 0.01
-     - 0.0088
+     - 0.0090
      - ss_hot, at 4.1 uA
    * - branch current against the kick bench's range, flat and tc (uA)
      - 4.1 to 21.5
-     - 5.29 to 16.99, 4.23 to 21.04
+     - 5.29 to 16.99, 4.22 to 21.05
      - ss_cold and ff_hot
 
-The group kick is 0.0049 to 0.0088 LSB over the corners. Beside it the kick
+The group kick is 0.0050 to 0.0090 LSB over the corners. Beside it the kick
 moves VBN by at most 0.23 mV and VBP by up to 3.0 mV (ff_hot at 21.5 uA),
 because VBP's own decoupling is small and the rising cells' delay follows VBP
 little. The start-up settles within 1 us at ff_hot in both views, and at
@@ -638,7 +638,7 @@ sigma over 30 samples moves by about 13% (one sigma) between such sets on its
 own. The row holds with 13% of margin.
 
 The line regulation of the branch currents is worst on the VBP copies at
-ss_cold, where IREF itself moves 1.02% (1.05% with the coefficient). The rest
+ss_cold, where IREF itself moves 1.02% (1.06% with the coefficient). The rest
 comes mostly from the tree's outputs, which sit about 0.13 V from VDD at
 ss_cold and 1.1 V, near the knee of their output characteristic, and from
 VCNB, whose feed follows VDD. Before the repairs the same supply bench read
@@ -771,7 +771,7 @@ benches/kick.sp runs one branch end with its decoupling cell. The tree's
 output is a current source at these speeds, so the bench feeds the branch end
 from a set current: 4.1 uA and 21.5 uA, the lowest and highest branch
 currents of the block over the corners and both views of the resistor
-(4.23 uA at ss_cold and 21.04 uA at ff_hot, with the coefficient applied),
+(4.22 uA at ss_cold and 21.05 uA at ff_hot, with the coefficient applied),
 rounded outwards. The rows ``kick_current_low`` and
 ``kick_current_high`` check on the supply bench, in both views, that the
 block's branch currents stay inside that range, so a change that moves them

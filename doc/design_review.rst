@@ -94,7 +94,7 @@ Plan review
      - The line bench runs 59 times in CI, so its run time sets the CI budget on a machine of 2 cores.
      - The bench uses a 10 ps print step, starts from the operating point and stops once the last latch has resolved. The budget is written from the measured run time of an rc-extracted 8-slice line.
      - Per-check seconds in ``report.json`` of a full tdc run against the written budget.
-     - Open. On a clean clone of commit 5e3f9ae limited to 2 cores, with an empty HOME, ``.ci/run`` took 79 min 1 s, within the 90 minutes of the CI budget. The tests took 442 s, against the 4 minutes asked of them. ``signoff run signoff/primitives.toml`` took about 75 s. ``signoff run signoff/bias.toml`` spent 2855 s on its benches, of which the supply benches took about 510 s, the start-up benches about 1740 s, the 30 mismatch samples 255 s and the kick bench 764 s, and 1389 s on its five faults, most of them in ``startup_disabled``, whose dead reference runs the start-up bench's whole window at each corner. An earlier commit with 10 ps kick steps (ee84454) was stopped after 63 minutes, in its kick bench. The 4 minutes of the tests are missed, listed below.
+     - Open. On a clean clone of commit 08e3472 limited to 2 cores, with an empty HOME, ``.ci/run`` took 65 min 3 s, within the 90 minutes of the CI budget. The tests took 783 s, against the 4 minutes asked of them, most of it in the parameter sweeps of the primitives and the new boosters. ``signoff run signoff/primitives.toml`` took 93 s. ``signoff run signoff/bias.toml`` took 3156 s: DRC 36 s, LVS 29 s, extraction 41 s, 1897 s of benches on 2 workers (single-thread runs: supply 193 s and 209 s with the coefficient, start-up 1174 s and 1199 s, kick 57 s, the 30 mismatch samples 866 s) and 1153 s of faults, of which ``startup_disabled`` took 1152 s, ``branch_output_short`` 249 s and ``decap_removed`` 27 s, in parallel. The clean-clone run of commit 5e3f9ae took 79 min 1 s. The 4 minutes of the tests and the 15 minutes of the bias configuration (M5) are missed, listed below.
    * - R12
      - high
      - Odd taps fall and even taps rise, so a latch that decides away from VDD/2 makes the real bins alternate while VDD/2 crossings show none of it. A 90 mV trip offset on taps slewing at 9 mV/ps hides 0.31 LSB.
@@ -235,15 +235,19 @@ row in one call, drawing the pair's shared body strip once and replacing the
 bank's rim selections with subtractions brought the whole suite to 288 s on an
 idle machine and 290 s in CI. Every legal value is still drawn, and most of
 the time goes into drawing and checking the sweeps' contact cuts, some 50
-million of them by a count over every 25th case. The 4 minute target is missed
-by 50 s and stays open under R11.
+million of them by a count over every 25th case. The 4 minute target was
+missed by 50 s and stays open under R11. In the CI run of commit 08e3472 the
+tests took 783 s, after the block-level sweeps of the two boosters' sizes (the
+slowest of them 14 s to 23 s each on one core) and the supply-step run's check
+against its waveform (85 s on a loaded core) were added.
 
 Review of the bias block
 ------------------------
 
 M1 and M3 concern the currents that the line runs on and were fixed by the
-redesign of the branch ends. M2, M4 and M5 are fixed by the next change to the
-decoupling, the start-up bench and the run time, and stay open here.
+redesign of the branch ends. M2, M4 and M5 were taken with the decoupling, the
+start-up bench and the run time, together with a case found by reading, the
+node that VBP is decoupled to.
 
 .. list-table:: Findings of the review of the bias block
    :header-rows: 1
@@ -264,27 +268,33 @@ decoupling, the start-up bench and the run time, and stay open here.
    * - M2
      - medium
      - The kick bench switches one cell on each node, while START switches all eight cells of a group, and its two currents miss the block's own extremes.
-     - Open, for the next change: the whole group switches at the block's own extreme branch currents, and the figure is the change of a cell's delay in LSB.
-     - benches/kick.sp.
-     - Open.
+     - The kick bench runs a group of eight alternating planning cells on one branch end and its decoupling, against a twin on frozen bias, at 4.1 uA and 21.5 uA, the block's lowest and highest branch currents in both views rounded outwards. Its figure is the largest change of a cell's delay in LSB of the cell's own bin, judged by the row ``decoupling_kick`` at 0.01 LSB, with the millivolts beside it. The rows ``kick_current_low`` and ``kick_current_high`` (and their tc rows) fail when the block's branch currents leave that range. On this bench the former decoupling read 0.054 LSB (schematic, tt_27 at 4.2 uA), so VBN's bank grew from 24 to 176 gates of 4 by 4 um.
+     - benches/kick.sp at the seven corners in ``signoff run signoff/bias.toml``, and ``tests/test_bias_benches.py`` on stand-in cells of a set delay.
+     - Fixed. In the clean-clone CI run of commit 08e3472 on 2 cores the row read 0.0050 to 0.0090 LSB over the seven corners (worst ss_hot at 4.1 uA), with VBN moving at most 0.23 mV and VBP up to 3.0 mV. The block's branch currents span 4.22 to 21.05 uA over both views, inside the bench's range, and the fault ``decap_removed`` reads 0.067 to 0.248 LSB. The planning cell runs 3.4 ns bins at ss_cold and 4.2 uA on this branch end, so the bank is to be sized again for the cells of the delay-cell study (Bias block, Open points).
    * - M3
      - medium
      - Each branch-end device had 0.4 to 0.75 um2 of gate, and 20 seeds on the extracted block spread the groups' starving currents by 10% to 14% (one sigma).
      - The branch-end diode and copy are 48 um2 each (two fingers of 3 by 4 um), the VBP diode 160 um2 and each tree output 240 um2, sized from the kit's threshold mismatch with the planning starvers as the load. The rows ``group_mismatch_n`` and ``group_mismatch_p`` read group 1's starving currents against the mean of the eight over 30 fixed seeds, through planning starvers without mismatch of their own, at most 3% sigma.
      - benches/mismatch.sp in ``signoff run signoff/bias.toml``, and ``tests/test_mismatch_bench.py`` on stand-ins.
-     - Met by the row. Before the fix the rows read 7.96% and 9.01% on the extracted block. In ``signoff run signoff/bias.toml`` of 2026-12-23 (23:00) they read 1.88% and 0.99% at tt_27, and ``signoff sim signoff/bias.toml mismatch --corner ff_hot`` on the same cells reads 1.20% and 0.73%. The row's 30 samples took 255 s in the clean-clone CI run on 2 cores, over the 3 minutes asked, a listed miss.
+     - Met by the row. Before the fix the rows read 7.96% and 9.01% on the extracted block. In ``signoff run signoff/bias.toml`` of 2026-12-23 (23:00) they read 1.88% and 0.99% at tt_27, and ``signoff sim signoff/bias.toml mismatch --corner ff_hot`` on the same cells reads 1.20% and 0.73%. The row's 30 samples took 255 s in the clean-clone CI run of commit 5e3f9ae on 2 cores, over the 3 minutes asked, a listed miss. With the boosters and the VBP capacitors the rows read 2.62% and 0.89% at tt_27 in the CI run of commit 08e3472, within 3%, and the 30 samples took 866 s of single-thread runs there.
    * - M4
      - medium
      - With bias_decap in place, a branch end started in up to 1.94 us, against the plan's 1 us.
-     - Open, for the next change: the start-up benches place bias_decap on every branch end and judge every branch current.
-     - benches/startup.sp.
-     - Open.
+     - The start-up bench places a ``bias_decap`` on every branch end in both views and judges the latest of IREF and the sixteen branch currents against row 6. The larger VBN bank of M2 made the branch ends start in 2.94 us (schematic, ss_cold), so each branch end and the tree got a booster that charges VBN, and pulls VT down, until a copy of its own current outweighs a copy of the reference's.
+     - benches/startup.sp at the seven corners in both views in ``signoff run signoff/bias.toml``, and ``tests/test_bias_benches.py`` on stand-ins whose branch currents settle after IREF or before it.
+     - Row 6 met, the plan's 1 us a listed miss. On today's main before the change, the bench with the decoupling in place read up to 1.48 us (schematic, ss_cold, step to 1.3 V); with the kick row's bank and no start-up aid 2.94 us. In the CI run of commit 08e3472 the latest of IREF and the sixteen branch currents took at most 1.43 us flat and 1.65 us with the coefficient applied (ss_cold, step to 1.1 V), within 2 us. The plan's 1 us stands out of reach with three recorded attempts (``signoff/attempts``, Bias block, Start-up), pending as ``bias:spec:startup_settle_plan`` and ``startup_settle_plan_tc``.
    * - M5
      - medium
      - The bias configuration alone took 2897 s of a 54 min 52 s CI run on 2 cores.
-     - Open, for the next change: the bias configuration within 15 minutes and release 1 with its tests within 25 minutes on 2 cores.
+     - The supply bench holds five levels in place of its 1 ms ramp, the kick bench runs on KLU and stops once its group has switched, the start-up bench takes steps of up to 5 ns and runs 3 us past the supply's rise, the decoupling cell's tap contacts sit at a 2 um pitch and its wiring is left out of the simulated netlist, and the coefficient view runs with the kit's own ngspice settings, without which it ran about four times slower than the flat view.
      - Per-check seconds of a clean-clone CI run on 2 cores, recorded under R11.
-     - Open. The bias configuration took 2855 s of benches and 1389 s of faults in the clean-clone CI run of commit 5e3f9ae on 2 cores (79 min 1 s in all, recorded under R11), against the 15 minutes asked.
+     - Missed, a listed miss. In the clean-clone CI run of commit 08e3472 on 2 cores the bias configuration took 3156 s (DRC 36 s, LVS 29 s, extraction 41 s, benches 1897 s, faults 1153 s), against 4244 s in the run of commit 5e3f9ae and the 15 minutes asked, and the tests with the primitives and bias configurations 4032 s against 25 minutes. The start-up benches, which now carry eight decoupling cells and read sixteen branch currents, took 2373 s of single-thread runs and the fault ``startup_disabled``, whose dead reference runs the whole window at each corner, 1152 s. The kick bench fell from 764 s to 57 s of runs, and the supply benches to 402 s of runs. The 30 mismatch samples took 866 s of runs on the larger block. A lighter layout of the block's body strips cut its simulated resistors by 44% in an exploratory run (not kept) and is the next step.
+   * - VBP node
+     - found by reading
+     - VBP was decoupled to VSS, while the pfet starvers take their gate drive from VDD, so a supply step lands on the rising cells' gate-source voltage until the VBP diode recovers.
+     - VBP is decoupled to VDD by ten fingers of pfet gates of the VBP diode's size in each branch end, and ``bias_decap`` holds VBN's bank alone.
+     - ``python3 scripts/supply_step.py``: a 20 mV supply step in 100 ps on a running group, the change of the worst rising and falling cell 10 ns later, at the seven corners on the schematic; ``tests/test_supply_step.py``.
+     - Fixed. With VBP on VSS, 13 to 18 mV of the step still stood on the rising cells' gate-source voltage 10 ns later, and a rising cell moved up to 0.145 LSB (ss_hot at 4.2 uA) against its own 0.072 LSB. With VBP on VDD (``scripts/supply_step.py`` on the committed design, 2026-12-24) the rising cells move by their own change within 0.0015 LSB at every corner and current, and VDD minus VBP moves by at most 0.32 mV (Bias block, Decoupling).
 
 Rules for parts not yet built
 -----------------------------
