@@ -262,7 +262,11 @@ VBN is low, H is high, G is low, and MI charges VBN from VDD. At the operating
 point MS carries about twice MU's current, so H sits within about 60 mV of
 VSS, G at VDD, and MI is off with its gate on its source. Once settled, the
 boosters' own currents flow from VDD to VSS through MU and MS and through MSP
-and MD, and reach no branch current.
+and MD. Only the leakage of MI and MB reaches the branch currents: at ff_hot
+the schematic supply bench reads them 0.06% above the block without boosters.
+Extracted, the ff_hot branch current is 0.28% above that of the signed-off run
+of 2026-12-23, with the taller layout as well; the two parts were not taken
+apart.
 
 MU copies IREF, so when IREF overshoots after a step to 1.3 V the booster
 hands over late and VBN overshoots too. At ss_cold VBN then stood 71 mV over
