@@ -858,6 +858,9 @@ The block leaves these points to later work or to the delay-cell study.
 - The plan's 1 us of start-up is out of reach with this decoupling (Start-up),
   a listed miss in the rows ``startup_settle_plan`` and
   ``startup_settle_plan_tc``.
+- The plan names nfet gates for the bias decoupling. VBP's are pfet_01v8_lvt
+  gates in the branch end, one of the three device types already in use,
+  because a capacitor to VDD needs the n-well (Decoupling).
 - The block carries VBP's decoupling in its branch ends, but not VBN's.
   ``bias_decap`` is placed by the level above, one under each branch end.
 - The block spans the length of the line, so most of its area above the bus
