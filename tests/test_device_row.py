@@ -1,5 +1,7 @@
 """Rows of fingers with a rail for each drain net."""
 
+import dataclasses
+
 import pytest
 
 from pecktap import tech
@@ -42,6 +44,19 @@ def _expected(params):
 def test_drawn_wiring_reads_back_as_the_pattern(params):
     print(f"reading back {params.pattern} on {params.drains}")
     assert _stripes(device_row(params)) == _expected(params)
+
+
+@pytest.mark.parametrize("pattern, drains", [("A", ("OUT",)), ("ABBA", ("OUT", "SU")), ("CABD", ("VBN", "OUT", "VCP", "SU"))])
+def test_a_short_gate_rail_covers_only_its_contacts(pattern, drains):
+    params = _row(pattern=pattern, drains=drains, gate="G", w=0.42, l=0.15, short_gate=True)
+    print(f"reading back {pattern} with a short gate rail")
+    drawn = device_row(params)
+    assert _stripes(drawn) == _expected(params)
+    full = device_row(dataclasses.replace(params, short_gate=False))
+    gate, wide = drawn.port("G").box, full.port("G").box
+    assert wide[0] < gate[0] and gate[2] < wide[2]
+    assert (gate[1], gate[3]) == (wide[1], wide[3])
+    assert [port for port in drawn.ports if port.name != "G"] == [port for port in full.ports if port.name != "G"]
 
 
 def test_every_rail_starts_at_the_left_edge():
@@ -98,6 +113,8 @@ def test_devices_follow_the_pattern():
     ({"device": "nfet_01v8"}, "unknown device"),
     ({"kit": "nokit"}, "unknown kit"),
     ({"name": "row 1"}, "plain identifier"),
+    ({"short_gate": 1}, "short_gate must be True or False"),
+    ({"short_gate": True}, "cannot be short"),
 ])
 def test_bad_rows_are_refused(changes, message):
     with pytest.raises(ValueError, match=message):

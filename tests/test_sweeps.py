@@ -238,6 +238,22 @@ def test_device_row_holds_at_every_drain_count(device):
     faults = sweep(iter(cases), _row_sheet)
     assert not faults, report(faults, "drain counts")
 
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_short_gate_rows_hold_at_every_drain_count(device):
+    print(f"drawing short-gate rows of 1 to {MAX_DRAINS} drain rails in {device}")
+
+    # draw each drain count at the minimum size, with a finger for every drain and back
+    model = tech.device(device)
+    cases = []
+    for count in range(1, MAX_DRAINS + 1):
+        letters = LETTERS[:count]
+        cases.append((count, RowParams(name="r", pattern=letters + letters[::-1], drains=tuple(
+            f"D{index}" for index in range(count)), gate="G", source="S", body="B", device=device,
+            w=model.min_w, l=model.min_l, short_gate=True)))
+    faults = sweep(iter(cases), _row_sheet)
+    assert not faults, report(faults, "drain counts")
+
+
 def _booster_sheet(cases, draw, latch_up=True):
     """Draws one chunk of branch ends or trees and returns what is wrong with their poly, cuts, metal, vias
     and taps."""

@@ -27,7 +27,9 @@ class RowParams:
     pattern gives each finger's drain as a letter, 'A' for drains[0], 'B' for
     drains[1] and so on. A gate net equal to drains[0] makes those fingers a
     diode. Each finger is two gate stripes w wide around its own drain, and an
-    end dummy on the source net closes each end of the row.
+    end dummy on the source net closes each end of the row. short_gate draws
+    the gate rail over the gate contacts only, for a gate net whose wiring
+    must stay small; that rail does not reach the left edge.
     """
 
     name: str
@@ -40,6 +42,7 @@ class RowParams:
     l: float = 1.0
     device: str = "nfet_01v8_lvt"
     kit: str = tech.KIT
+    short_gate: bool = False
 
     def __post_init__(self):
         model = _cell(self.name, self.kit, self.device)
@@ -67,6 +70,11 @@ class RowParams:
         unused = [net for letter, net in zip(letters, self.drains) if letter not in self.pattern]
         if unused:
             raise ValueError(f"drain net {unused[0]} has no finger in pattern {self.pattern!r}")
+        if not isinstance(self.short_gate, bool):
+            raise ValueError(f"short_gate must be True or False, not {self.short_gate!r}")
+        if self.short_gate and self.diode:
+            raise ValueError("a diode row's gate rail turns up to its drain rail at the right end, so it cannot "
+                             "be short")
 
     @property
     def model(self):
@@ -112,7 +120,12 @@ def device_row(params, layout=None):
     sources = [x for role, _, x in cols if role in ("S", "outer")]
     source_right = snap(sources[-1] + half + m1_end)
     canvas.rect("met1", left_edge, source_rail[0], source_right, source_rail[1])
-    canvas.rect("met1", left_edge, gate_rail[0], right_edge, gate_rail[1])
+    gate_ends = (left_edge, right_edge)
+    if params.short_gate:
+        pads = [x for role, _, x in cols if role.startswith("D")]
+        reach = rule("mcon_size") / 2 + m1_end
+        gate_ends = (snap(min(pads) - reach), snap(max(pads) + reach))
+    canvas.rect("met1", gate_ends[0], gate_rail[0], gate_ends[1], gate_rail[1])
     for rail in drain_rails:
         canvas.rect("met1", left_edge, rail[0], right_edge, rail[1])
     if params.diode:
@@ -126,7 +139,7 @@ def device_row(params, layout=None):
     for net, rail in zip(params.drains, drain_rails):
         canvas.port(net, left_edge, rail[0], right_edge, rail[1])
     if not params.diode:
-        canvas.port(params.gate, left_edge, gate_rail[0], right_edge, gate_rail[1])
+        canvas.port(params.gate, gate_ends[0], gate_rail[0], gate_ends[1], gate_rail[1])
     canvas.port(params.source, left_edge, source_rail[0], source_right, source_rail[1])
     canvas.port(params.body, left_edge, body_rail[0], right_edge, body_rail[1])
     if top_rail:
