@@ -21,7 +21,7 @@ cells: netlists
 # render pictures for the user guide
 images: gds
 	$(PYTHON) scripts/render.py build/gds doc/images mirror_1x4 mirror_1x4_ring mirror_p2x6_l355 \
-		pair_abba pair_abba_baab capbank_4x4 res_1p41x3 bias_ref bias bias_decap
+		pair_abba pair_abba_baab capbank_4x4 res_1p41x3 bias_ref bias bias_decap tap_latch
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -6,8 +6,9 @@ import sys
 
 from pecktap.blocks import BLOCK_CELLS
 from pecktap.cells import TEST_CELLS
+from pecktap.tdc import TDC_CELLS
 
-CELLS = {**TEST_CELLS, **BLOCK_CELLS}
+CELLS = {**TEST_CELLS, **BLOCK_CELLS, **TDC_CELLS}
 
 
 def write_gds(folder, names):

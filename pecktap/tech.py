@@ -94,6 +94,7 @@ RULES = {
     "lvtn_enclosure": Rule(0.18, "lvtn.4b", "lvtn overlap of a gate"),
     "lvtn_space": Rule(0.38, "lvtn.2", "lvtn spacing"),
     "nwell_width": Rule(0.84, "nwell.1", "n-well width"),
+    "nwell_space": Rule(1.27, "nwell.2a", "n-well spacing"),
     "latchup_tap_distance": Rule(15.0, "LU.2", "diffusion distance to a tap of its well"),
     "res_width": Rule(0.35, "P+ poly.1a", "precision resistor body width and length"),
     "res_space": Rule(0.21, "poly.2", "spacing between precision resistors"),
