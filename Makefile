@@ -1,7 +1,7 @@
 # Pecktap build and sign-off
 
 PYTHON ?= python3
-CONFIGS := signoff/primitives.toml signoff/bias.toml
+CONFIGS := signoff/primitives.toml signoff/bias.toml signoff/tdc.toml
 
 .PHONY: all gds netlists cells images check test signoff ring clean
 

@@ -1,0 +1,173 @@
+"""The tap latch's budgets on its extracted cell, run through signoff sim."""
+
+import pathlib
+import re
+import subprocess
+import tomllib
+
+import pytest
+
+from pecktap.tdc import latch_bench as bench
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/tdc.toml"
+CORNERS = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/tdc.limits.toml").read_text())["corner"]]
+SEEDS = 30
+CORES = 2
+
+# Misses of the latch's budgets on the extracted cell, each with the doc that gives its attempts. A miss not
+# listed here fails the test, and a listed one is printed on every run.
+LISTED = {
+    ("resolution_1ps_ns", "ss_cold"): "doc/latch_study.rst, Misses",
+    ("aperture_sigma_rise_ps", "tt_27"): "doc/latch_study.rst, Misses",
+    ("aperture_sigma_fall_ps", "tt_27"): "doc/latch_study.rst, Misses",
+}
+
+_LINE = re.compile(r"^(latch_\w+) (\w+): (.*)$")
+
+
+def _sim(out, *args):
+    command = ["signoff", "sim", CONFIG, *args, "-j", str(CORES), "--out", str(out)]
+    print("running", " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    if "Not a sign-off" not in result.stdout:
+        raise AssertionError(f"signoff sim did not finish:\n{(result.stdout + result.stderr)[-3000:]}")
+    return result.stdout
+
+
+def parse(stdout):
+    """Figures of each corner, and each bench that failed at a corner with its message, from signoff sim's
+    lines 'BENCH CORNER: name=value, ...' and 'BENCH CORNER: the command of bench BENCH exited with ...'."""
+    found, failed = {}, {}
+    for line in stdout.splitlines():
+        match = _LINE.match(line.strip())
+        if not match:
+            continue
+        bench_name, corner, rest = match.groups()
+        if rest.startswith("the command of bench"):
+            failed[(bench_name, corner)] = rest
+            continue
+        values = {}
+        for item in rest.split(", "):
+            name, _, value = item.partition("=")
+            if not re.fullmatch(r"[-+]?[0-9.]+(?:[eE][-+]?\d+)?", value):
+                raise ValueError(f"garbled figure {item!r} in {line!r}")
+            values[name] = float(value)
+        found.setdefault(corner, {}).update(values)
+    return found, failed
+
+
+def sample_figures(folder, count):
+    """Each seed's figures from its command log; a seed without them fails."""
+    runs = []
+    for seed in range(1, count + 1):
+        log = folder / f"tt_27_sample_{seed}" / "command.log"
+        if not log.is_file():
+            raise AssertionError(f"seed {seed} left no {log}")
+        values = dict((name, float(value)) for name, value in
+                      re.findall(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", log.read_text(), re.M))
+        for edge in bench.EDGES:
+            if f"offset_{edge}_ps" not in values:
+                raise AssertionError(f"seed {seed} printed no offset_{edge}_ps")
+        runs.append(values)
+    return runs
+
+
+def test_parse_reads_figures_failures_and_refuses_garbled():
+    found, failed = parse("latch_load tt_27: data_cap_ff=4.07, clock_cap_ff=2.87\n"
+                          "latch_kick ss_cold: the command of bench latch_kick exited with 1: no reference\n"
+                          "Not a sign-off.")
+    assert found == {"tt_27": {"data_cap_ff": 4.07, "clock_cap_ff": 2.87}}
+    assert list(failed) == [("latch_kick", "ss_cold")]
+    with pytest.raises(ValueError, match="garbled"):
+        parse("latch_load tt_27: data_cap_ff=nan")
+
+
+def test_sample_figures_refuse_a_lost_seed(tmp_path):
+    for seed in (1, 2):
+        (tmp_path / f"tt_27_sample_{seed}").mkdir()
+    (tmp_path / "tt_27_sample_1" / "command.log").write_text("offset_rise_ps = 1\noffset_fall_ps = 2\n")
+    (tmp_path / "tt_27_sample_2" / "command.log").write_text("offset_rise_ps = 1\n")
+    with pytest.raises(AssertionError, match="seed 2 printed no offset_fall_ps"):
+        sample_figures(tmp_path, 2)
+    (tmp_path / "tt_27_sample_2" / "command.log").write_text("offset_rise_ps = 1\noffset_fall_ps = 2\n")
+    assert len(sample_figures(tmp_path, 2)) == 2
+    with pytest.raises(AssertionError, match="seed 3 left no"):
+        sample_figures(tmp_path, 3)
+
+
+def misses(figures, failed, sigmas):
+    """Every budget missed or not measured, as {(figure or bench, corner): text}."""
+    found = {}
+    for (bench_name, corner), text in failed.items():
+        found[(bench_name, corner)] = text
+    for corner in CORNERS:
+        values = figures.get(corner, {})
+        if corner == "ss_cold" and "resolution_1ps_ns" in values and \
+                values["resolution_1ps_ns"] > bench.BUDGET_RESOLUTION:
+            found[("resolution_1ps_ns", corner)] = f"{values['resolution_1ps_ns']:.3f} ns"
+        if "kick_ps" in values and values["kick_ps"] > bench.BUDGET_KICK:
+            found[("kick_ps", corner)] = f"{values['kick_ps']:.2f} ps"
+    if sigmas is None:
+        found[("aperture_sigma", "tt_27")] = "not measured: the extracted latch gave no offsets at tt_27"
+    else:
+        for edge, value in sigmas.items():
+            if value > bench.BUDGET_SIGMA:
+                found[(f"aperture_sigma_{edge}_ps", "tt_27")] = f"{value:.2f} ps"
+    return found
+
+
+def test_misses_are_found_on_both_sides_of_each_budget():
+    figures = {"ss_cold": {"resolution_1ps_ns": 1.001, "kick_ps": 0.999}, "tt_27": {"kick_ps": 1.001}}
+    found = misses(figures, {("latch_load", "ff_hot"): "exited"}, {"rise": 2.01, "fall": 1.99})
+    assert set(found) == {("resolution_1ps_ns", "ss_cold"), ("kick_ps", "tt_27"), ("latch_load", "ff_hot"),
+                          ("aperture_sigma_rise_ps", "tt_27")}
+    assert ("aperture_sigma", "tt_27") in misses({}, {}, None)
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    out = tmp_path_factory.mktemp("latch_extracted")
+    figures, failed = parse(_sim(out / "corners", "latch_offset", "latch_kick", "latch_load"))
+    ran = {corner for corner in figures} | {corner for _, corner in failed}
+    assert ran == set(CORNERS), f"signoff sim ran {sorted(ran)}, not every corner"
+
+    # mismatch needs the nominal offsets; without them it is a listed miss of its own
+    sigmas = None
+    if "offset_rise_ps" in figures.get("tt_27", {}):
+        stdout = _sim(out / "mismatch", "latch_aperture", "--corner", "tt_27", "--samples", str(SEEDS))
+        runs = sample_figures(out / "mismatch" / "spec" / "latch_aperture", SEEDS)
+        sigmas = {edge: bench.sigma([run[f"offset_{edge}_ps"] for run in runs]) for edge in bench.EDGES}
+    return figures, failed, sigmas
+
+
+def test_extracted_latch_budgets(extracted):
+    figures, failed, sigmas = extracted
+    columns = ("offset_rise_ps", "offset_fall_ps", "offset_split_ps", "resolution_1ps_ns", "kick_ps",
+               "data_cap_ff", "clock_cap_ff", "energy_fj")
+    print("corner   " + "  ".join(columns))
+    for corner in CORNERS:
+        values = figures.get(corner, {})
+        print(f"{corner:8s} " + "  ".join(f"{values[name]:.3g}" if name in values else "-" for name in columns))
+    if sigmas:
+        print(f"aperture sigma over {SEEDS} seeds at tt_27: rising {sigmas['rise']:.2f} ps, falling "
+              f"{sigmas['fall']:.2f} ps")
+    found = misses(figures, failed, sigmas)
+    for key, text in sorted(found.items()):
+        print(f"{'listed miss' if key in LISTED else 'MISS'}: {key[0]} at {key[1]}: {text[:160]}")
+    for key in sorted(set(LISTED) - set(found)):
+        print(f"listed miss now met: {key[0]} at {key[1]}")
+    unlisted = sorted(set(found) - set(LISTED))
+    assert not unlisted, f"misses not listed: {unlisted}"
+
+
+def test_bisection_agrees_with_the_scan(tmp_path):
+    # the second method on the schematic, where a scan of 2 x 212 runs is affordable
+    found, failed = parse(_sim(tmp_path, "latch_offset", "latch_sweep", "--corner", "tt_27", "--schematic"))
+    assert not failed, failed
+    values = found["tt_27"]
+    for edge in bench.EDGES:
+        offset = values[f"offset_{edge}_ps"]
+        old, new = values[f"scan_{edge}_old_ps"], values[f"scan_{edge}_new_ps"]
+        print(f"{edge}: bisection {offset:.2f} ps, scan step {old:.1f} to {new:.1f} ps")
+        assert old - 0.05 <= offset <= new + 0.05

@@ -27,8 +27,9 @@ The specification is locked: `signoff/*.limits.toml` are copies of the locked fi
 |---|---|---|
 | signoff/primitives.toml | mirror_1x4, mirror_1x4_ring, mirror_p1x4, mirror_p1x4_ring, mirror_p1x4_vsub, mirror_p2x6_l355, mirror_1x4_w20, pair_abba, pair_abba_baab, capbank_4x4, res_1p41x3, res_0p35_l051 | mirror ratio, pair offset |
 | signoff/bias.toml | bias_ref, bias, bias_local, bias_decap | line regulation of IREF and of every branch current, start-up settling of the whole block, the spread of its branch currents, all again with the resistor's temperature coefficient applied, the groups' starving currents over 30 mismatch seeds, the start-up of IREF and every branch current with the decoupling in place, and the change of a delay cell's delay while a whole group switches on a decoupled branch end, in LSB |
+| signoff/tdc.toml | tap_latch | the fine counter's rows, all still open; the latch's own benches (decision offsets, resolution, kickback, pin loads and energy) are run on the extracted cell by `tests/test_latch_extracted.py` |
 
-The bias block's ports, currents and figures are in `doc/bias_block.rst`, and the reference's design, its study and its figures in `doc/bias_study.rst`. After `signoff run signoff/bias.toml` has left the extracted netlist, `python3 scripts/bias_study.py --workers 8` reruns the study's tables on the whole block's schematic and on its extracted netlist, at every crossing of transistor corner, resistor corner and temperature, with and without the resistor's temperature coefficient, with the saturation margin of every reference, tree and branch-end device, and with 30 mismatch seeds at two corners. With `--only-netlist schematic` it makes 349 runs, which took 22 minutes on 3 workers for the design before the boosters; it has not been run on the committed design, nor its extracted half on either. `python3 scripts/supply_step.py --jobs 2` runs the supply step of 20 mV on a running group at the seven corners on the schematic and prints the change of the worst rising and falling cell 10 ns later, in LSB.
+The tap latch, its benches, its study and its figures are in `doc/latch_study.rst`; `python3 scripts/latch_study.py --attempts --workers 5` reruns the schematic study, and `--scan` the sizing scan. The bias block's ports, currents and figures are in `doc/bias_block.rst`, and the reference's design, its study and its figures in `doc/bias_study.rst`. After `signoff run signoff/bias.toml` has left the extracted netlist, `python3 scripts/bias_study.py --workers 8` reruns the study's tables on the whole block's schematic and on its extracted netlist, at every crossing of transistor corner, resistor corner and temperature, with and without the resistor's temperature coefficient, with the saturation margin of every reference, tree and branch-end device, and with 30 mismatch seeds at two corners. With `--only-netlist schematic` it makes 349 runs, which took 22 minutes on 3 workers for the design before the boosters; it has not been run on the committed design, nor its extracted half on either. `python3 scripts/supply_step.py --jobs 2` runs the supply step of 20 mV on a running group at the seven corners on the schematic and prints the change of the worst rising and falling cell 10 ns later, in LSB.
 
 ## Drawing a primitive
 
