@@ -236,7 +236,9 @@ net, in the order of ``drains``.
 Every rail runs from the row's left edge, so a block can stack rows and run
 each rail left to a track of its net, as the reference does. The rails are
 labelled with their nets. A row takes a second body strip above its drain
-rails by the mirror's rule.
+rails by the mirror's rule. A short gate rail or short drain rails cover only
+their own contacts, for nets whose wiring must stay small, and the block then
+runs each one on to its track. A diode row cannot have them.
 
 .. list-table:: ``RowParams``
    :header-rows: 1
@@ -259,6 +261,9 @@ rails by the mirror's rule.
    * - ``device``
      - ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``
      -
+   * - ``short_gate``, ``short_drains``
+     - draw the gate rail, or the drain rails, over their contacts only
+     - ``False`` (default) or ``True``
 
 ``row_devices(params, prefix)`` writes the row's device lines, two stripes a
 finger and the two dummies, for a block's netlist. The tests read every

@@ -59,6 +59,21 @@ def test_a_short_gate_rail_covers_only_its_contacts(pattern, drains):
     assert [port for port in drawn.ports if port.name != "G"] == [port for port in full.ports if port.name != "G"]
 
 
+@pytest.mark.parametrize("pattern, drains", [("A", ("OUT",)), ("ABBA", ("OUT", "SU")), ("CABD", ("VBN", "OUT", "VCP", "SU"))])
+def test_short_drain_rails_cover_only_their_contacts(pattern, drains):
+    params = _row(pattern=pattern, drains=drains, gate="G", w=0.42, l=0.15, short_drains=True)
+    print(f"reading back {pattern} with short drain rails")
+    drawn = device_row(params)
+    assert _stripes(drawn) == _expected(params)
+    full = device_row(dataclasses.replace(params, short_drains=False))
+    for net in drains:
+        rail, wide = drawn.port(net).box, full.port(net).box
+        assert wide[0] < rail[0] and rail[2] < wide[2]
+        assert (rail[1], rail[3]) == (wide[1], wide[3])
+    assert [port for port in drawn.ports if port.name not in drains] == [
+        port for port in full.ports if port.name not in drains]
+
+
 def test_every_rail_starts_at_the_left_edge():
     drawn = device_row(_row())
     lefts = {port.box[0] for port in drawn.ports}
@@ -115,6 +130,8 @@ def test_devices_follow_the_pattern():
     ({"name": "row 1"}, "plain identifier"),
     ({"short_gate": 1}, "short_gate must be True or False"),
     ({"short_gate": True}, "cannot be short"),
+    ({"short_drains": "yes"}, "short_drains must be True or False"),
+    ({"short_drains": True}, "cannot be short"),
 ])
 def test_bad_rows_are_refused(changes, message):
     with pytest.raises(ValueError, match=message):

@@ -1,6 +1,7 @@
 """Tap latch."""
 
 import dataclasses
+import itertools
 
 import klayout.db as db
 import pytest
@@ -8,7 +9,7 @@ import pytest
 from pecktap import tech
 from pecktap.layout import new_layout
 from pecktap.tdc import TAP_LATCH, LatchParams, Sizes, latch, latch_devices, latch_subckt
-from pecktap.tdc.latch import EDGE, GROUPS, MAX_L, MAX_PITCH, MAX_W, PORTS, WELL_EDGE
+from pecktap.tdc.latch import EDGE, GROUPS, MAX_L, MAX_PITCH, MAX_W, PORTS, WELL_EDGE, _plan
 
 from geometry import NM, grid_steps, one_net_each, region, report, sweep, units
 from test_sweeps import _drawn_sheet, _faults
@@ -64,6 +65,24 @@ def _latch_sheet(cases):
     for name, rule in ABUTTED.items():
         sheet.fault(sheet.region(name).space_check(units(rule)), f"{name} closer than {tech.RULES[rule].kit_rule}")
     _edges(sheet)
+
+    # check the wells and implants where rows share strips or are filled between
+    layer = sheet.region
+    for name, rule in (("nwell", "nwell_width"), ("nsdm", "implant_width"), ("psdm", "implant_width"),
+                       ("lvtn", "lvtn_width")):
+        sheet.fault(layer(name).width_check(units(rule)), f"{name} narrower than {tech.RULES[rule].kit_rule}")
+    sheet.fault(layer("nsdm") & layer("psdm"), "nsdm overlaps psdm")
+    nwell = layer("nwell")
+    for what, found, rule in (("n+ diffusion", layer("diff") & layer("nsdm"), "ndiff_nwell_space"),
+                              ("p+ tap", layer("tap") & layer("psdm"), "ptap_nwell_space")):
+        sheet.fault(found & nwell, f"{what} in the n-well")
+        sheet.fault(found.separation_check(nwell, units(rule)), f"{what} closer to the n-well than "
+                                                                f"{tech.RULES[rule].kit_rule}")
+    for what, found, rule in (("p+ diffusion", layer("diff") & layer("psdm"), "pdiff_nwell_enclosure"),
+                              ("n+ tap", layer("tap") & layer("nsdm"), "tap_nwell_enclosure")):
+        sheet.fault(found - nwell, f"{what} out of the n-well")
+        sheet.fault(nwell.enclosing_check(found, units(rule)), f"{what} enclosed by less than "
+                                                               f"{tech.RULES[rule].kit_rule}")
 
     # every label on one net of its own in each latch alone
     for index, (key, params) in enumerate(sheet.keys):
@@ -143,8 +162,8 @@ def test_inputs_enter_at_the_top_and_the_output_leaves_at_the_bottom():
     met2 = region(drawn.cell, "met2")
     d_track = met2.interacting(db.Region(db.DBox(*drawn.port("D").box).to_itype(NM)))
     assert d_track.count() == 1
-    assert (top - d_track.bbox().bottom * NM) < 5.0
     assert [row.gate for _, row in TAP_LATCH.rows()[:2]] == ["D", "D"]
+    assert d_track.bbox().bottom >= _row_boxes(drawn)[1].bottom
 
 
 def test_d_and_clk_tracks_lie_apart():
@@ -157,13 +176,50 @@ def test_d_and_clk_tracks_lie_apart():
     assert len(between) == 2
 
 
-def test_no_two_pfet_rows_meet():
+def _row_boxes(drawn):
+    """The boxes of the latch's rows, top to bottom."""
+    boxes = [instance.bbox() for instance in drawn.cell.each_inst()]
+    return sorted(boxes, key=lambda box: -box.top)
+
+
+def test_each_pair_of_rows_begins_on_the_polarity_above():
+    polarities = "".join(row.name[-1] for _, row in LatchParams().rows())
+    assert polarities == "pnnp" * 5 + "pn"
+
+    # check that a stage of two rows begins on the polarity of the body strip above it at every size split
     print("checking the row order at every size split")
-    for keeper, output in ((Sizes(), Sizes()), (Sizes(n_l=0.2), Sizes()), (Sizes(p_l=0.4), Sizes()),
-                           (Sizes(n_w=0.5, p_w=0.5), Sizes())):
+    for keeper, output in ((Sizes(n_l=0.2), Sizes()), (Sizes(p_l=0.4), Sizes()), (Sizes(n_w=0.5, p_w=0.5), Sizes()),
+                           (Sizes(), Sizes(n_w=0.84))):
         rows = LatchParams(keeper=keeper, output=output).rows()
         polarities = "".join(row.name[-1] for _, row in rows)
-        assert "pp" not in polarities, polarities
+        stages = [stage for stage, _ in rows]
+        for index in range(2, len(rows) - 1, 2):
+            if stages[index] == stages[index + 1]:
+                assert polarities[index] == polarities[index - 1], polarities
+
+
+def test_stages_share_their_drain_rails_and_body_strips():
+    drawn = latch(TAP_LATCH)
+    boxes = _row_boxes(drawn)
+    apart = [index for index, (upper, lower) in enumerate(zip(boxes, boxes[1:])) if upper.bottom >= lower.top]
+    print(f"{len(boxes)} rows in {(boxes[0].top - boxes[-1].bottom) * NM:.3f} um, apart after rows {apart}")
+
+    # Every two rows overlap on a shared rail or strip, but where the two-finger row meets the body strip of
+    # a narrower row, which keeps met1.2 to it.
+    stages = [stage for stage, _ in TAP_LATCH.rows()]
+    assert apart == [stages.index("keeper_s") - 1]
+    assert boxes[apart[0]].bottom - boxes[apart[0] + 1].top == round(tech.rule("met1_space") / NM)
+
+
+def test_switching_tracks_keep_away_from_each_other_and_the_supplies():
+    tracks = _plan(TAP_LATCH.rows(), TAP_LATCH.pitch).tracks
+    gaps = []
+    for first, second in itertools.combinations(sorted(tracks), 2):
+        (x0, x1, low, high), (u0, u1, under, over) = tracks[first], tracks[second]
+        if {first, second} != SUPPLIES and low < over and under < high:
+            gaps.append((round(max(x0, u0) - min(x1, u1), 3), first, second))
+    print(f"nearest tracks: {min(gaps)}")
+    assert min(gaps)[0] >= 0.5
 
 
 def test_rows_join_only_at_equal_sizes():

@@ -239,8 +239,10 @@ def test_device_row_holds_at_every_drain_count(device):
     assert not faults, report(faults, "drain counts")
 
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
-def test_short_gate_rows_hold_at_every_drain_count(device):
-    print(f"drawing short-gate rows of 1 to {MAX_DRAINS} drain rails in {device}")
+@pytest.mark.parametrize("short", [{"short_gate": True}, {"short_drains": True},
+                                   {"short_gate": True, "short_drains": True}])
+def test_short_rail_rows_hold_at_every_drain_count(device, short):
+    print(f"drawing rows of 1 to {MAX_DRAINS} drain rails in {device} with {short}")
 
     # draw each drain count at the minimum size, with a finger for every drain and back
     model = tech.device(device)
@@ -249,7 +251,7 @@ def test_short_gate_rows_hold_at_every_drain_count(device):
         letters = LETTERS[:count]
         cases.append((count, RowParams(name="r", pattern=letters + letters[::-1], drains=tuple(
             f"D{index}" for index in range(count)), gate="G", source="S", body="B", device=device,
-            w=model.min_w, l=model.min_l, short_gate=True)))
+            w=model.min_w, l=model.min_l, **short)))
     faults = sweep(iter(cases), _row_sheet)
     assert not faults, report(faults, "drain counts")
 

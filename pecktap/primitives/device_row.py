@@ -29,7 +29,8 @@ class RowParams:
     diode. Each finger is two gate stripes w wide around its own drain, and an
     end dummy on the source net closes each end of the row. short_gate draws
     the gate rail over the gate contacts only, for a gate net whose wiring
-    must stay small; that rail does not reach the left edge.
+    must stay small; that rail does not reach the left edge. short_drains
+    draws each drain rail over its own drain contacts only, in the same way.
     """
 
     name: str
@@ -43,6 +44,7 @@ class RowParams:
     device: str = "nfet_01v8_lvt"
     kit: str = tech.KIT
     short_gate: bool = False
+    short_drains: bool = False
 
     def __post_init__(self):
         model = _cell(self.name, self.kit, self.device)
@@ -72,9 +74,11 @@ class RowParams:
             raise ValueError(f"drain net {unused[0]} has no finger in pattern {self.pattern!r}")
         if not isinstance(self.short_gate, bool):
             raise ValueError(f"short_gate must be True or False, not {self.short_gate!r}")
-        if self.short_gate and self.diode:
-            raise ValueError("a diode row's gate rail turns up to its drain rail at the right end, so it cannot "
-                             "be short")
+        if not isinstance(self.short_drains, bool):
+            raise ValueError(f"short_drains must be True or False, not {self.short_drains!r}")
+        if (self.short_gate or self.short_drains) and self.diode:
+            raise ValueError("a diode row's gate rail turns up to its drain rail at the right end, so those "
+                             "rails cannot be short")
 
     @property
     def model(self):
@@ -90,7 +94,8 @@ class RowParams:
 
 
 def device_row(params, layout=None):
-    """Draws the row in a new cell; every rail reaches the cell's left edge for the block above it."""
+    """Draws the row in a new cell; every rail but a short one reaches the cell's left edge for the block
+    above it."""
     if not isinstance(params, RowParams):
         raise TypeError("device_row() takes RowParams")
     canvas = Canvas(layout or new_layout(), params.name)
@@ -126,8 +131,15 @@ def device_row(params, layout=None):
         reach = rule("mcon_size") / 2 + m1_end
         gate_ends = (snap(min(pads) - reach), snap(max(pads) + reach))
     canvas.rect("met1", gate_ends[0], gate_rail[0], gate_ends[1], gate_rail[1])
-    for rail in drain_rails:
-        canvas.rect("met1", left_edge, rail[0], right_edge, rail[1])
+    drain_ends = [(left_edge, right_edge)] * len(drain_rails)
+    if params.short_drains:
+        reach = rule("mcon_size") / 2 + m1_end
+        drain_ends = []
+        for letter in LETTERS[:len(drain_rails)]:
+            pads = [x for role, _, x in cols if role == "D" + letter]
+            drain_ends.append((snap(min(pads) - reach), snap(max(pads) + reach)))
+    for rail, (start, end) in zip(drain_rails, drain_ends):
+        canvas.rect("met1", start, rail[0], end, rail[1])
     if params.diode:
         canvas.rect("met1", snap(width - side), gate_rail[0], right_edge, drain_rails[0][1])
     row.body_strip(canvas, left_edge, right_edge, body_rail, polarity, w)
@@ -136,8 +148,8 @@ def device_row(params, layout=None):
     top_rail = row.second_strip(canvas, left_edge, right_edge, body_rail, drain_rails[-1][1], polarity, w)
 
     # label the rails
-    for net, rail in zip(params.drains, drain_rails):
-        canvas.port(net, left_edge, rail[0], right_edge, rail[1])
+    for net, rail, (start, end) in zip(params.drains, drain_rails, drain_ends):
+        canvas.port(net, start, rail[0], end, rail[1])
     if not params.diode:
         canvas.port(params.gate, gate_ends[0], gate_rail[0], gate_ends[1], gate_rail[1])
     canvas.port(params.source, left_edge, source_rail[0], source_right, source_rail[1])

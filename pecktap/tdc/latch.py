@@ -2,6 +2,7 @@
 
 import dataclasses
 import functools
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -9,6 +10,7 @@ import klayout.db as db
 from pecktap import tech
 from pecktap.layout import Canvas, new_layout
 from pecktap.primitives.device_row import LETTERS, RowParams, device_row, row_devices
+from pecktap.primitives.row import columns
 from pecktap.primitives.params import _length, _name
 from pecktap.primitives.schematic import subckt
 from pecktap.tech import rule, snap, snap_up
@@ -34,15 +36,14 @@ STAGES = (
     ("hold_m", "passgate", "CK", "CKB", "M1", "M3"),
     ("keeper_m", "keeper", "M2", "M2", None, "M3"),
     ("pass_s", "passgate", "CK", "CKB", "M2", "S1"),
-    ("forward_s", "forward", "S1", "S1", None, "S2"),
     ("hold_s", "passgate", "CKB", "CK", "S1", "S3"),
+    ("forward_s", "forward", "S1", "S1", None, "S2"),
     ("keeper_s", "keeper", "S2", "S2", None, "S3"),
     ("output", "output", "S2", "S2", None, "Q"),
 )
 
-# Rows drawn upside down, gate rail near their top, so that D and CLK run only a short way down from the
-# cell's top edge
-FLIPPED = ("data", "clock_a")
+# the layers of a body strip filled between two strips of one polarity that face each other but differ
+FILLED = {"p": ("nwell", "nsdm"), "n": ("psdm",)}
 
 # met2 tracks over the rows: a via with m2.4 at both sides, and the supplies wider
 TRACK_WIDTH = snap(rule("via_size") + 2 * rule("met2_via_enclosure"))
@@ -119,11 +120,16 @@ class LatchParams:
                              f"whose smallest pitch is {least} um")
 
     def rows(self):
-        """The rows top to bottom as (stage, RowParams), a pfet and an nfet row for each stage."""
+        """The rows top to bottom as (stage, RowParams), a pfet and an nfet row for each stage, the first of
+        each pair of rows on the polarity of the row above."""
         rows, last = [], {}
         for stage, group, gate_n, gate_p, source, drain in STAGES:
             sizes = getattr(self, group)
-            for polarity, device, gate, supply in (("p", PFET, gate_p, "VDD"), ("n", NFET, gate_n, "VSS")):
+            order = (("p", PFET, gate_p, "VDD"), ("n", NFET, gate_n, "VSS"))
+            # begin each pair of rows with the polarity of the row above, whose body strip it can share
+            if rows and len(rows) % 2 == 0 and rows[-1][1].device == NFET:
+                order = order[::-1]
+            for polarity, device, gate, supply in order:
                 w, l = getattr(sizes, f"{polarity}_w"), getattr(sizes, f"{polarity}_l")
                 previous = last.get(polarity)
                 if previous is not None and (previous[1].gate, previous[1].source, previous[1].w,
@@ -136,7 +142,7 @@ class LatchParams:
                     last[polarity] = (index, row)
                     continue
                 row = RowParams(f"{self.name}_{stage}_{polarity}", "A", (drain,), gate, source or supply, supply,
-                                w=w, l=l, device=device, kit=self.kit, short_gate=True)
+                                w=w, l=l, device=device, kit=self.kit, short_gate=True, short_drains=True)
                 rows.append((stage, row))
                 last[polarity] = (len(rows) - 1, row)
         return tuple(rows)
@@ -149,12 +155,15 @@ class LatchParams:
 
 @dataclass(frozen=True)
 class _Measured:
-    """A drawn row's extent, its n-well's and its rails, in the row's own um."""
+    """A drawn row in its own um: its extent, the x spans of its n-well and of everything else, its rails,
+    the boxes of the layers that FILLED names for it, and the x of each column on its last drain."""
 
     box: tuple
     well: tuple
     other: tuple
     rails: tuple
+    layers: dict
+    last: tuple
 
 
 @functools.lru_cache(maxsize=512)
@@ -170,21 +179,30 @@ def _measure(row):
         if name != "nwell":
             other += cell.bbox_per_layer(layout.layer(*tech.LAYERS[name]))
     span = lambda found: None if found.empty() else (found.left * dbu, found.right * dbu)
+    layers = {}
+    for name in FILLED[row.model.polarity]:
+        found = cell.bbox_per_layer(layout.layer(*tech.LAYERS[name]))
+        layers[name] = (found.left * dbu, found.bottom * dbu, found.right * dbu, found.top * dbu)
+    cols, _, _ = columns(row.pattern, row.l)
+    last = tuple(x for role, _, x in cols if role == "D" + LETTERS[len(row.drains) - 1])
     return _Measured((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu), span(well), span(other),
-                     tuple((port.name,) + port.box for port in drawn.ports))
+                     tuple((port.name,) + port.box for port in drawn.ports), layers, last)
 
 
 @dataclass(frozen=True)
 class _Plan:
-    """Where the rows, rail ends, vias and tracks go, before the shift that centres them in the pitch.
+    """Where the rows, rail ends, vias, fills and tracks go, with x = 0 at the rails' left end.
 
-    places holds each row's (x shift, y shift, flipped); vias and stubs are
-    boxes in um, and tracks each net's (x0, x1, bottom, top).
+    places holds each row's (x shift, y shift, flipped); vias, stubs and
+    fills are boxes in um, fills with their layer first, and tracks hold
+    each net's (x0, x1, bottom, top). The cell's left side lies offset to
+    the left of x = 0.
     """
 
     places: tuple
     stubs: tuple
     vias: tuple
+    fills: tuple
     tracks: dict
     least: float
     offset: float
@@ -196,24 +214,92 @@ def _unnamed(row):
     return dataclasses.replace(row, name="r")
 
 
-@functools.lru_cache(maxsize=256)
-def _plan(rows):
-    measured = [_measure(_unnamed(row)) for _, row in rows]
+def _placed(interval, dy, flipped):
+    """A row's y interval after the row is moved by dy, and mirrored first where flipped."""
+    low, high = interval
+    return (snap(dy - high), snap(dy - low)) if flipped else (snap(dy + low), snap(dy + high))
 
-    # stack the rows downwards from y = 0, each with its rails' left end on x = 0
-    top, places, rails = 0.0, [], []
-    for (stage, row), found in zip(rows, measured):
-        flipped = stage in FLIPPED
-        _, y0, _, y1 = found.box
-        low, high = (-y1, -y0) if flipped else (y0, y1)
-        dy = snap(top - high)
-        left = min(rail[1] for rail in found.rails)
-        places.append((snap(-left), dy, flipped))
+
+def _body(row, found):
+    """The rail of the row's body strip, under its gate rail."""
+    return min((rail for rail in found.rails if rail[0] == row.body), key=lambda rail: rail[2])
+
+
+def _outer(row, found):
+    """The rail of the row's last drain, the farthest from its diffusion."""
+    return next(rail for rail in found.rails if rail[0] == row.drains[-1])
+
+
+def _stack(rows, measured):
+    """Places the rows downwards from y = 0, as (x shift, y shift, flipped), and returns them with the fills.
+
+    The rows alternate between flipped and upright, so that a flipped row
+    meets the upright row below it drain side to drain side and an upright
+    row meets the flipped row below it body side to body side. Two rows
+    that end on the same drain net share that rail, with the columns on it
+    lined up, and two rows with alike body strips share one strip. Any
+    other pair is kept ROW_SPACE apart, with the implant and n-well filled
+    between two strips of one polarity.
+    """
+    places, fills = [], []
+    for index, ((_, row), found) in enumerate(zip(rows, measured)):
+        flipped = index % 2 == 0
+        home = snap(-min(rail[1] for rail in found.rails))
+        if index == 0:
+            places.append((home, snap(found.box[1]), flipped))
+            continue
+        above, found_above = rows[index - 1][1], measured[index - 1]
+        shift, lift, _ = places[-1]
+        bottom = _placed(found_above.box[1::2], lift, not flipped)[0]
+
+        # share the body strip of the upright row above
+        strip = _body(above, found_above)
+        if flipped and above.body == row.body and strip[1:] == _body(row, found)[1:]:
+            places.append((shift, snap(lift + strip[2] + _body(row, found)[4]), flipped))
+            continue
+
+        # share the outer drain rail of the flipped row above, its columns over ours
+        theirs, ours = found_above.last, found.last
+        if (not flipped and above.drains[-1] == row.drains[-1] and len(theirs) == len(ours)
+                and all(abs(a - theirs[0] - b + ours[0]) < 1e-9 for a, b in zip(theirs, ours))):
+            rail = _placed(_outer(above, found_above)[2::2], lift, True)
+            places.append((snap(shift + theirs[0] - ours[0]), snap(rail[0] - _outer(row, found)[2]), flipped))
+            continue
+
+        # keep the rows apart
+        dy = snap(bottom - ROW_SPACE + found.box[1]) if flipped else snap(bottom - ROW_SPACE - found.box[3])
+        places.append((home, dy, flipped))
+        if not flipped or above.body != row.body:
+            continue
+
+        # fill the body strips' implant, and a pfet's n-well, across the gap
+        for name in FILLED[row.model.polarity]:
+            upper, lower = found_above.layers[name], found.layers[name]
+            x0, x1 = max(upper[0] + shift, lower[0] + home), min(upper[2] + shift, lower[2] + home)
+            top, low = _placed(upper[1::2], lift, False)[0], _placed(lower[1::2], dy, True)[1]
+            if x1 > x0 and top > low:
+                fills.append((name, snap(x0), low, snap(x1), top))
+    return places, fills
+
+
+@functools.lru_cache(maxsize=256)
+def _plan(rows, pitch=None):
+    """The plan at the pitch, or with the tracks packed at met2.2 where pitch is None."""
+    measured = [_measure(_unnamed(row)) for _, row in rows]
+    places, fills = _stack(rows, measured)
+
+    # gather the rails where they were placed, a shared rail once at its full length
+    found_rails = {}
+    for found, (dx, dy, flipped) in zip(measured, places):
         for net, rx0, ry0, rx1, ry1 in found.rails:
-            under, over = (-ry1, -ry0) if flipped else (ry0, ry1)
-            rails.append((net, snap(rx0 - left), snap(under + dy), snap(rx1 - left), snap(over + dy)))
-        top = snap(low + dy - ROW_SPACE)
-    bottom, stack_top = snap(top + ROW_SPACE), 0.0
+            low, high = _placed((ry0, ry1), dy, flipped)
+            x0, x1 = snap(rx0 + dx), snap(rx1 + dx)
+            if (net, low, high) in found_rails:
+                x0, x1 = min(x0, found_rails[net, low, high][0]), max(x1, found_rails[net, low, high][1])
+            found_rails[net, low, high] = (x0, x1)
+    rails = [(net, x0, low, x1, high) for (net, low, high), (x0, x1) in found_rails.items()]
+    _, dy, flipped = places[-1]
+    bottom, stack_top = _placed(measured[-1].box[1::2], dy, flipped)[0], 0.0
 
     # give every net a span from its highest via to its lowest, the pins and supplies out to the edges
     spans = {}
@@ -239,21 +325,40 @@ def _plan(rows):
         else:
             columns.append([net])
 
-    # Order the columns CLK, VDD, VSS and D from the left, which puts D's track over the input inverter's gate
-    # contacts and the supplies between D and CLK, then those that start lowest, away from D.
+    # Order the columns CLK, VDD, VSS and D from the left, which keeps the supplies between D and CLK and
+    # left of the rows' contacts, then the rest, the one that starts lowest first.
     first = lambda net: next(column for column in columns if net in column)
     ordered = [first("CLK"), first("VDD"), first("VSS"), first("D")]
     ordered += sorted((column for column in columns if column not in ordered), key=lambda column: spans[column[0]][1])
+    widths = [max(WIDTHS.get(net, TRACK_WIDTH) for net in column) for column in ordered]
 
-    # place the columns from x = 0, where every rail starts
-    tracks, x = {}, 0.0
-    for column in ordered:
-        width = max(WIDTHS.get(net, TRACK_WIDTH) for net in column)
+    # find the edge rooms that the rows need on each side
+    wells = [(found.well[0] + shift, found.well[1] + shift)
+             for found, (shift, _, _) in zip(measured, places) if found.well]
+    others = [(found.other[0] + shift, found.other[1] + shift) for found, (shift, _, _) in zip(measured, places)]
+    well_left, well_right = min(x0 for x0, _ in wells), max(x1 for _, x1 in wells)
+    other_left, other_right = min(x0 for x0, _ in others), max(x1 for _, x1 in others)
+    offset = snap_up(max(WELL_EDGE - well_left, EDGE - other_left))
+
+    # Spread the columns evenly from the left edge room to the rows' right end, or to the right edge room
+    # where the pitch is narrower, but never closer than met2.2. The two supplies keep met2.2 between
+    # them, which leaves the switching tracks more room from each other and from the supplies.
+    left = snap(EDGE - offset)
+    gaps = len(ordered) - 2
+    packed = sum(widths) + (gaps + 1) * TRACK_SPACE
+    right = snap(left + packed)
+    if pitch is not None:
+        reach = max(rail[3] for rail in rails)
+        right = max(right, min(snap(pitch - offset - EDGE), reach))
+    space = max(TRACK_SPACE, math.floor((right - left - sum(widths) - TRACK_SPACE) / gaps / tech.GRID + 1e-6)
+                * tech.GRID)
+    tracks, x = {}, left
+    for index, (column, width) in enumerate(zip(ordered, widths)):
         centre = snap(x + width / 2)
         for net in column:
             half = WIDTHS.get(net, TRACK_WIDTH) / 2
             tracks[net] = (snap(centre - half), snap(centre + half)) + spans[net]
-        x = snap(x + width + TRACK_SPACE)
+        x = snap(x + width + (TRACK_SPACE if index == 1 else space))
 
     # drop a via onto every rail where its net's track crosses it, running a short rail on to the via
     vias, stubs = [], []
@@ -268,15 +373,9 @@ def _plan(rows):
             stubs.append((x1, y0, snap(centre + VIA_RAIL), y1))
 
     # find the smallest pitch that keeps the edge rooms on both sides
-    wells = [(found.well[0] + shift, found.well[1] + shift)
-             for found, (shift, _, _) in zip(measured, places) if found.well]
-    others = [(found.other[0] + shift, found.other[1] + shift) for found, (shift, _, _) in zip(measured, places)]
-    others += [(x0, x1) for x0, x1, _, _ in tracks.values()] + [(x0, x1) for x0, _, x1, _ in stubs]
-    well_left, well_right = min(x0 for x0, _ in wells), max(x1 for _, x1 in wells)
-    other_left, other_right = min(x0 for x0, _ in others), max(x1 for _, x1 in others)
-    offset = snap_up(max(WELL_EDGE - well_left, EDGE - other_left))
+    other_right = max([other_right] + [x1 for _, x1, _, _ in tracks.values()] + [x1 for _, _, x1, _ in stubs])
     least = snap_up(offset + max(well_right + WELL_EDGE, other_right + EDGE))
-    return _Plan(tuple(places), tuple(stubs), tuple(vias), tracks, least, offset, bottom, stack_top)
+    return _Plan(tuple(places), tuple(stubs), tuple(vias), tuple(fills), tracks, least, offset, bottom, stack_top)
 
 
 def latch(params, layout=None):
@@ -287,10 +386,10 @@ def latch(params, layout=None):
     canvas = Canvas(layout, params.name)
     dbu = layout.dbu
     rows = params.rows()
-    plan = _plan(rows)
+    plan = _plan(rows, params.pitch)
 
-    # centre the column in the pitch
-    shift = snap(plan.offset + snap((params.pitch - plan.least) / 2))
+    # leave the left edge room
+    shift = plan.offset
     move = lambda box: (snap(box[0] + shift), box[1], snap(box[2] + shift), box[3])
 
     # place the rows
@@ -299,6 +398,10 @@ def latch(params, layout=None):
         # a flipped row is mirrored about the x axis
         canvas.cell.insert(db.CellInstArray(drawn.cell.cell_index(),
                                             db.Trans(0, flipped, round((dx + shift) / dbu), round(dy / dbu))))
+
+    # fill the implant and n-well between body strips kept apart
+    for name, *box in plan.fills:
+        canvas.rect(name, *move(box))
 
     # run the rails on to the tracks, and draw the vias and tracks
     for box in plan.stubs:
