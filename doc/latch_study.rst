@@ -90,19 +90,19 @@ decision offsets moved by at most 0.06 ps against a 0.5 ps step.
      - Method
    * - ``offset``
      - ``offset_rise_ps``, ``offset_fall_ps``, ``offset_split_ps``, ``resolution_1ps_ns``, ``resolution_10ps_ns``
-     - D ramps at the tap's slew of 9 mV/ps and STOP at a leaf buffer's 40 ps edge. The data lead (the time by which D crosses VDD/2 before CLK does) is bisected from -250 ps to 250 ps in 13 steps to under 0.1 ps, for a rising and a falling tap. The offset is the lead at which the latch decides for the new value. The split is rising minus falling. Resolution is the time from CLK's crossing until Q last enters the band of 10% of VDD around its final rail, with D 1 ps and 10 ps either side of the offset, the worst of both sides and both edges.
+     - D ramps at the tap's slew of 9 mV/ps and STOP at a leaf buffer's 40 ps edge. The data lead (the time by which D crosses VDD/2 before CLK does) is bisected from -500 ps to 500 ps in 14 steps to under 0.1 ps, for a rising and a falling tap, with CLK at 1.5 ns so that the clock pair has settled after the priming pulse. The offset is the lead at which the latch decides for the new value. The split is rising minus falling. Resolution is the time from CLK's crossing until Q last enters the band of 10% of VDD around its final rail, with D 1 ps and 10 ps either side of the offset, the worst of both sides and both edges, read up to 2.5 ns.
    * - ``aperture``
      - the offsets alone
-     - as above, for the mismatch seeds
+     - as above, for the mismatch seeds, with 1.5 ns after the clock
    * - ``sweep``
      - ``scan_rise_old_ps``, ``scan_rise_new_ps`` and the same for falling
-     - the second method: the lead scanned in 5 ps steps over the same span, then in 0.5 ps steps across the first step that decides for the new value
+     - the second method: the lead scanned in 10 ps steps over the same span, then in 0.5 ps steps across the first step that decides for the new value
    * - ``kick``
      - ``kick_fall_ps``, ``kick_rise_ps``, ``kick_ps``, ``tap_slew_mv_ps``
      - A rising driver and planning cells make a falling tap 1 and a rising tap 2, each with a latch and 1 fF of wire. The starvers' 1:1 diodes carry 250 uA, which gives the planning cell's tap slew of about 9 mV/ps at tt_27. The clock edge is placed 20 and 5 ps before and after each tap's crossing and on it, and the figure is the largest shift of that tap's VDD/2 crossing against a run whose clock edge comes late.
    * - ``load``
      - ``data_cap_ff``, ``clock_cap_ff``, ``energy_fj``
-     - The charge that each pin's source delivers over its rising and falling edge, divided by VDD, the larger of the two. The energy is VDD times the supply charge over one sample, a clock rise and fall with D changed beforehand, so that Q toggles.
+     - The charge that each pin's source delivers over its rising and falling edge, divided by VDD, the larger of the two. The energy is VDD times the supply charge over one sample, a clock pulse of 1.5 ns with D changed beforehand, so that Q toggles.
 
 The measurement code is tested in ``tests/test_latch_bench.py`` with a case
 just inside and just past each budget, the worst of unequal values in both
@@ -118,15 +118,14 @@ Candidates
 
 Two candidates were compared in schematic, a pfet-input sense amplifier
 against VDD/2 with an SR latch, and the flip-flop. The sense amplifier sees the
-tap at 0.6 V, where its pfets are barely on (about 1 uA per um of width at
-ss_cold with 0.6 V across the gate, and the lvt nfets 0.09 uA). It integrates
-the moving tap for some 100 ps after the clock before it regenerates, so it
-decides 90 to 250 ps after STOP, rising and falling taps 34 to 122 ps apart,
-and at tt_cold and ss_cold it still takes the new value with the tap 250 ps
-after the clock. Its clock pin also loads the tree with about 6 fF against the
-flip-flop's 3 fF. It was dropped.
+tap at 0.6 V, where its input pfets are barely on, so it integrates the moving
+tap for a long time after the clock before it regenerates. It decides 89 to
+265 ps after STOP, with rising and falling taps 34 to 163 ps apart, and at
+ss_cold it still takes the new value with the tap 500 ps after the clock. Its
+clock pin also loads the tree with about 6 fF against the flip-flop's 3 fF. It
+was dropped.
 
-.. list-table:: Sense amplifier, schematic (``python3 scripts/latch_study.py --attempts --workers 5``)
+.. list-table:: Sense amplifier, schematic (``python3 scripts/latch_study.py --attempts --workers 2``)
    :header-rows: 1
 
    * - Corner
@@ -136,42 +135,54 @@ flip-flop's 3 fF. It was dropped.
      - Resolution 1 ps (ns)
      - Kick (ps)
    * - tt_27
-     - -106.8
-     - -192.8
-     - 86.1
+     - -107.6
+     - -193.2
+     - 85.6
      - 0.702
-     - 0.10
+     - 0.02
    * - tt_cold
-     - no decision
-     -
-     -
-     -
-     - 0.09
+     - -102.1
+     - -265.2
+     - 163.1
+     - 0.814
+     - 0.02
+   * - tt_hot
+     - -109.8
+     - -170.3
+     - 60.4
+     - 0.689
+     - 0.03
    * - ss_cold
-     - no decision
-     -
-     -
-     -
-     - 0.04
+     - no decision within 500 ps
+     - -
+     - -
+     - -
+     - -
    * - ss_hot
-     - -124.7
-     - -247.2
-     - 122.4
+     - -126.6
+     - -247.6
+     - 121.0
      - 0.912
-     - 0.10
+     - 0.01
+   * - ff_cold
+     - -89.1
+     - -151.2
+     - 62.1
+     - 0.542
+     - 0.04
    * - ff_hot
-     - -91.4
-     - -125.6
-     - 34.2
+     - -91.9
+     - -125.8
+     - 33.9
      - 0.550
-     - 0.16
+     - 0.07
 
 The flip-flop was sized in the attempts below, each run at tt_27, ss_cold and
 ff_hot. The split of the rising and falling offsets is the figure that moved
 most. A flip-flop whose master pass gate sits on the tap itself splits least
-(under 10 ps) but loads the tap with 8 to 11 fF and moves its crossing by 1.5
-to 2.6 ps, both because the tap carries the master's node until the clock
-opens the gate. Behind an input inverter the split follows the ratio of the
+(under 10 ps with strong forward pfets) but at tt_27 loads the tap with 9.1 to
+9.7 fF and moves its crossing by 2.5 to 2.6 ps, because the tap carries the
+master's node until the clock opens the gate. Behind an input inverter the split follows the ratio of the
 inverter's pfet to its nfet and crosses zero near 1.5.
 
 .. list-table:: Sizing attempts, decision offsets in ps (same run)
@@ -184,53 +195,53 @@ inverter's pfet to its nfet and crosses zero near 1.5.
      - ff_hot rise / fall
    * - ff_wide_front
      - input inverter nfet twice its pfet, forward inverters 1.68/1.68 um, clock inverters 1.68/1.68 um
-     - 71.3 / 249.1
-     - no decision within 250 ps
-     - 62.5 / 195.0
+     - 71.7 / 252.0
+     - 81.8 / 321.3
+     - 62.8 / 195.6
    * - ff_min_forward
      - the same with minimum forward inverters
-     - 70.7 / 203.7
-     - no decision within 250 ps
-     - 61.8 / 169.0
+     - 71.0 / 204.6
+     - 80.5 / 256.3
+     - 61.9 / 169.3
    * - ff_direct
      - no input inverter, forward inverters 1.68/1.68 um
-     - 10.3 / 48.2
-     - 24.8 / 63.0
-     - 7.8 / 40.4
+     - -0.6 / 45.1
+     - 18.1 / 52.9
+     - 6.6 / 38.6
    * - ff_direct_strong_p
      - no input inverter, forward pfets three times the nfets
-     - 42.8 / 41.2
-     - 48.1 / 55.2
-     - 42.3 / 32.6
+     - 39.1 / 38.8
+     - 36.9 / 46.5
+     - 39.9 / 30.6
    * - ff_front_min
      - minimum input inverter, forward nfets three times the pfets
-     - 121.4 / 158.6
-     - 151.1 / 210.4
-     - 108.2 / 115.9
+     - 119.5 / 160.9
+     - 136.6 / 193.8
+     - 106.5 / 116.1
    * - ff_front_p2
      - input pfet twice the nfet
-     - 126.9 / 86.0
-     - 155.4 / 130.3
-     - 113.3 / 65.8
+     - 123.4 / 85.6
+     - 140.3 / 120.5
+     - 111.0 / 65.5
    * - ff_wide_clock
      - the chosen sizes with both clock inverters doubled
-     - 133.9 / 137.8
-     - 154.6 / 194.4
-     - 122.3 / 101.2
+     - 134.5 / 138.8
+     - 152.0 / 194.5
+     - 122.6 / 101.3
    * - ff_chosen
      - input pfet 1.5 times the nfet, minimum clock inverters
-     - 124.2 / 109.3
-     - 145.4 / 155.3
-     - 111.9 / 83.8
+     - 124.7 / 109.5
+     - 141.9 / 153.2
+     - 112.2 / 83.9
    * - ff_clock_sampled
      - master pass gate on the clock pin itself, keeper enabled after the buffered clock
-     - 88.2 / 177.9
-     - 96.4 / 227.4
-     - 79.4 / 142.5
+     - 87.7 / 179.0
+     - 94.5 / 226.8
+     - 79.1 / 142.7
 
-The chosen flip-flop at every corner, schematic, same run:
+The chosen flip-flop at every corner, same run:
 
-.. list-table:: ``ff_chosen``, schematic
+.. list-table:: ``ff_chosen``, schematic (same run)
    :header-rows: 1
 
    * - Corner
@@ -244,94 +255,244 @@ The chosen flip-flop at every corner, schematic, same run:
      - Clock (fF)
      - Energy (fJ)
    * - tt_27
-     - 124.2
-     - 109.3
-     - 14.9
-     - 0.847
+     - 124.7
+     - 109.5
+     - 15.2
+     - 0.845
      - 0.599
-     - 0.53
+     - 0.27
      - 3.74
      - 2.86
      - 34.7
    * - tt_cold
-     - 114.4
-     - 114.2
+     - 114.5
+     - 114.3
      - 0.2
-     - 0.983
-     - 0.623
-     - 0.61
+     - 1.035
+     - 0.631
+     - 0.29
      - 3.45
      - 2.66
      - 32.6
    * - tt_hot
-     - 132.7
-     - 105.3
-     - 27.4
-     - 0.753
+     - 133.3
+     - 105.5
+     - 27.8
+     - 0.751
      - 0.581
-     - 0.50
+     - 0.25
      - 3.99
      - 3.04
      - 37.3
    * - ss_cold
-     - 145.4
-     - 155.3
-     - -9.9
-     - 1.195
-     - 0.867
-     - 0.41
+     - 140.2
+     - 152.1
+     - -11.9
+     - 1.785
+     - 0.979
+     - 0.18
      - 3.15
      - 2.44
      - 30.5
    * - ss_hot
-     - 162.8
-     - 133.7
-     - 29.1
-     - 1.067
-     - 0.781
-     - 0.43
+     - 162.0
+     - 132.7
+     - 29.3
+     - 1.095
+     - 0.783
+     - 0.17
      - 3.69
      - 2.81
      - 34.0
    * - ff_cold
-     - 95.4
-     - 87.9
-     - 7.5
-     - 0.653
-     - 0.449
-     - 0.78
+     - 95.6
+     - 87.7
+     - 7.9
+     - 0.655
+     - 0.451
+     - 0.41
      - 3.75
      - 2.89
      - 34.9
    * - ff_hot
-     - 111.9
-     - 83.8
-     - 28.1
-     - 0.547
+     - 112.2
+     - 83.9
+     - 28.3
+     - 0.545
      - 0.437
-     - 0.60
+     - 0.33
      - 4.27
      - 3.25
      - 42.6
 
-At tt_27 the scan of the data time brackets the bisection: rising 124.24 ps
-between 124.0 and 124.5 ps, falling 109.34 ps between 109.0 and 109.5 ps. Over
-30 fixed seeds at tt_27 the offsets have a sigma of 5.29 ps (rising) and 5.98
-ps (falling).
+At tt_27 the scan of the data time brackets the bisection: rising 124.66 ps
+between 124.5 and 125.0 ps, falling 109.47 ps between 109.0 and 109.5 ps (this
+run scanned in 5 ps coarse steps; CI scans in 10 ps steps). Over 30 fixed seeds
+at tt_27 the offsets have a sigma of 5.36 ps (rising) and 6.06 ps (falling),
+against the 2 ps budget.
 
 A scan of 60 sizings (``python3 scripts/latch_study.py --scan --workers 4``)
 tried the input pfet at 0.84, 1.26 and 1.68 um against a 0.84 um nfet, five
 sizings of the forward inverters from 0.84/0.84 to 2.52/1.68 um, the clock
 inverters at 0.84 and 1.68 um and the keeper pfets at 0.84 and 1.68 um (total
 widths). None resolves within 1 ns at ss_cold for 1 ps from the decision point.
-The best is 1.017 ns (input pfet 1.68 um, forward and clock inverters 1.68/1.68
-um, keeper pfets 1.68 um), the chosen sizing reads 1.195 ns, and 8 sizings with
-1.68 um forward pfets behind a 0.84 um input pfet do not decide within 250 ps at
-all. Most of the time is the path from CLK to Q: even 10 ps from the decision
-point the chosen latch takes 0.87 ns at ss_cold, where an inverter stage takes
-about 100 ps. The chosen sizing was kept for its split, whose largest size at the
-three corners (28.1 ps at ff_hot) is the smallest of the attempts behind an
-input inverter. Over all seven corners it runs from -9.9 to 29.1 ps. The scan
-did not measure the split of sizings that missed the resolution budget.
+The best is 1.191 ns (input pfet 1.68 um, forward and clock inverters 1.68/1.68
+um, keeper pfets 1.68 um), and the chosen sizing reads 1.785 ns. Even 10 ps
+from the decision point the chosen latch takes 0.98 ns at ss_cold, where an
+inverter stage takes about 100 ps, so most of the time is the path from CLK to
+Q. The chosen sizing was kept for its split, whose largest size at the three
+corners of the attempts (28.3 ps at ff_hot) is the smallest of the attempts
+behind an input inverter. Over all seven corners it runs from -11.9 to 29.3
+ps. The scan did not measure the split of sizings that missed the resolution
+budget, which all did.
 
-EXTRACTED_PLACEHOLDER
+Layout
+------
+
+The latch is one column of 22 device rows, 8.0 um wide and 63.6 um tall
+(380 um2 of drawn area by sign-off's figure). Each stage's nfet and pfet rows
+face each other across a shared drain rail, neighbouring stages share body
+strips, and every net runs on a met2 track over the rows, the switching tracks
+0.67 um apart. The input inverter sits at the top, next to the delay cell that
+will sit above it. ``signoff run signoff/tdc.toml`` passes DRC in KLayout and
+Magic, LVS with sizes and extraction with "rc", and is SIGNOFF OPEN with only
+the line's rows pending. Extracted, the wiring adds 2.2 fF to D, 3.5 fF to CLK,
+and 2.3 to 11.2 fF to each internal net (CKB the most).
+
+Extracted figures
+-----------------
+
+The wiring about doubles the delay of every stage, because the devices are
+small next to it. The figures below come from one run of
+``tests/test_latch_extracted.py`` at all seven corners before CI was cut to
+three; the pin loads and energy at three corners come from
+``python3 -m pecktap.tdc.latch_bench load`` on ``build/extracted/tap_latch.spice``
+after the clock pulse of the load bench was lengthened to 1.5 ns, which the
+extracted slave needs to pass the sample on. Resolution is read up to 2.5 ns,
+so 2.5 means no full level within the window.
+
+.. list-table:: ``tap_latch``, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Rising (ps)
+     - Falling (ps)
+     - Split (ps)
+     - Resolution 1 ps (ns)
+     - Kick (ps)
+     - Data (fF)
+     - Clock (fF)
+     - Energy (fJ)
+   * - tt_27
+     - 330.0
+     - 341.7
+     - -11.7
+     - 2.23
+     - 0.15
+     - 6.05
+     - 6.48
+     - 93.1
+   * - tt_cold
+     - 309
+     - 377
+     - -68.5
+     - 2.45
+     - 0.15
+     - -
+     - -
+     - -
+   * - tt_hot
+     - 348
+     - 318
+     - 29.8
+     - 1.95
+     - 0.15
+     - -
+     - -
+     - -
+   * - ss_cold
+     - 440
+     - 416
+     - 24.6
+     - 2.5
+     - 0.14
+     - 5.40
+     - 6.01
+     - 81.5
+   * - ss_hot
+     - no decision within 500 ps
+     - -
+     - -
+     - -
+     - 0.15
+     - -
+     - -
+     - -
+   * - ff_cold
+     - 233
+     - 259
+     - -26.1
+     - 1.57
+     - 0.16
+     - -
+     - -
+     - -
+   * - ff_hot
+     - 268
+     - 224
+     - 43.9
+     - 1.27
+     - 0.15
+     - 6.66
+     - 6.90
+     - 109.0
+
+Over 30 fixed seeds at tt_27 the extracted offsets have a sigma of 23.5 ps
+(rising) and 39.6 ps (falling) (``signoff sim signoff/tdc.toml latch_aperture
+--corner tt_27 --samples 30 -j 4``, 627 s on 4 workers). CI runs the seeds on
+the schematic.
+
+The rising and falling offsets above are the table for the line bench. The
+line bench will find its own with a replica latch in the same deck at each
+corner and seed, as R12 asks, and the table is what it must reproduce.
+
+Misses
+------
+
+The latch meets the kickback budget at every corner, extracted (0.14 to 0.16
+ps against 1 ps) and in schematic (0.17 to 0.41 ps). It misses the others:
+
+- Resolution at ss_cold for 1 ps from the decision point: 2.5 ns or more
+  extracted and 1.785 ns in schematic, against 1 ns. The best of the 60
+  sizings of the scan reached 1.191 ns in schematic.
+- Aperture sigma at tt_27: 5.36 ps rising and 6.06 ps falling in schematic,
+  23.5 and 39.6 ps extracted, against 2 ps. The offset is a setup time of
+  about 110 to 160 ps in schematic, set by a chain of small gates, and its
+  sigma grows with it.
+- At ss_hot the extracted latch takes no new value with the tap 500 ps ahead
+  of the clock, so it has no offset there.
+- The split of rising and falling offsets, which the plan counts in the
+  systematic DNL budget (0.10 LSB, about 6.5 ps), reaches 29.3 ps in schematic
+  and -68.5 to 43.9 ps extracted. This is no budget of the latch, but it will
+  fail the line's DNL row unless the line corrects or cancels it.
+
+Attempts on the extracted cell, each run with the benches as they stood then:
+
+1. The first layout, one row per transistor with its own rails, 76 um tall
+   (CKB 20.2 fF, M1 and M2 11.5 to 11.9 fF of wiring): with the clock at 0.8 ns
+   the latch ended short of full level at ss_cold and took no new value with
+   the tap 250 ps ahead at ff_hot.
+2. The rows paired on shared drain rails and body strips, with short drain
+   rails and spread tracks, 63.6 um tall: the figures above.
+3. On that layout, four sizings with wider clock, pass-gate, forward or output
+   devices (0.84 to 1.26 um stripes): none took the new value at ss_cold with
+   the tap 500 ps ahead, and the best split at ff_hot was 6.0 ps against offsets
+   of 237 to 243 ps, the same sizing splitting by -248 ps at tt_27. Each added load somewhere else.
+
+The analysis behind them: at 1.2 V the lvt devices are nearly off with 0.6 V
+on their gates, most of all at ss_cold, so any stage that sees the tap near
+VDD/2 is slow, and one row per device leaves every internal net with more
+wiring than gate. A latch that meets these budgets needs a compact
+standard-cell-like layout, with the stages sharing diffusion and poly, which the
+device-row primitive cannot draw, and a first stage that samples the tap
+without a chain of gates behind it. Both are open points for the line's issue.

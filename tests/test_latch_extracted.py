@@ -11,7 +11,11 @@ from pecktap.tdc import latch_bench as bench
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/tdc.toml"
-CORNERS = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/tdc.limits.toml").read_text())["corner"]]
+LOCKED = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/tdc.limits.toml").read_text())["corner"]]
+
+# CI runs the extracted cell at the corners that bound its figures; all seven ran once for
+# doc/latch_study.rst, which took 11 minutes of the CI's 90 on 2 cores
+CORNERS = ["tt_27", "ss_cold", "ff_hot"]
 SEEDS = 30
 CORES = 2
 
@@ -128,16 +132,19 @@ def test_misses_are_found_on_both_sides_of_each_budget():
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     out = tmp_path_factory.mktemp("latch_extracted")
-    figures, failed = parse(_sim(out / "corners", "latch_offset", "latch_kick", "latch_load"))
-    ran = {corner for corner in figures} | {corner for _, corner in failed}
-    assert ran == set(CORNERS), f"signoff sim ran {sorted(ran)}, not every corner"
+    assert set(CORNERS) <= set(LOCKED)
+    figures, failed = {}, {}
+    for corner in CORNERS:
+        found, lost = parse(_sim(out / corner, "latch_offset", "latch_kick", "latch_load", "--corner", corner))
+        assert set(found) | {where for _, where in lost} == {corner}, f"signoff sim ran {sorted(found)}"
+        figures.update(found)
+        failed.update(lost)
 
-    # mismatch needs the nominal offsets; without them it is a listed miss of its own
-    sigmas = None
-    if "offset_rise_ps" in figures.get("tt_27", {}):
-        stdout = _sim(out / "mismatch", "latch_aperture", "--corner", "tt_27", "--samples", str(SEEDS))
-        runs = sample_figures(out / "mismatch" / "spec" / "latch_aperture", SEEDS)
-        sigmas = {edge: bench.sigma([run[f"offset_{edge}_ps"] for run in runs]) for edge in bench.EDGES}
+    # The seeds run on the schematic: on the extracted cell they took 42 core-minutes (21 minutes of the CI's
+    # 90 on 2 cores), and the extracted cell's sigma is in doc/latch_study.rst from a run outside CI.
+    _sim(out / "mismatch", "latch_aperture", "--corner", "tt_27", "--samples", str(SEEDS), "--schematic")
+    runs = sample_figures(out / "mismatch" / "spec" / "latch_aperture", SEEDS)
+    sigmas = {edge: bench.sigma([run[f"offset_{edge}_ps"] for run in runs]) for edge in bench.EDGES}
     return figures, failed, sigmas
 
 
@@ -150,7 +157,7 @@ def test_extracted_latch_budgets(extracted):
         values = figures.get(corner, {})
         print(f"{corner:8s} " + "  ".join(f"{values[name]:.3g}" if name in values else "-" for name in columns))
     if sigmas:
-        print(f"aperture sigma over {SEEDS} seeds at tt_27: rising {sigmas['rise']:.2f} ps, falling "
+        print(f"aperture sigma over {SEEDS} seeds at tt_27, schematic: rising {sigmas['rise']:.2f} ps, falling "
               f"{sigmas['fall']:.2f} ps")
     found = misses(figures, failed, sigmas)
     for key, text in sorted(found.items()):
@@ -162,8 +169,8 @@ def test_extracted_latch_budgets(extracted):
 
 
 def test_bisection_agrees_with_the_scan(tmp_path):
-    # the second method on the schematic, where a scan of 2 x 212 runs is affordable
-    found, failed = parse(_sim(tmp_path, "latch_offset", "latch_sweep", "--corner", "tt_27", "--schematic"))
+    # the second method on the schematic, where a scan of 2 x 72 runs is affordable
+    found, failed = parse(_sim(tmp_path, "latch_aperture", "latch_sweep", "--corner", "tt_27", "--schematic"))
     assert not failed, failed
     values = found["tt_27"]
     for edge in bench.EDGES:

@@ -22,17 +22,17 @@ CLOCK_EDGE = 40.0
 CLOCK_AT = 1500.0
 PRIME = (100.0, 300.0)
 
-# time after the measured edge that a run lasts, in ps, and a shorter one for the mismatch seeds, which
-# need the decision but not the resolution time
-WINDOW = 1200.0
-APERTURE_WINDOW = 800.0
+# time after the measured edge that a run lasts, in ps, long enough for the extracted cell at ss_cold, and a
+# shorter one for the mismatch seeds, which need the decision but not the resolution time
+WINDOW = 2500.0
+APERTURE_WINDOW = 1500.0
 
 # bisection of the data lead: from SPAN either side, halved STEPS times to under 0.1 ps
 SPAN = 500.0
 STEPS = 14
 
 # the second method's scan: coarse steps over the span, then fine steps inside the coarse bracket
-COARSE = 5.0
+COARSE = 10.0
 FINE = 0.5
 
 # largest time step of every transient, in ps
@@ -238,24 +238,25 @@ end
 
 
 def load_deck():
-    """Charge drawn by the data and clock pins over their edges, and the supply's energy over one sample."""
+    """Charge drawn by the data and clock pins over their edges, and the supply's energy over one sample. The
+    clock stays high for 1.5 ns, which the extracted cell needs at ss_cold to pass the sample to Q."""
     edge = 100.0
     return f"""* Tap latch input loads and energy per sample
 Vdd vdd 0 {{vdd}}
 Vd d 0 pwl(0 0 500p 0 {500 + edge:g}p {{vdd}} 1000p {{vdd}} {1000 + edge:g}p 0 1500p 0 {1500 + edge:g}p {{vdd}})
-Vclk clk 0 pwl(0 0 {PRIME[0]:g}p 0 {PRIME[0] + CLOCK_EDGE:g}p {{vdd}} {PRIME[1]:g}p {{vdd}} \
-{PRIME[1] + CLOCK_EDGE:g}p 0 2000p 0 {2000 + CLOCK_EDGE:g}p {{vdd}} 2500p {{vdd}} {2500 + CLOCK_EDGE:g}p 0)
+Vclk clk 0 pwl(0 0 {PRIME[0]:g}p 0 {PRIME[0] + CLOCK_EDGE:g}p {{vdd}} {PRIME[1]:g}p {{vdd}}
++ {PRIME[1] + CLOCK_EDGE:g}p 0 2000p 0 {2000 + CLOCK_EDGE:g}p {{vdd}} 3500p {{vdd}} {3500 + CLOCK_EDGE:g}p 0)
 X1 d clk q vdd 0 {CELL}
 Cq q 0 {OUTPUT_LOAD}
 .control
-tran {STEP:g}p 3000p 0 {STEP:g}p
+tran {STEP:g}p 4500p 0 {STEP:g}p
 meas tran qdrise integ i(vd) from=450p to=950p
 meas tran qdfall integ i(vd) from=950p to=1450p
-meas tran qcrise integ i(vclk) from=1950p to=2450p
-meas tran qcfall integ i(vclk) from=2450p to=2950p
-meas tran qsample integ i(vdd) from=1950p to=2950p
-meas tran qend find v(q) at=2950p
-meas tran qmid find v(q) at=2450p
+meas tran qcrise integ i(vclk) from=1950p to=3450p
+meas tran qcfall integ i(vclk) from=3450p to=4450p
+meas tran qsample integ i(vdd) from=1950p to=4450p
+meas tran qend find v(q) at=4450p
+meas tran qmid find v(q) at=3450p
 echo "load $&qdrise $&qdfall $&qcrise $&qcfall $&qsample $&qmid $&qend"
 .endc
 .end

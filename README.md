@@ -2,7 +2,7 @@
 
 Pecktap draws the SKY130 layout primitives and blocks of a 64-tap delay-line TDC fine counter, and the bias that sets its bin width, for the time-of-flight channel of a detector group. It is a Python library: every layout is drawn by the project's own code with klayout.db, and every schematic netlist is written from the same parameters by separate code that never reads the layout. No kit PCell or kit macro is used.
 
-The first release holds the layout primitives and the bias block. Today the library draws six primitives: a common-centroid interdigitated current mirror with end dummies, a common-centroid differential pair in one or two rows, a row of fingers on one gate with a drain rail for each of several nets, a tiler that arrays a unit cell inside a ring of dummy units with shared body taps, a res_xhigh_po precision poly resistor in straight stripes with side dummies, and a closed guard ring. It signs off twelve test cells built from them, and the bias block (`bias`): a constant-gm reference (`bias_ref`), which sets IREF and brings a copy of it out on `IBIAS_TEST`, and a mirror tree that copies IREF into eight branch currents, each ending in a local pair of diodes (`bias_local`) that make VBN and VBP for eight delay cells. Each branch end decouples its VBP to VDD with pfet gates of its own and starts through a booster of its own, and its VBN is decoupled by a bank of nfet gates (`bias_decap`), which the level above places under it. Each generator returns its cell with port objects, from which it draws the labels, so that larger blocks connect to a cell's ports by name.
+The first release holds the layout primitives and the bias block. Today the library draws six primitives: a common-centroid interdigitated current mirror with end dummies, a common-centroid differential pair in one or two rows, a row of fingers on one gate with a drain rail for each of several nets, a tiler that arrays a unit cell inside a ring of dummy units with shared body taps, a res_xhigh_po precision poly resistor in straight stripes with side dummies, and a closed guard ring. It signs off twelve test cells built from them, and the bias block (`bias`): a constant-gm reference (`bias_ref`), which sets IREF and brings a copy of it out on `IBIAS_TEST`, and a mirror tree that copies IREF into eight branch currents, each ending in a local pair of diodes (`bias_local`) that make VBN and VBP for eight delay cells. Each branch end decouples its VBP to VDD with pfet gates of its own and starts through a booster of its own, and its VBN is decoupled by a bank of nfet gates (`bias_decap`), which the level above places under it. Each generator returns its cell with port objects, from which it draws the labels, so that larger blocks connect to a cell's ports by name. The second release opens with the tap latch (`tap_latch`), a static master-slave flip-flop drawn at the line's slice pitch, which samples each tap on STOP's rising edge.
 
 ## Set-up and build
 
