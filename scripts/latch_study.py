@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from bias_study import CORNERS, header  # noqa: E402
+from bias_study import CORNERS, header, table  # noqa: E402
 from pecktap.tdc import latch_bench  # noqa: E402
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
@@ -222,14 +222,6 @@ def scan(args):
     print(table("Sizing scan", ["variant", "resolution at ss_cold (ns)", "least split (ps)", "greatest split (ps)",
                                 "failure"], rows))
     return 0
-
-
-def table(title, columns, rows):
-    widths = [max(len(str(item)) for item in column) for column in zip(columns, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [title, "", rule, "  ".join(str(c).ljust(w) for c, w in zip(columns, widths)), rule]
-    lines += ["  ".join(str(item).ljust(w) for item, w in zip(row, widths)) for row in rows]
-    return "\n".join(lines + [rule, ""])
 
 
 def number(value, digits=1):
