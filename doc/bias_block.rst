@@ -162,10 +162,17 @@ along the row moves no current.
      - tree booster: pulls VT down while G2 is high
 
 The tree's ratio is input to output, the diode's fingers over each branch
-output's (``TreeParams.n_in`` and ``n_out``, 3 and 3), so every branch carries
-``copy_fingers x n_out / n_in`` times IREF, which is IREF here. Halving the
-ratio doubles every branch current. The branch end's sizes are parameters of
-``LocalParams``; the delay-cell study fixes their ratio to the starvers.
+output's (``TreeParams.n_in`` and ``n_out``, 3 and 3), so the drawn ratio of
+each branch current to IREF is ``copy_fingers x n_out / n_in``, which is 1
+here. Each branch carries less than IREF, because the branch outputs work at a
+much smaller source-drain voltage than the tree diode. Over the seven corners
+the supply bench's ``branch_ua`` over ``iref_ua`` runs from 0.853 (ss_cold) to
+0.986 (ff_hot) in the flat view and from 0.842 (ss_cold) to 0.994 (ff_hot) with
+the coefficient applied (``signoff sim signoff/bias.toml supply supply_tc`` on
+commit 3df438d, extracted, whose rows equal those under Figures). The VBP
+copies carry a few percent less again. Halving the ratio doubles every branch
+current. The branch end's sizes are parameters of ``LocalParams``; the
+delay-cell study fixes their ratio to the starvers.
 
 The tree's pfets are 2 um long. With 4 um long pfets of the same W/L, the
 tree's gate node VT carried four times the gate area and settled slowly, and

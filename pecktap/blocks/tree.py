@@ -76,8 +76,10 @@ class TreeParams:
 
     The copy is copy_fingers fingers of the reference's nfet diode size on VBN,
     cascoded on VCN. The pfet row holds n_in diode fingers and n_out fingers
-    for each branch, so its ratio n_in / n_out is input to output, and each
-    branch carries copy_fingers x n_out / n_in times IREF. Each output's
+    for each branch, so its ratio n_in / n_out is input to output, and the
+    drawn ratio of each branch current to IREF is copy_fingers x n_out / n_in.
+    The branches carry less, because their outputs work at a much smaller
+    source-drain voltage than the diode. Each output's
     cascode sits in its branch end. bias_fingers more fingers on VT feed the
     nfet diode VCNB, the gate of the branch ends' copy cascodes, so that those
     gates do not load the reference's VCN.
