@@ -46,7 +46,7 @@ Plan review
      - An nfet-input StrongARM latch does not decide at ss_cold with a tap at 0.6 V.
      - The latch is chosen by its own resolution bench from a pfet-input sense amplifier and a full-swing master-slave flip-flop, and its input capacitance counts in the tap load.
      - The latch benches of ``pecktap.tdc.latch_bench``: resolution 1 ps and 10 ps from the decision point at every corner, run by ``python3 scripts/latch_study.py --attempts`` in schematic and by ``tests/test_latch_extracted.py`` on the extracted cell.
-     - Covered for the choice, with misses. Both candidates ran at the seven corners in schematic (``doc/latch_study.rst``). The pfet-input sense amplifier takes the new value at ss_cold with the tap 500 ps after the clock, so the static master-slave flip-flop was chosen and drawn as ``tap_latch``, which ``signoff run signoff/tdc.toml`` passes in DRC, LVS and extraction. Its resolution at ss_cold for 1 ps is 1.785 ns in schematic and 2.5 ns or more extracted, against the plan's 1 ns, and is listed as a miss with three attempts in the study. Its data pin loads the tap with 3.2 to 4.3 fF in schematic and 5.4 to 6.7 fF extracted.
+     - Covered for the choice, with misses. Both candidates ran at the seven corners in schematic (``doc/latch_study.rst``). The pfet-input sense amplifier takes the new value at ss_cold with the tap 500 ps after the clock, so the static master-slave flip-flop was chosen and drawn as ``tap_latch``, which ``signoff run signoff/tdc.toml`` passes in DRC, LVS and extraction. Its resolution at ss_cold for 1 ps is 1.781 ns in schematic and 2.5 ns or more extracted, against the plan's 1 ns, and is listed as a miss with three attempts in the study. Its data pin loads the tap with 3.2 to 4.3 fF in schematic and 5.4 to 6.7 fF extracted.
    * - R4
      - high
      - Short mirrors let the reference current move 10% between 1.1 V and 1.3 V, against the 3% row.
@@ -100,7 +100,7 @@ Plan review
      - Odd taps fall and even taps rise, so a latch that decides away from VDD/2 makes the real bins alternate while VDD/2 crossings show none of it. A 90 mV trip offset on taps slewing at 9 mV/ps hides 0.31 LSB.
      - Each tap time is corrected by its latch's decision offset for that edge direction, found by a replica latch in the same deck at each corner and for each seed.
      - The line bench with the correction, and the transistor-level STOP sweep over bins 1, 2, 62 and 63.
-     - Open, release 2 (``open:case:latch_edge_offsets``). The latch's rising and falling offsets are tabled at each corner in ``doc/latch_study.rst``. Their split reaches 29.3 ps in schematic and -68.5 to 43.9 ps extracted, far beyond the 0.10 LSB systematic budget, so the line cannot meet R5's budget with this latch unless it corrects or cancels the split.
+     - Open, release 2 (``open:case:latch_edge_offsets``). The latch's rising and falling offsets are tabled at each corner in ``doc/latch_study.rst``. Their split reaches 29.3 ps in schematic and -114.1 to 42.5 ps extracted, far beyond the 0.10 LSB systematic budget, so the line cannot meet R5's budget with this latch unless it corrects or cancels the split.
    * - R13
      - high
      - A flip-flop clocked by a running STOP samples again at every edge, so a second clock edge turns a code of 7 into a code of 53 that looks like a new hit.

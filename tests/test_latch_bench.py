@@ -14,8 +14,8 @@ HIGH, LOW = 1.2, 0.0
 def _trace(rising, threshold, last=None):
     """Trace rows of a bisection against a latch that decides for the new value at leads above threshold."""
     new, old = (HIGH, LOW) if rising else (LOW, HIGH)
-    rows = [(-bench.SPAN, old), (bench.SPAN, new)]
-    low, high = -bench.SPAN, bench.SPAN
+    rows = [(bench.LATE, old), (bench.EARLY, new)]
+    low, high = bench.LATE, bench.EARLY
     for _ in range(bench.STEPS):
         mid = (low + high) / 2
         if mid > threshold:
@@ -66,8 +66,8 @@ def test_bisection_refuses_a_wide_bracket(monkeypatch):
 
 def _scan_rows(threshold, rising=1):
     new, old = (HIGH, LOW) if rising else (LOW, HIGH)
-    count = int(round(2 * bench.SPAN / bench.COARSE)) + 1
-    coarse = [(-bench.SPAN + index * bench.COARSE,) for index in range(count)]
+    count = int(round((bench.EARLY - bench.LATE) / bench.COARSE)) + 1
+    coarse = [(bench.LATE + index * bench.COARSE,) for index in range(count)]
     coarse = [(lead, new if lead > threshold else old) for (lead,) in coarse]
     first = next(lead for lead, value in coarse if value == new)
     fine = [(first - bench.COARSE + index * bench.FINE,) for index in range(int(bench.COARSE / bench.FINE) + 1)]
@@ -90,7 +90,7 @@ def test_scan_refuses_a_latch_that_turns_back():
         bench.scan(coarse, fine, 1, VDD)
     coarse, fine = _scan_rows(20.2)
     with pytest.raises(BenchError, match="does not run from the old value"):
-        bench.scan(coarse[:-len(coarse) // 2], fine, 1, VDD)
+        bench.scan([row for row in coarse if row[0] < 20.2], fine, 1, VDD)
     with pytest.raises(BenchError, match="not by"):
         bench.scan(coarse[:3] + coarse[4:], fine, 1, VDD)
 
@@ -201,20 +201,73 @@ def test_sigma_refuses_a_lost_seed():
         bench.sigma([1.0])
 
 
+def _trace_lines(before_rise=LOW, before_fall=HIGH):
+    """Echoed trace lines of both edges, with the output before the measured edge as given."""
+    rows = [f"trace 1 {lead:.12g} {value} {before_rise}" for lead, value in _trace(1, 10.0)]
+    rows += [f"trace 0 {lead:.12g} {value} {before_fall}" for lead, value in _trace(0, -4.0)]
+    return "\n".join(rows)
+
+
 def test_offset_figures_refuse_a_missing_waveform(tmp_path):
-    rows = "\n".join(f"trace 1 {lead:.12g} {value}" for lead, value in _trace(1, 10.0))
-    rows += "\n" + "\n".join(f"trace 0 {lead:.12g} {value}" for lead, value in _trace(0, -4.0))
+    rows = _trace_lines()
     found = bench.offset_figures(rows, tmp_path, VDD, resolution=False)
     assert abs(found["offset_rise_ps"] - 10.0) < 0.1 and abs(found["offset_fall_ps"] + 4.0) < 0.1
     assert abs(found["offset_split_ps"] - 14.0) < 0.2
     with pytest.raises(BenchError, match="resolution runs"):
         bench.offset_figures(rows, tmp_path, VDD, resolution=True)
     rise = found["offset_rise_ps"]
-    with_runs = rows + "\n" + "\n".join(f"resolution 1 {shift} {rise + shift:.12g} 8e-10" for shift in (1, -1, 10, -10))
+    with_runs = rows + "\n" + "\n".join(f"resolution 1 {shift} {rise + shift:.12g} 8e-10 0.0"
+                                         for shift in (1, -1, 10, -10))
     fall = found["offset_fall_ps"]
-    with_runs += "\n" + "\n".join(f"resolution 0 {shift} {fall + shift:.12g} 8e-10" for shift in (1, -1, 10, -10))
+    with_runs += "\n" + "\n".join(f"resolution 0 {shift} {fall + shift:.12g} 8e-10 1.2" for shift in (1, -1, 10, -10))
     with pytest.raises(BenchError, match="no waveform"):
         bench.offset_figures(with_runs, tmp_path, VDD, resolution=True)
+    with pytest.raises(BenchError, match="just before the measured edge with the falling tap"):
+        bench.offset_figures(with_runs.replace("8e-10 1.2", "8e-10 0.9"), tmp_path, VDD, resolution=True)
+
+
+@pytest.mark.parametrize("rising", [1, 0])
+def test_held_old_just_inside_and_past_full_level(rising):
+    print(f"old value before the measured edge, {'rising' if rising else 'falling'} tap")
+    band = bench.FULL * VDD
+    old = LOW if rising else HIGH
+    inward = 1 if rising else -1
+    bench.held_old([(bench.LATE, old), (12.5, old + inward * (band - 0.001))], rising, VDD)
+    with pytest.raises(BenchError, match="not at the old value's full level"):
+        bench.held_old([(bench.LATE, old), (12.5, old + inward * (band + 0.001))], rising, VDD)
+    # the new value's rail is past the band as well, whichever comes first in the rows
+    new = HIGH if rising else LOW
+    for rows in ([(1.0, old), (2.0, new)], [(2.0, new), (1.0, old)]):
+        with pytest.raises(BenchError, match=f"{'rising' if rising else 'falling'} tap 2 ps ahead"):
+            bench.held_old(rows, rising, VDD)
+
+
+def test_offset_figures_refuse_an_output_not_held_or_missing():
+    with pytest.raises(BenchError, match="rising tap .* not at the old value's full level"):
+        bench.offset_figures(_trace_lines(before_rise=0.121), None, VDD, resolution=False)
+    with pytest.raises(BenchError, match="falling tap .* not at the old value's full level"):
+        bench.offset_figures(_trace_lines(before_fall=1.079), None, VDD, resolution=False)
+    # a trace line without the output before the edge, or with it garbled
+    short = "\n".join(" ".join(line.split()[:4]) for line in _trace_lines().splitlines())
+    with pytest.raises(BenchError, match="garbled trace line"):
+        bench.offset_figures(short, None, VDD, resolution=False)
+    with pytest.raises(BenchError, match="garbled trace line"):
+        bench.offset_figures(_trace_lines(before_fall="nan"), None, VDD, resolution=False)
+
+
+def test_sweep_figures_refuse_an_output_not_held():
+    coarse, fine = _scan_rows(-12.2)
+    lines = [f"coarse 1 {lead:g} {value} {LOW}" for lead, value in coarse]
+    lines += [f"fine 1 {lead:g} {value} {LOW}" for lead, value in fine]
+    fall_coarse, fall_fine = _scan_rows(30.4, rising=0)
+    lines += [f"coarse 0 {lead:g} {value} {HIGH}" for lead, value in fall_coarse]
+    lines += [f"fine 0 {lead:g} {value} {HIGH}" for lead, value in fall_fine]
+    found = bench.sweep_figures("\n".join(lines), VDD)
+    assert (found["scan_rise_old_ps"], found["scan_rise_new_ps"]) == (-12.5, -12.0)
+    assert (found["scan_fall_old_ps"], found["scan_fall_new_ps"]) == (30.0, 30.5)
+    lines[-1] = lines[-1].rsplit(" ", 1)[0] + " 0.6"
+    with pytest.raises(BenchError, match="falling tap .* not at the old value's full level"):
+        bench.sweep_figures("\n".join(lines), VDD)
 
 
 def test_main_refuses_missing_files(tmp_path, capsys):
@@ -239,13 +292,19 @@ def _header():
 
 
 def test_offset_bench_on_a_known_delay(tmp_path):
-    print("offset bench on a stand-in with a 7 ps delay before an ideal track-and-hold")
+    print("offset bench on a stand-in with a 7 ps delay before an ideal master-slave track-and-hold")
     found = bench.measure("offset", _header(), CASES / "latch_standin_delay.sp", tmp_path, VDD)
     # 7 ps of line, 0.1 ps of switch RC and the 2 ps time step; a swapped edge or sense would read about -7 ps
     for edge in ("rise", "fall"):
         assert 6.8 <= found[f"offset_{edge}_ps"] <= 7.3
     assert abs(found["offset_split_ps"]) < 0.1
     assert found["resolution_1ps_ns"] < 0.01
+
+
+def test_offset_bench_refuses_a_latch_transparent_before_the_edge(tmp_path):
+    print("offset bench on a stand-in whose output follows the tap while the clock is low")
+    with pytest.raises(BenchError, match="rising tap 1000 ps ahead, not at the old value's full level"):
+        bench.measure("aperture", _header(), CASES / "latch_standin_transparent.sp", tmp_path, VDD)
 
 
 def test_load_bench_on_known_capacitors(tmp_path):

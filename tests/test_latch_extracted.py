@@ -13,8 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/tdc.toml"
 LOCKED = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/tdc.limits.toml").read_text())["corner"]]
 
-# CI runs the extracted cell at the corners that bound its figures; all seven ran once for
-# doc/latch_study.rst, which took 11 minutes of the CI's 90 on 2 cores
+# CI runs the extracted cell at the corners that bound its figures; the offset bench at all seven, for
+# doc/latch_study.rst, took 21 core-minutes outside CI
 CORNERS = ["tt_27", "ss_cold", "ff_hot"]
 SEEDS = 30
 CORES = 2
@@ -140,16 +140,16 @@ def extracted(tmp_path_factory):
         figures.update(found)
         failed.update(lost)
 
-    # The seeds run on the schematic: on the extracted cell they took 42 core-minutes (21 minutes of the CI's
-    # 90 on 2 cores), and the extracted cell's sigma is in doc/latch_study.rst from a run outside CI.
+    # The seeds run on the schematic: on the extracted cell they took 64 core-minutes (about 32 minutes of the
+    # CI's 90 on 2 cores), and the extracted cell's sigma is in doc/latch_study.rst from a run outside CI.
     _sim(out / "mismatch", "latch_aperture", "--corner", "tt_27", "--samples", str(SEEDS), "--schematic")
     runs = sample_figures(out / "mismatch" / "spec" / "latch_aperture", SEEDS)
     sigmas = {edge: bench.sigma([run[f"offset_{edge}_ps"] for run in runs]) for edge in bench.EDGES}
-    return figures, failed, sigmas
+    return figures, failed, sigmas, out
 
 
 def test_extracted_latch_budgets(extracted):
-    figures, failed, sigmas = extracted
+    figures, failed, sigmas, _ = extracted
     columns = ("offset_rise_ps", "offset_fall_ps", "offset_split_ps", "resolution_1ps_ns", "kick_ps",
                "data_cap_ff", "clock_cap_ff", "energy_fj")
     print("corner   " + "  ".join(columns))
@@ -178,3 +178,20 @@ def test_bisection_agrees_with_the_scan(tmp_path):
         old, new = values[f"scan_{edge}_old_ps"], values[f"scan_{edge}_new_ps"]
         print(f"{edge}: bisection {offset:.2f} ps, scan step {old:.1f} to {new:.1f} ps")
         assert old - 0.05 <= offset <= new + 0.05
+
+
+def test_short_priming_pulse_is_refused_at_ss_cold(extracted, tmp_path, monkeypatch):
+    # A 200 ps priming pulse, the measured edge at 1.5 ns and the bracket 500 ps either side: at ss_cold this
+    # leaves the extracted slave short of the old value before the measured edge, and the bench must refuse
+    # the run rather than give offsets from it.
+    print("aperture bench at ss_cold, extracted, with the former 200 ps priming pulse")
+    run = extracted[3] / "ss_cold" / "spec" / "latch_offset" / "ss_cold"
+    for name in ("header.spice", "cells.spice"):
+        assert (run / name).is_file(), f"signoff sim left no {name} in {run}"
+    monkeypatch.setattr(bench, "PRIME", (100.0, 300.0))
+    monkeypatch.setattr(bench, "CLOCK_AT", 1500.0)
+    monkeypatch.setattr(bench, "LATE", -500.0)
+    monkeypatch.setattr(bench, "EARLY", 500.0)
+    with pytest.raises(bench.BenchError, match="just before the measured edge") as refused:
+        bench.measure("aperture", (run / "header.spice").read_text(), run / "cells.spice", tmp_path, 1.2)
+    print("refused:", refused.value)

@@ -17,18 +17,24 @@ PORTS = ("D", "CLK", "Q", "VDD", "VSS")
 SLEW = 9e-3
 CLOCK_EDGE = 40.0
 
-# the measured clock edge, after a priming pulse that loads the old value; the extracted cell's clock pair
-# takes about 500 ps to settle after the pulse at tt_27, and the data may lead by up to SPAN
-CLOCK_AT = 1500.0
-PRIME = (100.0, 300.0)
+# the measured clock edge, after a priming pulse that loads the old value; the extracted slave needs a
+# clock pulse of 1.5 ns to pass a sample on at ss_cold, and the extracted CKB settles within 1% of VDD about
+# 1.4 ns after the pulse there, so the edge comes 2.9 ns after it and the data may lead by up to EARLY
+CLOCK_AT = 4500.0
+PRIME = (100.0, 1600.0)
+
+# the kickback and load benches' own priming pulse, which ends before their data and clock edges start
+SHORT_PRIME = (100.0, 300.0)
 
 # time after the measured edge that a run lasts, in ps, long enough for the extracted cell at ss_cold, and a
 # shorter one for the mismatch seeds, which need the decision but not the resolution time
 WINDOW = 2500.0
 APERTURE_WINDOW = 1500.0
 
-# bisection of the data lead: from SPAN either side, halved STEPS times to under 0.1 ps
-SPAN = 500.0
+# bisection of the data lead: from LATE, the tap after the clock, to EARLY, the tap before it, halved STEPS
+# times to under 0.1 ps; the extracted cell decides up to about 600 ps early at ss_cold
+LATE = -500.0
+EARLY = 1000.0
 STEPS = 14
 
 # the second method's scan: coarse steps over the span, then fine steps inside the coarse bracket
@@ -88,7 +94,8 @@ def _sources():
     ])
 
 
-_DECIDE = """        meas tran qend find v(q) at={stop}
+_DECIDE = """        meas tran qbefore find v(q) at={before}
+        meas tran qend find v(q) at={stop}
         let isnew = 0
         if $edge = 1
             if qend > vhalf
@@ -102,7 +109,8 @@ _DECIDE = """        meas tran qend find v(q) at={stop}
 
 
 def _run(stop):
-    return f"        reset\n        tran {STEP:g}p {stop} 0 {STEP:g}p\n" + _DECIDE.format(stop=stop)
+    before = f"{CLOCK_AT - CLOCK_EDGE / 2:g}p"
+    return f"        reset\n        tran {STEP:g}p {stop} 0 {STEP:g}p\n" + _DECIDE.format(before=before, stop=stop)
 
 
 def offset_deck(resolution=True):
@@ -114,11 +122,11 @@ def offset_deck(resolution=True):
              "foreach edge 1 0", "    alterparam rising = $edge"]
 
     # the bracket's ends must decide for the old and the new value
-    for lead in (-SPAN, SPAN):
-        lines += [f"    alterparam lead = {lead:g}", _run(stop), f'    echo "trace $edge {lead:g} $&qend"']
-    lines += [f"    set lo = {-SPAN:g}", f"    set hi = {SPAN:g}", f"    repeat {STEPS}",
+    for lead in (LATE, EARLY):
+        lines += [f"    alterparam lead = {lead:g}", _run(stop), f'    echo "trace $edge {lead:g} $&qend $&qbefore"']
+    lines += [f"    set lo = {LATE:g}", f"    set hi = {EARLY:g}", f"    repeat {STEPS}",
               "        let mid = ($lo + $hi) / 2", '        set mid = "$&mid"', "        alterparam lead = $mid",
-              _run(stop), '        echo "trace $edge $mid $&qend"',
+              _run(stop), '        echo "trace $edge $mid $&qend $&qbefore"',
               "        if isnew = 1", '            set hi = "$mid"', "        else", '            set lo = "$mid"',
               "        end", "    end"]
     if resolution:
@@ -126,7 +134,7 @@ def offset_deck(resolution=True):
                   '        set side = "$&next"', "        let shifted = ($lo + $hi) / 2 + $shift",
                   '        set shifted = "$&shifted"', "        alterparam lead = $shifted", _run(stop),
                   "        meas tran tclk when v(clk)=vhalf rise=2",
-                  '        echo "resolution $edge $shift $shifted $&tclk"',
+                  '        echo "resolution $edge $shift $shifted $&tclk $&qbefore"',
                   "        wrdata resolution$edge$side v(q)", "    end"]
     lines += ["end", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -135,18 +143,18 @@ def offset_deck(resolution=True):
 def sweep_deck():
     """The second method: the data lead scanned in coarse steps over the span, then in fine steps."""
     stop = f"{CLOCK_AT + WINDOW:g}p"
-    coarse = int(round(2 * SPAN / COARSE)) + 1
+    coarse = int(round((EARLY - LATE) / COARSE)) + 1
     fine = int(round(COARSE / FINE)) + 1
     lines = ["* Tap latch decision offset by a scan of the data time", _lead_param() + _sources(), ".control",
-             "foreach edge 1 0", "    alterparam rising = $edge", f"    set lead = {-SPAN:g}", "    set found = 0",
-             f"    set first = {SPAN + COARSE:g}",
+             "foreach edge 1 0", "    alterparam rising = $edge", f"    set lead = {LATE:g}", "    set found = 0",
+             f"    set first = {EARLY + COARSE:g}",
              f"    repeat {coarse}", "        alterparam lead = $lead", _run(stop),
-             '        echo "coarse $edge $lead $&qend"',
+             '        echo "coarse $edge $lead $&qend $&qbefore"',
              "        if isnew = 1", "            if $found = 0", '                set first = "$lead"',
              "                set found = 1", "            end", "        end", f"        let next = $lead + {COARSE:g}", '        set lead = "$&next"',
              "    end",
              f"    let start = $first - {COARSE:g}", '    set lead = "$&start"', f"    repeat {fine}",
-             "        alterparam lead = $lead", _run(stop), '        echo "fine $edge $lead $&qend"',
+             "        alterparam lead = $lead", _run(stop), '        echo "fine $edge $lead $&qend $&qbefore"',
              f"        let next = $lead + {FINE:g}", '        set lead = "$&next"', "    end",
              "end", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -194,9 +202,9 @@ X2 t2 clk q2 vdd 0 {CELL}
 Cq1 q1 0 {OUTPUT_LOAD}
 Cq2 q2 0 {OUTPUT_LOAD}
 
-* the priming pulse loads the old value, then the measured edge comes at tclk
-Vclk clk 0 pwl(0 0 {PRIME[0]:g}p 0 {PRIME[0] + CLOCK_EDGE:g}p {{vdd}} {PRIME[1]:g}p {{vdd}} \
-{PRIME[1] + CLOCK_EDGE:g}p 0 {{tclk - {CLOCK_EDGE / 2:g}p}} 0 {{tclk + {CLOCK_EDGE / 2:g}p}} {{vdd}})
+* a short clock pulse first, then the measured edge at tclk; the kickback is read on the taps, not on Q
+Vclk clk 0 pwl(0 0 {SHORT_PRIME[0]:g}p 0 {SHORT_PRIME[0] + CLOCK_EDGE:g}p {{vdd}} {SHORT_PRIME[1]:g}p {{vdd}} \
+{SHORT_PRIME[1] + CLOCK_EDGE:g}p 0 {{tclk - {CLOCK_EDGE / 2:g}p}} 0 {{tclk + {CLOCK_EDGE / 2:g}p}} {{vdd}})
 .csparam vhalf = {{vdd/2}}
 .csparam v40 = {{0.4*vdd}}
 .csparam v60 = {{0.6*vdd}}
@@ -244,8 +252,8 @@ def load_deck():
     return f"""* Tap latch input loads and energy per sample
 Vdd vdd 0 {{vdd}}
 Vd d 0 pwl(0 0 500p 0 {500 + edge:g}p {{vdd}} 1000p {{vdd}} {1000 + edge:g}p 0 1500p 0 {1500 + edge:g}p {{vdd}})
-Vclk clk 0 pwl(0 0 {PRIME[0]:g}p 0 {PRIME[0] + CLOCK_EDGE:g}p {{vdd}} {PRIME[1]:g}p {{vdd}}
-+ {PRIME[1] + CLOCK_EDGE:g}p 0 2000p 0 {2000 + CLOCK_EDGE:g}p {{vdd}} 3500p {{vdd}} {3500 + CLOCK_EDGE:g}p 0)
+Vclk clk 0 pwl(0 0 {SHORT_PRIME[0]:g}p 0 {SHORT_PRIME[0] + CLOCK_EDGE:g}p {{vdd}} {SHORT_PRIME[1]:g}p {{vdd}}
++ {SHORT_PRIME[1] + CLOCK_EDGE:g}p 0 2000p 0 {2000 + CLOCK_EDGE:g}p {{vdd}} 3500p {{vdd}} {3500 + CLOCK_EDGE:g}p 0)
 X1 d clk q vdd 0 {CELL}
 Cq q 0 {OUTPUT_LOAD}
 .control
@@ -296,18 +304,30 @@ def _decided(qend, rising, vdd, full=True):
     return high == bool(rising)
 
 
+def held_old(rows, rising, vdd):
+    """Refuses a run whose output did not stand at the old value's full level just before the measured edge,
+    from rows of (lead, output before the edge). Such a run does not measure a decision from the old value,
+    although its bracket can still look right."""
+    old = 0.0 if rising else vdd
+    for lead, before in rows:
+        if abs(before - old) > FULL * vdd:
+            raise BenchError(f"output at {before:.3f} V just before the measured edge with the "
+                             f"{'rising' if rising else 'falling'} tap {lead:g} ps ahead, not at the old "
+                             f"value's full level: the priming pulse did not load it")
+
+
 def bisection(rows, rising, vdd):
     """The decision offset in ps from one edge's trace rows (lead, output at the end)."""
     if len(rows) != STEPS + 2:
         raise BenchError(f"{len(rows)} runs in the {'rising' if rising else 'falling'} trace, not {STEPS + 2}")
     (late, q_late), (early, q_early) = rows[0], rows[1]
-    if (late, early) != (-SPAN, SPAN):
-        raise BenchError(f"bracket runs at {late:g} and {early:g} ps, not {-SPAN:g} and {SPAN:g} ps")
+    if (late, early) != (LATE, EARLY):
+        raise BenchError(f"bracket runs at {late:g} and {early:g} ps, not {LATE:g} and {EARLY:g} ps")
     if _decided(q_late, rising, vdd):
-        raise BenchError(f"decided for the new value with the tap {SPAN:g} ps after the clock")
+        raise BenchError(f"decided for the new value with the tap {-LATE:g} ps after the clock")
     if not _decided(q_early, rising, vdd):
-        raise BenchError(f"decided for the old value with the tap {SPAN:g} ps before the clock")
-    low, high = -SPAN, SPAN
+        raise BenchError(f"decided for the old value with the tap {EARLY:g} ps before the clock")
+    low, high = LATE, EARLY
     for lead, qend in rows[2:]:
         if not low < lead < high or abs(lead - (low + high) / 2) > 1e-3:
             raise BenchError(f"bisection step at {lead:g} ps is not the middle of {low:g} to {high:g} ps")
@@ -376,20 +396,23 @@ def read_wrdata(path):
 
 def offset_figures(stdout, folder, vdd, resolution=True):
     """Decision offsets for each edge and, with resolution, the resolution times."""
-    trace = _rows(stdout, "trace", 3)
+    trace = _rows(stdout, "trace", 4)
     figures = {}
     for name, rising in EDGES.items():
         rows = [row[1:] for row in trace if row[0] == rising]
-        figures[f"offset_{name}_ps"] = bisection(rows, rising, vdd)
+        held_old([(lead, before) for lead, _, before in rows], rising, vdd)
+        figures[f"offset_{name}_ps"] = bisection([(lead, qend) for lead, qend, _ in rows], rising, vdd)
     figures["offset_split_ps"] = figures["offset_rise_ps"] - figures["offset_fall_ps"]
     if not resolution:
         return figures
-    runs = _rows(stdout, "resolution", 4)
+    runs = _rows(stdout, "resolution", 5)
     if len(runs) != 8:
         raise BenchError(f"{len(runs)} resolution runs, not 8")
+    for rising in EDGES.values():
+        held_old([(run[2], run[4]) for run in runs if run[0] == rising], rising, vdd)
     worst = {1: 0.0, 10: 0.0}
     sides = {1: 0, 0: 0}
-    for rising, shift, lead, clock in runs:
+    for rising, shift, lead, clock, _ in runs:
         rising = int(rising)
         sides[rising] += 1
         expected = figures[f"offset_{'rise' if rising else 'fall'}_ps"] + shift
@@ -409,12 +432,14 @@ def offset_figures(stdout, folder, vdd, resolution=True):
 
 def sweep_figures(stdout, vdd):
     """The scan's bracket for each edge."""
-    coarse = _rows(stdout, "coarse", 3)
-    fine = _rows(stdout, "fine", 3)
+    coarse = _rows(stdout, "coarse", 4)
+    fine = _rows(stdout, "fine", 4)
     figures = {}
     for name, rising in EDGES.items():
-        old, new = scan([row[1:] for row in coarse if row[0] == rising],
-                        [row[1:] for row in fine if row[0] == rising], rising, vdd)
+        runs = [row[1:] for row in coarse + fine if row[0] == rising]
+        held_old([(lead, before) for lead, _, before in runs], rising, vdd)
+        old, new = scan([row[1:3] for row in coarse if row[0] == rising],
+                        [row[1:3] for row in fine if row[0] == rising], rising, vdd)
         figures[f"scan_{name}_old_ps"] = old
         figures[f"scan_{name}_new_ps"] = new
     return figures
