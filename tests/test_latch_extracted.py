@@ -30,13 +30,29 @@ LISTED = {
 _LINE = re.compile(r"^(latch_\w+) (\w+): (.*)$")
 
 
-def _sim(out, *args):
-    command = ["signoff", "sim", CONFIG, *args, "-j", str(CORES), "--out", str(out)]
+def _start(out, *args, cores=CORES):
+    """Starts signoff sim with its output in a file beside its folder, so that no pipe fills while it runs."""
+    command = ["signoff", "sim", CONFIG, *args, "-j", str(cores), "--out", str(out)]
     print("running", " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    if "Not a sign-off" not in result.stdout:
-        raise AssertionError(f"signoff sim did not finish:\n{(result.stdout + result.stderr)[-3000:]}")
-    return result.stdout
+    log = open(f"{out}.out", "w+")
+    return subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, text=True), log
+
+
+def _finish(started):
+    process, log = started
+    try:
+        process.wait(timeout=3600)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise AssertionError(f"signoff sim did not end within an hour: {' '.join(process.args)}")
+    finally:
+        log.seek(0)
+        stdout = log.read()
+        log.close()
+    if "Not a sign-off" not in stdout:
+        raise AssertionError(f"signoff sim did not finish:\n{stdout[-3000:]}")
+    return stdout
 
 
 def parse(stdout):
@@ -130,21 +146,38 @@ def test_misses_are_found_on_both_sides_of_each_budget():
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
+def runs(tmp_path_factory):
+    """The three signoff sim calls, started together so that they share the cores: the extracted cell at
+    CORNERS, the seeds on the schematic, and the scan of the data time on the schematic, whose one deck runs
+    on one worker for most of its time. Returns each call's output and the folder."""
     out = tmp_path_factory.mktemp("latch_extracted")
     assert set(CORNERS) <= set(LOCKED)
-    figures, failed = {}, {}
-    for corner in CORNERS:
-        found, lost = parse(_sim(out / corner, "latch_offset", "latch_kick", "latch_load", "--corner", corner))
-        assert set(found) | {where for _, where in lost} == {corner}, f"signoff sim ran {sorted(found)}"
-        figures.update(found)
-        failed.update(lost)
-
     # The seeds run on the schematic: on the extracted cell they took 64 core-minutes (about 32 minutes of the
     # CI's 90 on 2 cores), and the extracted cell's sigma is in doc/latch_study.rst from a run outside CI.
-    _sim(out / "mismatch", "latch_aperture", "--corner", "tt_27", "--samples", str(SEEDS), "--schematic")
-    runs = sample_figures(out / "mismatch" / "spec" / "latch_aperture", SEEDS)
-    sigmas = {edge: bench.sigma([run[f"offset_{edge}_ps"] for run in runs]) for edge in bench.EDGES}
+    started = {
+        "corners": _start(out / "corners", "latch_offset", "latch_kick", "latch_load", "--corner", ",".join(CORNERS)),
+        "mismatch": _start(out / "mismatch", "latch_aperture", "--corner", "tt_27", "--samples", str(SEEDS),
+                           "--schematic"),
+        "scan": _start(out / "scan", "latch_aperture", "latch_sweep", "--corner", "tt_27", "--schematic", cores=1),
+    }
+    try:
+        stdouts = {name: _finish(each) for name, each in started.items()}
+    finally:
+        for process, _ in started.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    return stdouts, out
+
+
+@pytest.fixture(scope="module")
+def extracted(runs):
+    stdouts, out = runs
+    figures, failed = parse(stdouts["corners"])
+    ran = set(figures) | {where for _, where in failed}
+    assert ran == set(CORNERS), f"signoff sim ran {sorted(ran)}"
+    samples = sample_figures(out / "mismatch" / "spec" / "latch_aperture", SEEDS)
+    sigmas = {edge: bench.sigma([run[f"offset_{edge}_ps"] for run in samples]) for edge in bench.EDGES}
     return figures, failed, sigmas, out
 
 
@@ -168,9 +201,9 @@ def test_extracted_latch_budgets(extracted):
     assert not unlisted, f"misses not listed: {unlisted}"
 
 
-def test_bisection_agrees_with_the_scan(tmp_path):
-    # the second method on the schematic, where a scan of 2 x 72 runs is affordable
-    found, failed = parse(_sim(tmp_path, "latch_aperture", "latch_sweep", "--corner", "tt_27", "--schematic"))
+def test_bisection_agrees_with_the_scan(runs):
+    # the second method on the schematic, where a scan of 2 x 172 runs is affordable
+    found, failed = parse(runs[0]["scan"])
     assert not failed, failed
     values = found["tt_27"]
     for edge in bench.EDGES:
@@ -185,7 +218,7 @@ def test_short_priming_pulse_is_refused_at_ss_cold(extracted, tmp_path, monkeypa
     # leaves the extracted slave short of the old value before the measured edge, and the bench must refuse
     # the run rather than give offsets from it.
     print("aperture bench at ss_cold, extracted, with the former 200 ps priming pulse")
-    run = extracted[3] / "ss_cold" / "spec" / "latch_offset" / "ss_cold"
+    run = extracted[3] / "corners" / "spec" / "latch_offset" / "ss_cold"
     for name in ("header.spice", "cells.spice"):
         assert (run / name).is_file(), f"signoff sim left no {name} in {run}"
     monkeypatch.setattr(bench, "PRIME", (100.0, 300.0))
