@@ -94,7 +94,7 @@ Plan review
      - The line bench runs 59 times in CI, so its run time sets the CI budget on a machine of 2 cores.
      - The bench uses a 10 ps print step, starts from the operating point and stops once the last latch has resolved. The budget is written from the measured run time of an rc-extracted 8-slice line.
      - Per-check seconds in ``report.json`` of a full tdc run against the written budget.
-     - Open. On a clean clone of commit 93196d5 limited to 2 cores, with an empty HOME, ``.ci/run`` took 59 min 7 s, within the 90 minutes of the CI budget. The tests took 1346 s, 563 s more than on commit 08e3472, most of it the tap latch's benches that ``tests/test_latch_extracted.py`` runs through ``signoff sim`` (three corners extracted, 30 seeds and the scan of the data time on the schematic). ``signoff run signoff/bias.toml`` took 1365 s of benches and 788 s of faults, and ``signoff run signoff/tdc.toml`` under a minute. On a clean clone of commit 08e3472 limited to 2 cores, with an empty HOME, ``.ci/run`` took 65 min 3 s, within the 90 minutes of the CI budget. The tests took 783 s, against the 4 minutes asked of them, most of it in the parameter sweeps of the primitives and the new boosters. ``signoff run signoff/primitives.toml`` took 93 s. ``signoff run signoff/bias.toml`` took 3156 s: DRC 36 s, LVS 29 s, extraction 41 s, 1897 s of benches on 2 workers (single-thread runs: supply 193 s and 209 s with the coefficient, start-up 1174 s and 1199 s, kick 57 s, the 30 mismatch samples 866 s) and 1153 s of faults, of which ``startup_disabled`` took 1152 s, ``branch_output_short`` 249 s and ``decap_removed`` 27 s, in parallel. The clean-clone run of commit 5e3f9ae took 79 min 1 s. The 4 minutes of the tests and the 15 minutes of the bias configuration (M5) are missed, listed below.
+     - Open. On a clean clone of commit 7b92229 limited to 2 cores, with an empty HOME, ``.ci/run`` took 76 min 47 s, within the 90 minutes of the CI budget. The tests took 2162 s. The tap latch's offset, aperture and sweep benches now prime the latch for 1.5 ns and place the measured edge at 4.5 ns, which about doubles each run; the clean-clone run of commit f212b32, whose three ``signoff sim`` calls in ``tests/test_latch_extracted.py`` ran one after another, took 86 min 52 s with 2676 s of tests, and the calls now start together. ``signoff run signoff/bias.toml`` took 1492 s of benches and 892 s of faults there. On a clean clone of commit 93196d5 limited to 2 cores, with an empty HOME, ``.ci/run`` took 59 min 7 s, within the 90 minutes of the CI budget. The tests took 1346 s, 563 s more than on commit 08e3472, most of it the tap latch's benches that ``tests/test_latch_extracted.py`` runs through ``signoff sim`` (three corners extracted, 30 seeds and the scan of the data time on the schematic). ``signoff run signoff/bias.toml`` took 1365 s of benches and 788 s of faults, and ``signoff run signoff/tdc.toml`` under a minute. On a clean clone of commit 08e3472 limited to 2 cores, with an empty HOME, ``.ci/run`` took 65 min 3 s, within the 90 minutes of the CI budget. The tests took 783 s, against the 4 minutes asked of them, most of it in the parameter sweeps of the primitives and the new boosters. ``signoff run signoff/primitives.toml`` took 93 s. ``signoff run signoff/bias.toml`` took 3156 s: DRC 36 s, LVS 29 s, extraction 41 s, 1897 s of benches on 2 workers (single-thread runs: supply 193 s and 209 s with the coefficient, start-up 1174 s and 1199 s, kick 57 s, the 30 mismatch samples 866 s) and 1153 s of faults, of which ``startup_disabled`` took 1152 s, ``branch_output_short`` 249 s and ``decap_removed`` 27 s, in parallel. The clean-clone run of commit 5e3f9ae took 79 min 1 s. The 4 minutes of the tests and the 15 minutes of the bias configuration (M5) are missed, listed below.
    * - R12
      - high
      - Odd taps fall and even taps rise, so a latch that decides away from VDD/2 makes the real bins alternate while VDD/2 crossings show none of it. A 90 mV trip offset on taps slewing at 9 mV/ps hides 0.31 LSB.
