@@ -49,7 +49,6 @@ def _finish(started):
     finally:
         log.seek(0)
         stdout = log.read()
-        log.close()
     if "Not a sign-off" not in stdout:
         raise AssertionError(f"signoff sim did not finish:\n{stdout[-3000:]}")
     return stdout
@@ -163,10 +162,11 @@ def runs(tmp_path_factory):
     try:
         stdouts = {name: _finish(each) for name, each in started.items()}
     finally:
-        for process, _ in started.values():
+        for process, log in started.values():
             if process.poll() is None:
                 process.kill()
                 process.wait()
+            log.close()
     return stdouts, out
 
 
@@ -178,11 +178,11 @@ def extracted(runs):
     assert ran == set(CORNERS), f"signoff sim ran {sorted(ran)}"
     samples = sample_figures(out / "mismatch" / "spec" / "latch_aperture", SEEDS)
     sigmas = {edge: bench.sigma([run[f"offset_{edge}_ps"] for run in samples]) for edge in bench.EDGES}
-    return figures, failed, sigmas, out
+    return figures, failed, sigmas
 
 
 def test_extracted_latch_budgets(extracted):
-    figures, failed, sigmas, _ = extracted
+    figures, failed, sigmas = extracted
     columns = ("offset_rise_ps", "offset_fall_ps", "offset_split_ps", "resolution_1ps_ns", "kick_ps",
                "data_cap_ff", "clock_cap_ff", "energy_fj")
     print("corner   " + "  ".join(columns))
@@ -213,12 +213,12 @@ def test_bisection_agrees_with_the_scan(runs):
         assert old - 0.05 <= offset <= new + 0.05
 
 
-def test_short_priming_pulse_is_refused_at_ss_cold(extracted, tmp_path, monkeypatch):
+def test_short_priming_pulse_is_refused_at_ss_cold(runs, tmp_path, monkeypatch):
     # A 200 ps priming pulse, the measured edge at 1.5 ns and the bracket 500 ps either side: at ss_cold this
     # leaves the extracted slave short of the old value before the measured edge, and the bench must refuse
     # the run rather than give offsets from it.
     print("aperture bench at ss_cold, extracted, with the former 200 ps priming pulse")
-    run = extracted[3] / "corners" / "spec" / "latch_offset" / "ss_cold"
+    run = runs[1] / "corners" / "spec" / "latch_offset" / "ss_cold"
     for name in ("header.spice", "cells.spice"):
         assert (run / name).is_file(), f"signoff sim left no {name} in {run}"
     monkeypatch.setattr(bench, "PRIME", (100.0, 300.0))

@@ -436,10 +436,10 @@ def sweep_figures(stdout, vdd):
     fine = _rows(stdout, "fine", 4)
     figures = {}
     for name, rising in EDGES.items():
-        runs = [row[1:] for row in coarse + fine if row[0] == rising]
-        held_old([(lead, before) for lead, _, before in runs], rising, vdd)
-        old, new = scan([row[1:3] for row in coarse if row[0] == rising],
-                        [row[1:3] for row in fine if row[0] == rising], rising, vdd)
+        steps = [row[1:] for row in coarse if row[0] == rising]
+        fine_steps = [row[1:] for row in fine if row[0] == rising]
+        held_old([(lead, before) for lead, _, before in steps + fine_steps], rising, vdd)
+        old, new = scan([row[:2] for row in steps], [row[:2] for row in fine_steps], rising, vdd)
         figures[f"scan_{name}_old_ps"] = old
         figures[f"scan_{name}_new_ps"] = new
     return figures
